@@ -1,0 +1,71 @@
+.subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
+* CROSS-COUPLED PAIR
+XMP tkp tkn vss vss sg13_lv_nmos w=160u l=0.13u ng=32    ; gm about 24 mS at 1.9 mA, loop gain 2 with 165 ohm
+XMN tkn tkp vss vss sg13_lv_nmos w=160u l=0.13u ng=32
+
+* FIXED TANK TRIM
+XCFP tkp vss cap_cmim w=16.4u l=16.4u                   ; 400 fF a side places band 4 near 9.9 GHz
+XCFN tkn vss cap_cmim w=16.4u l=16.4u
+
+* VARACTORS
+XCVP tkp gvp cap_cmim w=35u l=35u                       ; 1.8 pF, five times the varactor's peak
+XCVN tkn gvn cap_cmim w=35u l=35u
+XMVP vtune gvp vtune vss sg13_lv_nmos w=28u l=1u ng=28  ; inversion mode, 350 to 55 fF a side
+XMVN vtune gvn vtune vss sg13_lv_nmos w=28u l=1u ng=28
+XRGP gvp vgf vss rppd w=0.5u l=38u                      ; 20 kohm, upper bound set by FM noise
+XRGN gvn vgf vss rppd w=0.5u l=38u
+XRVF vgvar vgf vss rppd w=0.5u l=760u                   ; 400 kohm with 30 pF, corner near 13 kHz
+XCVF vgf vss cap_cmim w=141u l=141u
+
+* BAND BANK
+XBI0 band0 bn0 vdd vss inv_core
+XBI1 band1 bn1 vdd vss inv_core
+XBI2 band2 bn2 vdd vss inv_core
+XU0 tkp tkn band0 bn0 vss band_unit
+XU1 tkp tkn band1 bn1 vss band_unit
+XU2 tkp tkn band1 bn1 vss band_unit
+XU3 tkp tkn band2 bn2 vss band_unit
+XU4 tkp tkn band2 bn2 vss band_unit
+XU5 tkp tkn band2 bn2 vss band_unit
+XU6 tkp tkn band2 bn2 vss band_unit
+
+* REFERENCE
+XRREF vdd sref vss rppd w=1u l=7.6u                     ; 76 times the tail degeneration
+XMREF iref iref sref vdd sg13_lv_pmos w=25u l=1u ng=5   ; 50 uA, 1:76 to the tail
+
+* GATE FILTER
+XRF iref tgate vss rppd w=0.5u l=385u                   ; 200 kohm
+XCF vdd tgate cap_cmim w=163u l=163u                    ; 40 pF, tail gate adds about 28 pF
+
+* TAIL
+XRDEG vdd stail vss rppd w=20u l=2u                     ; 26 ohm, 0.1 V at 3.8 mA
+XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1900u l=1u ng=380   ; L 1 um for flicker, 3.8 mA
+
+* ENABLE STEERING
+XIE1 en en_n vdd vss inv_drive
+XIE2 en_n en_b vdd vss inv_drive
+XMEN ct en_n dtail vdd sg13_lv_pmos w=400u l=0.13u ng=40     ; under 8 ohm at 3.8 mA
+XMST dummy en_b dtail vdd sg13_lv_pmos w=100u l=0.13u ng=10  ; carries the tail while en is low
+XMDUM dummy dummy vss vss sg13_lv_nmos w=320u l=0.13u ng=64  ; holds the tail drain near the running ct
+
+* CENTRE TAP
+XCCT ct vss cap_cmim w=115u l=115u                      ; 20 pF shunts tail noise near 2f0
+.ends
+
+.subckt band_unit tkp tkn on off vss
+XCA tkp a cap_cmim w=7.7u l=7.7u                        ; 90 fF a side, 35 fF differential step
+XCB tkn b cap_cmim w=7.7u l=7.7u
+XMS a on b vss sg13_lv_nmos w=50u l=0.13u ng=10         ; 13 ohm on, unit Q near 27
+XRA a off vss rppd w=0.5u l=38u                         ; 20 kohm, drives the switch ends to vdd when off
+XRB b off vss rppd w=0.5u l=38u
+.ends
+
+.subckt inv_core in out vdd vss
+XMP out in vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMN out in vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+
+.subckt inv_drive in out vdd vss
+XMP out in vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; 1 pF of switch gate in about 100 ps
+XMN out in vss vss sg13_lv_nmos w=20u l=0.13u ng=2
+.ends
