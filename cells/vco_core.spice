@@ -1,19 +1,19 @@
 .subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
 * CROSS-COUPLED PAIR
-XMP tkp tkn vss vss sg13_lv_nmos w=160u l=0.13u ng=32    ; gm about 24 mS at 1.9 mA, loop gain 2 with 165 ohm
-XMN tkn tkp vss vss sg13_lv_nmos w=160u l=0.13u ng=32
+XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm at 1.4 mA, loop gain above 2 on band 7
+XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=16.4u l=16.4u                   ; 400 fF a side places band 4 near 9.9 GHz
-XCFN tkn vss cap_cmim w=16.4u l=16.4u
+XCFP tkp vss cap_cmim w=13u l=13u                       ; 260 fF a side places band 4 near 9.9 GHz
+XCFN tkn vss cap_cmim w=13u l=13u
 
 * VARACTORS
-XCVP tkp gvp cap_cmim w=35u l=35u                       ; 1.8 pF, five times the varactor's peak
-XCVN tkn gvn cap_cmim w=35u l=35u
-XMVP vtune gvp vtune vss sg13_lv_nmos w=28u l=1u ng=28  ; inversion mode, 350 to 55 fF a side
-XMVN vtune gvn vtune vss sg13_lv_nmos w=28u l=1u ng=28
-XRGP gvp vgf vss rppd w=0.5u l=38u                      ; 20 kohm, upper bound set by FM noise
-XRGN gvn vgf vss rppd w=0.5u l=38u
+XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
+XCVN tkn gvn cap_cmim w=21u l=21u
+XMVP vtune gvp vtune vss sg13_lv_nmos w=10u l=1u ng=10  ; inversion mode, 125 to 20 fF a side, about 1.5 band steps
+XMVN vtune gvn vtune vss sg13_lv_nmos w=10u l=1u ng=10
+XRGP gvp vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
+XRGN gvn vgf vss rppd w=0.5u l=9.6u
 XRVF vgvar vgf vss rppd w=0.5u l=760u                   ; 400 kohm with 30 pF, corner near 13 kHz
 XCVF vgf vss cap_cmim w=141u l=141u
 
@@ -30,26 +30,26 @@ XU5 tkp tkn band2 bn2 vss band_unit
 XU6 tkp tkn band2 bn2 vss band_unit
 
 * REFERENCE
-XRREF vdd sref vss rppd w=1u l=7.6u                     ; 76 times the tail degeneration
-XMREF iref iref sref vdd sg13_lv_pmos w=25u l=1u ng=5   ; 50 uA, 1:76 to the tail
+XRREF vdd sref vss rppd w=1u l=8u                       ; 56 times the tail degeneration
+XMREF iref iref sref vdd sg13_lv_pmos w=25u l=1u ng=5   ; 50 uA, 1:56 to the tail
 
 * GATE FILTER
 XRF iref tgate vss rppd w=0.5u l=385u                   ; 200 kohm
-XCF vdd tgate cap_cmim w=163u l=163u                    ; 40 pF, tail gate adds about 28 pF
+XCF vdd tgate cap_cmim w=163u l=163u                    ; 40 pF, tail gate adds about 21 pF
 
 * TAIL
-XRDEG vdd stail vss rppd w=20u l=2u                     ; 26 ohm, 0.1 V at 3.8 mA
-XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1900u l=1u ng=380   ; L 1 um for flicker, 3.8 mA
+XRDEG vdd stail vss rppd w=14u l=2u                     ; 37 ohm, 0.1 V at 2.8 mA
+XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for flicker, 2.8 mA
 
 * ENABLE STEERING
 XIE1 en en_n vdd vss inv_drive
 XIE2 en_n en_b vdd vss inv_drive
-XMEN ct en_n dtail vdd sg13_lv_pmos w=400u l=0.13u ng=40     ; under 8 ohm at 3.8 mA
-XMST dummy en_b dtail vdd sg13_lv_pmos w=100u l=0.13u ng=10  ; carries the tail while en is low
-XMDUM dummy dummy vss vss sg13_lv_nmos w=320u l=0.13u ng=64  ; holds the tail drain near the running ct
+XMEN ct en_n dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28     ; 30 mV at 2.8 mA
+XMST dummy en_b dtail vdd sg13_lv_pmos w=80u l=0.13u ng=8    ; carries the tail while en is low
+XMDUM dummy dummy vss vss sg13_lv_nmos w=280u l=0.13u ng=56  ; holds the tail drain near the running ct
 
 * CENTRE TAP
-XCCT ct vss cap_cmim w=115u l=115u                      ; 20 pF shunts tail noise near 2f0
+XCCT ct vss cap_cmim w=63u l=63u                        ; 6 pF, common-mode resonance near 14 GHz, no squegging
 .ends
 
 .subckt band_unit tkp tkn on off vss

@@ -1,0 +1,277 @@
+Phase-noise estimator
+=====================
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The
+``pnoise`` package therefore estimates phase noise from two separate kinds of run and
+prints the result as an estimate. Impulse sensitivity comes from charge kicks applied to the
+settled oscillator in short transients. Noise densities come from ``.noise`` at the bias
+that each source sees. The two are combined by the Hajimiri-Lee formulas.
+
+Method
+------
+
+Settle
+~~~~~~
+
+The oscillator starts from its DC operating point. A triangular current pulse of charge
+``sqrt(k T C)`` (the rms thermal charge of the start node) kicks it into oscillation, so no
+initial condition is larger than noise. The transient stops at ``settle.time_ns`` and keeps
+its full state as an ngspice snapshot (``snsave``). The state is refused, and no figure is
+printed, when any of these holds:
+
+- the cycle amplitude of the differential tank voltage moves by more than
+  ``settle.envelope_tolerance`` over the saved window,
+- the tail gate, averaged over the last cycle, is more than ``settle.tail_gate_tolerance_mv``
+  from its operating-point value,
+- the swing is under 0.15 V peak differential,
+- single periods in the window spread by more than 1e-3 of their mean.
+
+Phase zero is a rising zero crossing of ``v(tkp) - v(tkn)``. The phases are
+``2 pi k / N`` for ``k = 0 .. N-1`` with N = 16.
+
+Sensitivity
+~~~~~~~~~~~
+
+Every restart loads the snapshot (``snload``) and resumes the same transient, so it starts
+from exactly the settled state. At each phase three runs are made for every kick node: one
+unkicked and one each with charge ``+q`` and ``-q``. The kick is a triangle of
+``kick.width_periods`` of a period (under T/50) with
+
+.. math::
+
+   q = f_\mathrm{kick} \, C_\mathrm{node} \, V_\mathrm{peak}
+
+where ``V_peak`` is the node's own peak swing and ``C_node`` is given in the point file or
+measured as ``Im(Y)/omega`` from an AC run at five times the oscillation frequency. The phase
+shift of each kicked run against the unkicked one is the mean shift of all zero crossings in
+a window that opens ``kick.recover_ns`` after the kick and lasts ``kick.measure_periods``
+periods. The sensitivity is
+
+.. math::
+
+   h(\theta) = \frac{\Delta\phi_+(\theta) - \Delta\phi_-(\theta)}{2 q} \quad \mathrm{[rad/C]}
+
+Subtracting the unkicked run cancels the error common to both signs, which matters because
+the DC term of ``h`` alone sets the 1/f\ :sup:`3` region and is near zero in a balanced
+tank. The estimate is refused when ``|dphi+ + dphi-|`` at any phase exceeds
+``kick.sign_tolerance`` (1%) of the node's largest response ``|dphi+ - dphi-|/2``. The
+largest response is the reference because at the zero crossings of ``h`` both responses
+vanish, and their ratio would only measure numerical noise there.
+
+We kick the first tank node and the centre tap. The second tank node follows from symmetry,
+``h_tkn(theta) = h_tkp(theta + pi)``, which assumes a symmetric core. A differential source
+between the tank nodes sees ``h_diff = h_tkp - h_tkn``.
+
+Noise densities
+~~~~~~~~~~~~~~~
+
+Each device of the cross-coupled pair is rebuilt alone from its model, ``w``, ``l`` and
+``ng``, with its four terminals held by DC sources at the voltages that the settled
+transient shows at each phase. Its drain current noise is read through a 0 V source and a
+current-controlled voltage source, at 100 kHz, 1 MHz and the white frequency (the
+oscillation frequency unless ``noise.white_hz`` is given).
+
+Stationary sources come from one ``.noise`` of the whole fragment at its operating point.
+The estimator adds a short, held at the operating-point voltage so that the bias does not
+move, across the sensed port, and reads the Norton current through it.
+
+- ``sense = "diff"`` shorts the two tank nodes. Tank losses (coil, band bank, varactors)
+  enter with their white part only. At low offsets the short carries a series loss as
+  ``v/(j omega L)``, which is no tank current there.
+- ``sense = "ct"`` (or any kicked node) shorts that node to ground. The tail path enters
+  here with both its white and its flicker part.
+
+ngspice lists the contribution of every device, OSDI devices included, when ``.noise`` is
+given a summary interval (``pts_per_summary = 1``). Each contribution vector
+``onoise_<device>`` is assigned to the named source whose instance patterns match it. A
+pattern that matches no noisy device is an error, so a renamed instance can't silently drop
+a source.
+
+Combination
+~~~~~~~~~~~
+
+For each source with sensitivity ``h`` and one-sided density ``S`` in A\ :sup:`2`/Hz at the
+N phases, at offset ``df`` with ``dw = 2 pi df``:
+
+.. math::
+
+   L_\mathrm{white} = \frac{\overline{h^2 S_\mathrm{white}}}{2\,\Delta\omega^2}, \qquad
+   L_\mathrm{flicker} = \frac{\left(\overline{h \sqrt{S(\Delta f) - S_\mathrm{white}}}\right)^2}
+   {2\,\Delta\omega^2}
+
+The bar is the mean over the phases, and a negative excess is taken as zero. For a linear
+tank with R, L and C in parallel kicked at the tank node, ``h_rms^2 = 1/(2 (C V)^2)`` and
+the sum reduces to Leeson's form with F = 1:
+
+.. math::
+
+   L = \frac{k T}{R\, C^2 V^2 \Delta\omega^2}
+
+Low-frequency noise on the varactor gates moves the frequency directly, and no kick sees it.
+Its term is
+
+.. math::
+
+   L_\mathrm{fm} = \frac{K^2 S_v(\Delta f)}{2\,\Delta f^2}
+
+where ``S_v`` is the density of the common mode of the gate nodes from ``.noise`` of the
+fragment at its operating point, and ``K`` is the slope of frequency against that common
+mode. K is measured from two further settles with the gate bias moved by plus and minus
+``fm.step_mv``. The knob is either a DC current into each gate node, sized from two operating
+points to give the step, or a named voltage source. The gate level in each settle is
+measured, not assumed.
+
+Phase noise at each offset is the sum over all sources, in dBc/Hz. Each source's share is
+printed, and the tail-path share is the sum over the groups marked ``tail_path``.
+
+Running
+-------
+
+As a command bench, ``python3 -m pnoise POINTFILE`` reads ``SIGNOFF_HEADER``,
+``SIGNOFF_NETLIST``, ``SIGNOFF_DIR`` and ``SPICE_USERINIT_DIR``, and runs from the project
+root. By hand, it builds the header for ``--corner`` (tt, slow or fast) from the kit's
+``cornerMOSlv.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` sections, includes
+``cells/NAME.spice`` for each entry of ``cells``, copies the kit's ``.spiceinit`` into every
+run folder and sets ``PDK=ihp-sg13g2``. Each ngspice run is single-threaded, in its own
+folder under ``SIGNOFF_DIR/pnoise`` (or ``--folder``), at most two at a time. ``runs.tsv`` in
+that folder lists the CPU time of every run.
+
+The output on stdout is one line saying that the figures are an estimate, followed by:
+
+=================================  ===========================================
+figure                             meaning
+=================================  ===========================================
+``pn_1mhz_dbc``                    phase noise at 1 MHz, dBc/Hz
+``pn_100khz_dbc``                  phase noise at 100 kHz, dBc/Hz
+``freq_ghz``                       settled frequency
+``swing_vpk_diff``                 settled differential peak swing, V
+``share_<source>_1mhz_pct``        share of each source at 1 MHz, %
+``share_<source>_100khz_pct``      share of each source at 100 kHz, %
+``share_tail_path_1mhz_pct``       sum of the tail-path sources at 1 MHz, %
+``share_tail_path_100khz_pct``     sum of the tail-path sources at 100 kHz, %
+=================================  ===========================================
+
+The tail-path shares are printed only when a group is marked ``tail_path``, so a point file
+that forgets the tail path fails the row instead of passing it with zero. Diagnostics go to
+stderr. Any missing, truncated or garbled input, and any refusal above, ends the run with
+exit code 1 and no figure.
+
+Point file
+----------
+
+A point file is TOML and describes one tuning point. ``tests/cases/pnoise_standin.toml`` is
+a complete example. Node names are lower case and use ngspice's flattened form
+(``xcore.tgate``). Every source in the fragment must be DC, because every run starts again
+from t = 0 or from the snapshot.
+
+=====================================  =========================================================
+key                                    meaning
+=====================================  =========================================================
+``fragment``                           SPICE lines with instances and DC sources, no analysis and
+                                       no ``.end``. Relative ``.include`` paths and ``$ROOT`` are
+                                       taken from the project root.
+``cells``                              cells to include from ``cells/`` when ``SIGNOFF_NETLIST``
+                                       is not set
+``tank.nodes``                         the two tank nodes, first one kicked
+``tank.centre_tap``                    centre-tap node
+``tank.tail_gate``                     node held to its operating point in the settled state
+``settle.time_ns``                     length of the settle
+``settle.window_ns``                   saved end of the settle for the checks (1.5)
+``settle.max_step_ps``                 largest time step of the settle and of every restart (1.0)
+``settle.start_capacitance_ff``        capacitance for the start kick ``sqrt(kTC)``
+``settle.start_node``                  start kick node (first tank node)
+``settle.envelope_tolerance``          allowed envelope movement (1e-3)
+``settle.tail_gate_tolerance_mv``      allowed tail gate offset (1.0)
+``kick.phases``                        number of phases, even (16)
+``kick.fraction``                      kick charge over ``C V_peak`` (1e-2)
+``kick.width_periods``                 kick width in periods, under 0.02 (0.015)
+``kick.wait_ns``                       time from the settled instant to the breakpoint anchor
+                                       (0.1)
+``kick.recover_ns``                    time from the kick to the phase window (2.0)
+``kick.measure_periods``               length of the phase window (10)
+``kick.sign_tolerance``                allowed disagreement of the two signs (0.01)
+``kick.restart_tolerance``             allowed swing change of the resumed probe (2e-3)
+``[[kick.node]]``                      ``name``, optional ``capacitance_ff``; the first is the first
+                                       tank node, then for example the centre tap
+``[[device]]``                         ``name``, ``model``, ``w``, ``l``, ``ng``, terminals ``d``,
+                                       ``g``, ``s``, ``b`` and ``isf`` (a kicked node, the second
+                                       tank node or ``diff``)
+``[[stationary]]``                     ``sense`` (``diff`` or a kicked node), ``tail_path``, and
+                                       ``sources``, a table of source name to instance patterns
+                                       (``xcore.xu*``)
+``[[fm]]``                             ``name``, ``nodes`` (one or two), ``step_mv`` (10) and an
+                                       optional ``source`` to move instead of a DC current
+``noise.white_hz``                     frequency of the white densities (the oscillation
+                                       frequency)
+``simulation.options``                 ``.option`` line of every run (``method=gear reltol=1e-4``)
+=====================================  =========================================================
+
+The values in brackets are the defaults. Source names become the names of the share
+figures, so they must be single words (``tail``, ``filter``, ``coil``).
+
+Results
+-------
+
+The tests run the linear tank of ``tests/cases/linear_tank.spice`` (ideal L, C and R, a
+noiseless tanh conductance, noise from R alone) through the whole path. The stand-in of
+``tests/cases/pnoise_standin.spice`` is a test rig with the kit's MOS devices, an ideal
+L-C-R tank and an ideal reference current. Both were run at tt by hand.
+
+================  ==================  ===================  ===========  ===========
+case              ``pn_1mhz_dbc``     Leeson, F = 1        swing (V)    CPU (s)
+================  ==================  ===================  ===========  ===========
+linear tank       -108.72             -108.76              0.232        14
+stand-in          -106.9              -110.0 (tank alone)  0.414        75
+================  ==================  ===================  ===========  ===========
+
+On the stand-in the coil loss and the pair each take about half. The stand-in's settle of
+25 ns takes about 3 s of CPU, and each restart about 0.5 s. Run as a command bench through
+``signoff sim`` at tt, the stand-in (with its varactors at vtune 0.3 V) gave -106.6 dBc/Hz
+at 1 MHz in 71 s of CPU.
+
+A draft of the core with the coil and the bias block (band 4, vtune 0.6 V, 60 ns settle,
+kicks at the tank node and the centre tap) took 341 s of CPU in 92 runs at tt. Each of the
+three settles took about 39 s and each restart 2.5 to 5 s, which leaves room within
+20 CPU minutes for a settle of about 150 ns. The core changed after that run, so its
+figures describe no released circuit.
+
+Failures met
+------------
+
+- Restarting with ``.ic`` and ``uic`` failed on the kit's devices. The OSDI models keep
+  internal nodes (``#gp`` behind the gate resistance, ``#si``, ``#noi``) that take no
+  initial condition and start at 0 V. In the first femtoseconds the reference diode's gate
+  charge came out of its own node, the supply carried 27 A, and the filtered tail gate moved
+  by 9 mV with a time constant of microseconds. The resumed swing was 11% off. We now
+  restart from an ngspice snapshot (``snsave`` at the settled instant, ``snload`` and
+  ``resume`` in pipe mode), which keeps every internal node and the integration history.
+- After ``snload`` the kick corners were not time steps, and the two signs disagreed by
+  12%. A snapshot keeps the breakpoint table of the settle, and a PWL source only sets its
+  next breakpoint when the time lands on one of its corners. Every kick source now has a
+  corner at an anchor time just after the settled instant, which the settle already holds
+  as a breakpoint, so the resumed run steps onto every kick corner.
+- A cell file was edited between the settle and the restarts, and the resumed probe came
+  back with a swing 5% off. A snapshot restores state by position, so it silently runs
+  another circuit. Fragment includes are now inlined, and the listed cells are copied into
+  the run folder when the estimate starts. The probe check stays as the guard.
+- ``SIGNOFF_HEADER`` holds the path of a header file, not its text, and ``SIGNOFF_SEED`` can
+  be empty. The header is read from the file, and the seed falls back to 1 when the header
+  sets none.
+- ``stop when`` makes ngspice print "tran simulation interrupted", which the log filter
+  took as a failure. The filter now looks for "interrupted due to error".
+- The differential short of the stationary run made the matrix singular with ideal
+  inductors, since a voltage source closed a loop of inductors. A 1 mohm resistor in series
+  with the short removes the loop, and its own noise is never assigned to a source.
+- ``write FILE all`` names vectors ``v(node)`` and ``i(device)`` and leaves blank lines
+  between points. The reader maps them to ``node`` and ``device#branch`` and skips the blank
+  lines.
+- The machine's environment sets ``PDK`` to another kit, so the kit's ``.spiceinit`` loaded
+  no OSDI model. Runs by hand now set ``PDK=ihp-sg13g2`` in their own environment.
+- On the stand-in the tail gate was refused at 1.1 mV. The centre tap falls by about 100 mV
+  when the oscillation starts, and the tail's gate-drain capacitance carries that into the
+  20 pF filter. The refusal is the intended behaviour, and the rig's filter was raised to
+  100 pF.
+- AC-coupled varactor gates move at start-up and come back through their bias resistor and
+  filter slowly (tens of nanoseconds to microseconds). The offset of each gate node from its
+  operating point is reported on stderr but does not refuse the state. The FM gain uses the
+  gate levels measured in its two settles.
