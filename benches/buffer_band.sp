@@ -3,8 +3,8 @@ Vdd vdd 0 {vdd}
 Vpre vdd_pre 0 {vdd}
 
 * TANK STAND-IN
-Vtank_p tank_p 0 dc 0.55 ac 0.5 sin(0.55 0.25 10G)
-Vtank_n tank_n 0 dc 0.55 ac 0.5 180 sin(0.55 -0.25 10G)
+Vtank_p tank_p 0 dc 0.42 ac 0.5 sin(0.42 0.2 10G)
+Vtank_n tank_n 0 dc 0.42 ac 0.5 180 sin(0.42 -0.2 10G)
 Rtank_p tank_p inp 80
 Rtank_n tank_n inn 80
 

@@ -3,13 +3,14 @@ Vdd vdd 0 {vdd}
 Vpre vdd_pre 0 {vdd}
 
 * TANK STAND-IN
-Vtank_p tank_p 0 sin(0.55 0.25 10G)
-Vtank_n tank_n 0 sin(0.55 -0.25 10G)
+Vtank_p tank_p 0 sin(0.42 0.2 10G)
+Vtank_n tank_n 0 sin(0.42 -0.2 10G)
 Rtank_p tank_p inp 80
 Rtank_n tank_n inn 80
 
 * BIAS AND ENABLE
-* tm_en falls at 16 ns. The bias currents come from node 0, so Vpre carries only the four
+* tm_en falls at 14 ns. The clock-gate bias of stage 1 takes several ns to discharge, so the idle
+* current is read 10 ns later. The bias currents come from node 0, so Vpre carries only the four
 * dividers and the converter of the chain.
 Iref_buf 0 iref_buf 40u
 Iref_d1 0 iref_d1 40u
@@ -17,7 +18,7 @@ Iref_d2 0 iref_d2 20u
 Iref_d3 0 iref_d3 20u
 Iref_d4 0 iref_d4 20u
 Iref_conv 0 iref_conv 20u
-Vtm_en tm_en_src 0 pulse({vdd} 0 16n 50p 50p 1 2)
+Vtm_en tm_en_src 0 pulse({vdd} 0 14n 50p 50p 1 2)
 Rtm_en tm_en_src tm_en 1k
 
 * STAGE 4 STAND-IN
@@ -46,7 +47,7 @@ Cchain pclk_chain 0 10f
 .save v(pclk) v(vdd) i(vpre)
 
 .control
-tran 1p 20n 0 3p
+tran 1p 26n 0 3p
 let vmid = 0.5*mean(v(vdd))
 
 * DUTY OVER FOUR PERIODS
@@ -57,7 +58,7 @@ let k = 1
 while k <= periods
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise when v(pclk)=$&vmid rise=$&k td=6n > /dev/null
+  meas tran t_rise when v(pclk)=$&vmid rise=$&k td=4n > /dev/null
   meas tran t_fall when v(pclk)=$&vmid fall=1 td=$&t_rise > /dev/null
   if t_rise > 0 and t_fall > t_rise
     let high_time = high_time + t_fall - t_rise
@@ -68,9 +69,9 @@ end
 let t_start = -1
 let t_end = -1
 let rise_end = periods + 1
-meas tran t_start when v(pclk)=$&vmid rise=1 td=6n > /dev/null
-meas tran t_end when v(pclk)=$&vmid rise=$&rise_end td=6n > /dev/null
-if found = periods and t_start > 0 and t_end > t_start and t_end < 16e-9
+meas tran t_start when v(pclk)=$&vmid rise=1 td=4n > /dev/null
+meas tran t_end when v(pclk)=$&vmid rise=$&rise_end td=4n > /dev/null
+if found = periods and t_start > 0 and t_end > t_start and t_end < 14e-9
   let pclk_duty_pct = 100*high_time/(t_end - t_start)
   echo "pclk_duty_pct = $&pclk_duty_pct"
 else
@@ -79,7 +80,7 @@ end
 
 * IDLE CURRENT
 let i_off = 1
-meas tran i_off avg i(vpre) from=18n to=20n > /dev/null
+meas tran i_off avg i(vpre) from=24n to=26n > /dev/null
 if i_off < 1
   let prescaler_off_ua = -i_off*1e6
   echo "prescaler_off_ua = $&prescaler_off_ua"

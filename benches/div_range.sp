@@ -4,8 +4,8 @@ Vpre vdd_pre 0 {vdd}
 
 * TANK STAND-IN
 .param fin=8.5e9
-Vtank_p tank_p 0 sin(0.55 0.25 {fin})
-Vtank_n tank_n 0 sin(0.55 -0.25 {fin})
+Vtank_p tank_p 0 sin(0.42 0.2 {fin})
+Vtank_n tank_n 0 sin(0.42 -0.2 {fin})
 Rtank_p tank_p inp 80
 Rtank_n tank_n inn 80
 
@@ -35,17 +35,18 @@ Ccount pclk 0 10f
 
 .control
 * LOW END
+* Seven pclk rises at 531 MHz take 13.2 ns after the first, so the run must reach 18 ns.
 set fin_hz = 8.5e9
 alterparam fin = $fin_hz
 reset
-tran 1p 19n 0 3p
+tran 1p 18n 0 3p
 let periods = 6
 let rise_last = periods + 1
 let vmid = 0.5*mean(v(vdd))
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(pclk)=$&vmid rise=1 td=6n > /dev/null
-meas tran t_last when v(pclk)=$&vmid rise=$&rise_last td=6n > /dev/null
+meas tran t_first when v(pclk)=$&vmid rise=1 td=4n > /dev/null
+meas tran t_last when v(pclk)=$&vmid rise=$&rise_last td=4n > /dev/null
 if t_first > 0 and t_last > t_first
   let div_ratio_low = $fin_hz*(t_last - t_first)/periods
   echo "div_ratio_low = $&div_ratio_low"
@@ -57,14 +58,14 @@ end
 set fin_hz = 11.5e9
 alterparam fin = $fin_hz
 reset
-tran 1p 19n 0 3p
+tran 1p 14.5n 0 3p
 let periods = 6
 let rise_last = periods + 1
 let vmid = 0.5*mean(v(vdd))
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(pclk)=$&vmid rise=1 td=6n > /dev/null
-meas tran t_last when v(pclk)=$&vmid rise=$&rise_last td=6n > /dev/null
+meas tran t_first when v(pclk)=$&vmid rise=1 td=4n > /dev/null
+meas tran t_last when v(pclk)=$&vmid rise=$&rise_last td=4n > /dev/null
 if t_first > 0 and t_last > t_first
   let div_ratio_high = $fin_hz*(t_last - t_first)/periods
   echo "div_ratio_high = $&div_ratio_high"

@@ -10,8 +10,8 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
 
 * CONTROLS
-* en rises at 100 ns, after a first window taken with the core disabled.
-Ven en_src 0 pwl(0 0 100n 0 100.1n {vdd})
+* en rises at 84 ns, after a first window taken with the core disabled.
+Ven en_src 0 pwl(0 0 84n 0 84.1n {vdd})
 Ren en_src en 1k
 Vtune vtune_src 0 0.6
 Rtune vtune_src vtune 1k
@@ -22,62 +22,71 @@ Vtm tm_en_src 0 {vdd}
 Rtm tm_en_src tm_en 1k
 
 * MACRO AND LOADS
-Xmacro vdd 0 ibias en vtune band2 band1 band0 outp outn tm_en pclk det_out det_ref oditankvco
+* The macro's two halves are placed here, so that the noise current can reach the tank nodes.
+Xfront vdd 0 ibias en vtune band2 band1 band0 outp outn det_out det_ref
++ idiv1 idiv2 idiv3 idiv4 icnv tkp tkn oditankvco_front
+Xprescaler vdd 0 outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_prescaler
 Cpll_p outp 0 20f
 Cpll_n outn 0 20f
 Cdet_out det_out 0 1p
 Cdet_ref det_ref 0 1p
-Inoise xmacro.xfront.tkp xmacro.xfront.tkn dc 0 trrandom(2 10p 0 {inoise} 0)
+Inoise tkp tkn dc 0 trrandom(2 10p 0 {inoise} 0)
 
 * TESTER
 * Reset pulses before each window, 64 ns windows, seven shift clocks after each.
 Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd}
-+ 130n {vdd} 130.1n 0 131n 0 131.1n {vdd})
++ 104n {vdd} 104.1n 0 105n 0 105.1n {vdd})
 Rrst rst_src tm_rst_n 100
 Vwin win_src 0 pwl(0 0 3n 0 3.1n {vdd} 67n {vdd} 67.1n 0
-+ 133n 0 133.1n {vdd} 197n {vdd} 197.1n 0)
++ 106n 0 106.1n {vdd} 170n {vdd} 170.1n 0)
 Rwin win_src tm_window 100
 Vsclk sclk_src 0 pwl(0 0
-+ 70n 0 70.1n {vdd} 72n {vdd} 72.1n 0 74n 0 74.1n {vdd} 76n {vdd} 76.1n 0
-+ 78n 0 78.1n {vdd} 80n {vdd} 80.1n 0 82n 0 82.1n {vdd} 84n {vdd} 84.1n 0
-+ 86n 0 86.1n {vdd} 88n {vdd} 88.1n 0 90n 0 90.1n {vdd} 92n {vdd} 92.1n 0
-+ 94n 0 94.1n {vdd} 96n {vdd} 96.1n 0
-+ 200n 0 200.1n {vdd} 202n {vdd} 202.1n 0 204n 0 204.1n {vdd} 206n {vdd} 206.1n 0
-+ 208n 0 208.1n {vdd} 210n {vdd} 210.1n 0 212n 0 212.1n {vdd} 214n {vdd} 214.1n 0
-+ 216n 0 216.1n {vdd} 218n {vdd} 218.1n 0 220n 0 220.1n {vdd} 222n {vdd} 222.1n 0
-+ 224n 0 224.1n {vdd} 226n {vdd} 226.1n 0)
++ 68n 0 68.1n {vdd} 69n {vdd} 69.1n 0
++ 70n 0 70.1n {vdd} 71n {vdd} 71.1n 0
++ 72n 0 72.1n {vdd} 73n {vdd} 73.1n 0
++ 74n 0 74.1n {vdd} 75n {vdd} 75.1n 0
++ 76n 0 76.1n {vdd} 77n {vdd} 77.1n 0
++ 78n 0 78.1n {vdd} 79n {vdd} 79.1n 0
++ 80n 0 80.1n {vdd} 81n {vdd} 81.1n 0
++ 176n 0 176.1n {vdd} 177n {vdd} 177.1n 0
++ 178n 0 178.1n {vdd} 179n {vdd} 179.1n 0
++ 180n 0 180.1n {vdd} 181n {vdd} 181.1n 0
++ 182n 0 182.1n {vdd} 183n {vdd} 183.1n 0
++ 184n 0 184.1n {vdd} 185n {vdd} 185.1n 0
++ 186n 0 186.1n {vdd} 187n {vdd} 187.1n 0
++ 188n 0 188.1n {vdd} 189n {vdd} 189.1n 0)
 Rsclk sclk_src tm_sclk 100
 Rsdo tm_sdo 0 100k
 Csdo tm_sdo 0 1p
 
 .control
-save v(xmacro.xfront.tkp) v(xmacro.xfront.tkn) v(pclk) v(tm_sclk) v(tm_sdo) v(xmacro.xfront.xcore.tgate) i(vdd) v(en)
-tran 1p 228n 0 3p
+save v(tkp) v(tkn) v(pclk) v(tm_sclk) v(tm_sdo) v(xfront.xcore.tgate) i(vdd) v(en)
+tran 1p 192n 0 3p
 
 * TANK
-let vd = v(xmacro.xfront.tkp) - v(xmacro.xfront.tkn)
-meas tran swing_final max vd from=180n to=197n
+let vd = v(tkp) - v(tkn)
+meas tran swing_final max vd from=150n to=170n
 let threshold = 0.9 * swing_final
 meas tran t_en when v(en)=0.6 rise=1
-meas tran t_90 when vd=threshold rise=1 td=100n
-meas tran tank_t1 when vd=0 rise=1 td=150n
-meas tran tank_t2 when vd=0 rise=401 td=150n
-let freq = 400 / (tank_t2 - tank_t1)
+meas tran t_90 when vd=threshold rise=1 td=84n
+meas tran tank_t1 when vd=0 rise=1 td=130n
+meas tran tank_t2 when vd=0 rise=361 td=130n
+let freq = 360 / (tank_t2 - tank_t1)
 
 * PCLK
-meas tran pclk_t1 when v(pclk)=0.6 rise=1 td=150n
-meas tran pclk_t2 when v(pclk)=0.6 rise=26 td=150n
-let pclk_freq = 25 / (pclk_t2 - pclk_t1)
-meas tran pclk_off_max max v(pclk) from=10n to=95n
-meas tran pclk_off_min min v(pclk) from=10n to=95n
+meas tran pclk_t1 when v(pclk)=0.6 rise=1 td=130n
+meas tran pclk_t2 when v(pclk)=0.6 rise=21 td=130n
+let pclk_freq = 20 / (pclk_t2 - pclk_t1)
+meas tran pclk_off_max max v(pclk) from=10n to=82n
+meas tran pclk_off_min min v(pclk) from=10n to=82n
 
 * TAIL GATE AT ENABLE
-meas tran tgate_before find v(xmacro.xfront.xcore.tgate) at=99n
-meas tran tgate_low min v(xmacro.xfront.xcore.tgate) from=100n to=130n
-meas tran tgate_high max v(xmacro.xfront.xcore.tgate) from=100n to=130n
+meas tran tgate_before find v(xfront.xcore.tgate) at=83n
+meas tran tgate_low min v(xfront.xcore.tgate) from=84n to=114n
+meas tran tgate_high max v(xfront.xcore.tgate) from=84n to=114n
 
 * SUPPLY
-meas tran supply_current avg i(vdd) from=150n to=197n
+meas tran supply_current avg i(vdd) from=130n to=170n
 
 * SERIAL READOUTS
 * meas is not used here because it prints every result as a figure.

@@ -17,7 +17,7 @@ XMCNV icnv pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; 20 uA, converter 0
 XMDET idet pdiode vdd vdd sg13_lv_pmos w=4u l=1u ng=1       ; 10 uA, detector and replica
 
 * VARACTOR GATE BIAS
-XMVG vgvar pdiode vdd vdd sg13_lv_pmos w=4u l=1u ng=1       ; 10 uA
-XRVG vgvar vgd vss rppd w=0.5u l=96u                        ; 50 kohm, places the C-V step near vtune 0.5 V
-XMVD vgd vgd vss vss sg13_lv_nmos w=2u l=1u ng=1            ; same L as the varactors, so the level tracks their threshold
+XMVG vgvar pdiode vdd vdd sg13_lv_pmos w=8u l=2u ng=2       ; 10 uA, long for flicker on the varactor bias
+XRVG vgvar vgd vss rppd w=0.5u l=106u                       ; 55 kohm, places the C-V step near vtune 0.5 V
+XMVD vgd vgd vss vss sg13_lv_nmos w=8u l=1u ng=2            ; same L as the varactors, so the level tracks their threshold
 .ends

@@ -14,8 +14,8 @@ XMVP vtune gvp vtune vss sg13_lv_nmos w=10u l=1u ng=10  ; inversion mode, 125 to
 XMVN vtune gvn vtune vss sg13_lv_nmos w=10u l=1u ng=10
 XRGP gvp vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
 XRGN gvn vgf vss rppd w=0.5u l=9.6u
-XRVF vgvar vgf vss rppd w=0.5u l=760u                   ; 400 kohm with 30 pF, corner near 13 kHz
-XCVF vgf vss cap_cmim w=141u l=141u
+XRVF vgvar vgf vss rppd w=0.5u l=1520u                  ; 800 kohm with 40 pF, corner near 5 kHz for FM noise at 100 kHz
+XCVF vgf vss cap_cmim w=163u l=163u
 
 * BAND BANK
 XBI0 band0 bn0 vdd vss inv_core
@@ -47,6 +47,7 @@ XIE2 en_n en_b vdd vss inv_drive
 XMEN ct en_n dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28     ; 30 mV at 2.8 mA
 XMST dummy en_b dtail vdd sg13_lv_pmos w=80u l=0.13u ng=8    ; carries the tail while en is low
 XMDUM dummy dummy vss vss sg13_lv_nmos w=280u l=0.13u ng=56  ; holds the tail drain near the running ct
+XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, keeps ct near its running level while disabled
 
 * CENTRE TAP
 XCCT ct vss cap_cmim w=63u l=63u                        ; 6 pF, common-mode resonance near 14 GHz, no squegging

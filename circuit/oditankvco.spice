@@ -4,15 +4,18 @@
 .subckt oditankvco vdd vss ibias en vtune band2 band1 band0 outp outn tm_en pclk det_out det_ref
 Xfront vdd vss ibias en vtune band2 band1 band0 outp outn det_out det_ref
 + idiv1 idiv2 idiv3 idiv4 icnv tkp tkn oditankvco_front
+Xprescaler vdd vss outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_prescaler
+.ends
 
-* PRESCALER
+* Four dividers and the converter, loaded with their wires.
+.subckt oditankvco_prescaler vdd vss outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv
 Xdiv1 vdd vss outp outn d1p d1n idiv1 tm_en cml_div2_first
 Xdiv2 vdd vss d1p d1n d2p d2n idiv2 tm_en cml_div2
 Xdiv3 vdd vss d2p d2n d3p d3n idiv3 tm_en cml_div2
 Xdiv4 vdd vss d3p d3n d4p d4n idiv4 tm_en cml_div2
 Xcnv vdd vss d4p d4n pclk icnv tm_en cml2cmos
 
-* PRESCALER WIRE LOADS
+* WIRE LOADS
 Cw_d1p d1p vss 4f
 Cw_d1n d1n vss 4f
 Cw_d2p d2p vss 4f

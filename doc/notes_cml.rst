@@ -1,150 +1,137 @@
-CML buffer, prescaler divider and converter: failures met
-=========================================================
+CML buffer, prescaler and converter
+===================================
 
-The buffer is an AC-coupled NMOS pair with rppd loads and a 3.0 mA tail.
-The prescaler is a chain of DC-coupled master-slave dividers built from
-CML latches on mirrored tails. Stage 1 is its own cell (cml_div2_first,
-2.0 mA from a 40 uA iref), and stages 2 to 4 use cml_div2 (1.0 mA each
-from 20 uA). The converter is a mirror-loaded amplifier followed by three
-inverters. The failures below were met in transient and AC runs of the
-block benches, and each section gives the cause and what was done about
-it.
+Design
+------
 
-Buffer gain is capped by the input capacitance
-----------------------------------------------
+The buffer is an AC-coupled NMOS pair (16 um) with 150 ohm rppd loads and
+a 4.0 mA tail. Its 50 fF coupling caps hold the tank load at 19.8 fF a
+side at typical. Stage 1 (cml_div2_first) is a master-slave divider with
+no tail. Its clock transistors have their sources on vss and AC-coupled
+gates biased as mirrors of a reference diode, with 18 um on clkp and 6 um
+on clkn, so with no clock the master tracks and the slave holds. Stages 2
+to 4 use cml_div2, DC-coupled CML latches on mirrored tails (0.5 mA a
+latch from 20 uA) with 1.25 kohm loads. The converter is a mirror-loaded
+amplifier followed by three inverters.
 
-The first buffer (24 um pair, 37 fF coupling caps) loaded the tank with
-21 fF a side. The kit's lv NMOS has a gate-drain capacitance of about
-0.6 fF/um, half of its total gate capacitance, so the pair has an fT of
-only about 47 GHz at 55 uA/um with overlap counted. With the tank load
-held near 11 fF, the transconductance seen from the tank cannot exceed
-about 2 pi fT times that capacitance, and the 17 GHz bandwidth into
-20 fF and a divider input limits the load to about 280 ohm. We sized the
-pair at 12 um behind 19 fF, which gives -5.1 dB at 10 GHz. With the
-present tank (0.25 V peak a side) it gives 0.25 V single-ended peak to
-peak at typical instead of 0.4 V. This is not fixed.
+=================  ==========  ========================
+block              iref        supply current at tt
+=================  ==========  ========================
+cml_buffer         40 uA       about 3.7 mA
+cml_div2_first     40 uA       about 2.0 mA
+cml_div2 (each)    20 uA       about 0.8 mA
+cml2cmos           20 uA       about 0.5 mA
+=================  ==========  ========================
 
-A symmetric divider stays balanced
-----------------------------------
-
-With equal devices on both sides, the divider stayed at its balanced
-operating point through the whole transient even with a clock, because
-ngspice devices are silent and nothing breaks the symmetry. The built-in
-offset of the master track pair (5.6u against 4u in stage 1, 3.5u against
-2.5u in stages 2 to 4) now breaks it. The static bench also
-applies a 100 ps, 40 mV tank step at 1 ns, so that a balanced operating
-point cannot pass for a static divider.
-
-Three stacked devices do not fit at the slow corner
----------------------------------------------------
-
-At 1.08 V, ss and -20 C, the data pair needs 0.75 to 0.8 V of VGS at a
-useful current density, and the load drop takes another 0.2 V. The tail
-nodes then sit at 0.05 to 0.1 V, the tails run in triode and the
-latches lose current. We tried an AC-coupled clock into mirror-biased
-clock transistors with grounded sources, which removes one level. That
-divider works only near twice its self-oscillation frequency and passes
-the clock through at low input frequencies, so stages 2 to 4 failed, and
-we went back to the DC-coupled cell. This is not fixed. The slow corner
-gives no pclk at 8.5 or 11.5 GHz, and the fast corner divides wrongly,
-with the present cells.
-
-Hold strength against top frequency
------------------------------------
-
-A latch with a 4 um hold pair and 1.1 kohm loads has a hold loop gain of
-about 1.3. Stage 1 then divides up to 11.5 GHz at typical, but stage 2
-passes its clock through instead of dividing. With a 5 um hold pair and
-1.25 kohm loads, every stage divides statically down to 1 GHz, but
-stage 1 stops near 9 GHz. cml_div2 keeps the stronger latch for
-stages 2 to 4, and stage 1 moved to its own cell with 2.0 mA.
-
-The offset does not stop free-running at typical and fast
----------------------------------------------------------
-
-The unequal track pair (2.5 um against 3.5 um, about 50 mV) keeps stage 1
-static at the slow corner only. At typical and fast it free-runs near
-4 GHz with a silent tank (159 and 168 crossings in 20 ns). Skewing the
-slave's clock pair toward hold as well (6 um against 4 um) still gave
-140 crossings, so that change was dropped. Stage 1 now carries the
-offset in its clock pairs instead (below).
-
-Converter idle current
-----------------------
-
-The first converter pulled its amplifier output low while disabled and
-drew 150 uA. The disabled dividers hold their outputs at vdd, so both
-input transistors were on and carried current from the mirror diode into
-the pull-down. The output is now pulled up instead, and a third inverter
-keeps pclk at 0. The idle current of the four dividers and the converter
-is 9.5 uA at typical and 25.6 uA at fast.
-
-Stage 1 needs its own cell
---------------------------
-
-The tank now gives 0.25 to 0.4 V peak a side, and the benches drive the
-buffer with the lower figure (0.25 V peak a side at 0.55 V common mode,
-80 ohm). Stage 1 was given 1 mA a latch, a 5.6u/4u track pair and 8u hold
-pairs. At 610 ohm loads it divides at 8.5 and 11.5 GHz at typical, but its
-output at 8.5 GHz is only 0.24 V peak to peak, and stage 2 then free-runs
-near 2.8 GHz instead of dividing. The same cell at half current does not
-toggle as stage 2 at all, so the stage 1 sizing cannot serve the whole
-chain and stages 2 to 4 keep the earlier cml_div2 with its 1.25 kohm loads.
-Stages 3 and 4 free-run at 16 and 12 uA, so all three run from 20 uA.
-
-The stage 1 tails are twice as wide as before at the same ratio (5 uA/um),
-because the buffer output sits near 0.83 V at typical and the tail node
-then reaches only 0.08 V.
-
-A steering offset holds stage 1, but costs speed
-------------------------------------------------
-
-The clock pairs of stage 1 are now unequal (8u on clkp, 4u on clkn). With no
-clock the master tracks and the slave holds, so the ring is open. The static
-bench gives 0 crossings with this offset at every corner. The offset and
-the load fight each other. At 780 ohm loads the chain divides by 16 at
-11.5 GHz at typical, but stage 1 free-runs near 4.2 GHz with a silent tank,
-with a 1.3:1 and with a 2:1 clock pair. At 690 ohm and 2:1 the stage is
-static, but its output at 11.5 GHz falls to 0.13 V peak to peak and
-stage 2 free-runs. The cell keeps 690 ohm and 2:1, because a dead core must
-never give a count. This is not fixed. Stage 2 needs to divide from about
-0.13 V peak to peak at 5.75 GHz, or stage 1 needs more swing without more
-loop gain.
-
-AC-coupled clock pairs were tried in stage 1 with the offset made by the
-gate bias resistors. The coupling cap divides against two clock gates, so
-the gates saw about half the buffer swing, and an offset large enough to
-hold the stage (about 100 mV) was then larger than the clock. A two-level
-latch with clocked tails had the same problem. Both were dropped.
+The four dividers and the converter draw 4.9 mA together at typical, so
+the buffer and prescaler take about 8.6 mA. With tm_en low the prescaler
+draws 2.0 uA at typical, 1.7 uA at slow and 18.9 uA at fast.
 
 Results
 -------
 
-Figures of the present cut, with a 0.25 V peak tank a side.
+The benches drive the buffer with 0.2 V peak a side at 0.42 V common mode
+through 80 ohm a side.
 
-========================  ========  ========  ========
-figure                    tt        slow      fast
-========================  ========  ========  ========
-div_static_toggles        0         0         0
-div_ratio_low (8.5 GHz)   15.999    no pclk   4.469
-div_ratio_high (11.5 GHz) 7.883     no pclk   no pclk
-buffer_swing_vpp (V)      0.254     0.270     0.214
-buffer_bw_ghz             15.5      14.0      17.2
-buffer_cin_ff             11.3      11.7      10.7
-pclk_duty_pct             52.4      53.7      51.0
-prescaler_off_ua          13.7      15.4      33.7
-========================  ========  ========  ========
+=========================  ========  ========  ========
+figure                     tt        slow      fast
+=========================  ========  ========  ========
+div_ratio_low (8.5 GHz)    15.999    no pclk   6.34
+div_ratio_high (11.5 GHz)  15.995    no pclk   9.82
+div_static_toggles         99        162       104
+stage 1 toggles            0         85        0
+stage 2 toggles            79        63        86
+pclk toggles               20        14        18
+div_static_vdiff_mv        61        63        66
+buffer_bw_ghz              17.6      15.7      20.1
+buffer_gain_10g_db         -3.3      -2.9      -4.6
+buffer_cin_ff              19.8      20.1      19.0
+buffer_swing_vpp (V)       0.245     0.257     0.211
+pclk_duty_pct              52.4      53.7      51.0
+prescaler_off_ua           2.0       1.7       18.9
+=========================  ========  ========  ========
 
-The buffer was not changed and still gives about half the architecture's
-0.4 V. It has no 2x margin over what stage 2 and 3 of the chain need, and
-the slow corner still fails at both ends of the range.
+One corner takes about 20 s of CPU for div_range, 6 to 11 s for
+div_static, 5 s for buffer_band and 21 s for cml2cmos_duty.
+
+Failures met
+------------
+
+No pclk at 8.5 GHz
+~~~~~~~~~~~~~~~~~~
+
+The chain divided correctly at 8.5 GHz at typical, as a probe of every
+stage output showed. The bench asked for seven pclk rises after 6 ns in a
+19 ns run, which needs 19.2 ns at 531 MHz. The measure now starts at 4 ns
+and the low-end run lasts 18 ns.
+
+Idle current
+~~~~~~~~~~~~
+
+The 107 uA came from the bench. It was read 2 ns after tm_en fell, while
+the stage 1 clock-gate bias (20 kohm against about 200 fF) was still
+discharging. A run with tm_en low from the start draws 0.3 uA. The bench
+now reads the current 10 ns after tm_en falls.
+
+Buffer tank load
+~~~~~~~~~~~~~~~~
+
+Smaller coupling caps alone (49 fF with the 20 um pair) brought the load
+to 20 fF but lost 11.5 GHz at typical, because the buffer swing fell to
+0.23 V. The pair was narrowed to 16 um, so the gate takes a larger share
+of the coupled swing, and the loads were raised to 150 ohm to get the
+swing back. The Miller capacitance then rises with the gain, so the caps
+were set at 5.7 um to stay under 20 fF at typical. The slow corner gives
+20.1 fF.
+
+Silent tank
+~~~~~~~~~~~
+
+The static bench now runs the whole chain and counts crossings of
+stage 1, stage 2 and pclk, and the row figure is their sum. With a silent
+tank stage 1 settles at about 60 mV, which is the offset of its master
+track pair carried round the ring rather than a latched state. Every
+cml_div2 free-runs near 3 GHz from such a level. Scratch runs at typical
+gave these results:
+
+- Stage 2 to 4 hold still only when the static level at the input of
+  stage 2 is about 0.25 V or more. A stage with its clock pair fully
+  steered then latches at full swing and holds the next stage.
+- A 3:1 clock-pair width ratio in cml_div2 did not stop free-running, and
+  the stage output fell to 0.4 V peak to peak, so stage 3 passed its clock
+  through. Ratios of 1.5:1 and 2:1 kept stage 2 static on 60 mV of the
+  right polarity, but stage 3 still free-ran from the 60 mV that stage 2
+  then held.
+- A constant bleed current on the track node of the master and the hold
+  node of the slave made the free-running larger.
+- Wider hold pairs or narrower slave track pairs in stage 1 left its
+  static level near 60 mV.
+- A stronger master track offset in stage 1 raises the static level
+  (4 um against 10 um gives 190 mV, 3 um against 12 um gives 275 mV). With
+  3u/12u and a 2:1 cml_div2 clock pair favouring clkn, the whole chain
+  was static, but the offset also stays on the output while it divides,
+  so its output no longer crossed zero and nothing divided at 8.5 or
+  11.5 GHz.
+
+None of these went into the cells. A static level from a latched state
+rather than from an offset, which would not appear while the stage
+divides, is the open route.
+
+Still failing
+-------------
+
+- div_static fails at every corner, because stage 2 free-runs.
+- Stage 1 free-runs with a silent tank at slow.
+- The slow corner gives no pclk at either end with the present buffer.
+  The earlier buffer divided at 11.5 GHz at slow, and the cause has not
+  been traced.
+- The fast corner divides wrongly at both ends.
+- The buffer loads the tank with 20.1 fF a side at slow.
 
 Bench measures
 --------------
 
 A failed ngspice measure keeps its old value, so every measure is preset
-to an impossible value and checked before a figure is printed. Vectors
-made with let before a tran belong to an older plot and cannot be read
-after it, so the benches compute their thresholds after each run. This
-ngspice build has neither sgn nor sum, so the crossing count uses a
+to an impossible value and checked before a figure is printed. This
+ngspice build has neither sgn nor sum, so the crossing counts use a
 normalised sign and the mean.
