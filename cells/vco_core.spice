@@ -45,12 +45,13 @@ XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for fli
 XIE1 en en_n vdd vss inv_drive
 XIE2 en_n en_b vdd vss inv_drive
 XMEN ct en_n dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28     ; 30 mV at 2.8 mA
-XMST dummy en_b dtail vdd sg13_lv_pmos w=80u l=0.13u ng=8    ; carries the tail while en is low
-XMDUM dummy dummy vss vss sg13_lv_nmos w=280u l=0.13u ng=56  ; holds the tail drain near the running ct
+XMST dummy en_b dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28   ; matches the enable switch, so the tail drain stays put
+XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the running ct at 2.8 mA
 XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, keeps ct near its running level while disabled
 
 * CENTRE TAP
-XCCT ct vss cap_cmim w=63u l=63u                        ; 6 pF, common-mode resonance near 14 GHz, no squegging
+XCCT ctr vss cap_cmim w=63u l=63u                       ; 6 pF, common-mode resonance near 14 GHz
+XRCT ct ctr vss rppd w=20u l=1.5u                       ; 20 ohm damps the envelope loop through the centre tap
 .ends
 
 .subckt band_unit tkp tkn on off vss
