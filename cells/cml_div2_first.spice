@@ -14,8 +14,9 @@ XC1 bias_p clkp cap_cmim w=10u l=10u                         ; about 150 fF, fou
 XC2 bias_n clkn cap_cmim w=7.1u l=7.1u                       ; about 76 fF for 16 um of gate
 
 * MASTER LATCH
-* The clock transistors on clkp are twice as wide as those on clkn. With no clock the master tracks and
-* the slave holds, so the ring is open and the stage stays static on a silent tank.
+* The clock transistors on clkp are three times as wide as those on clkn, so with no clock the master
+* mostly tracks and the slave mostly holds. The ring stays closed through the weaker pairs, and the stage
+* settles at its track-pair offset (about 60 mV) rather than at a latched level.
 XM7 track_m bias_p vss vss sg13_lv_nmos w=18u l=0.13u ng=4   ; 0.72 mA at the bias point
 XM8 hold_m bias_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2     ; 0.24 mA
 * The 8u side sets the state the divider holds and breaks the symmetry of the netlist.

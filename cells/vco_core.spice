@@ -50,8 +50,7 @@ XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the runn
 XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, keeps ct near its running level while disabled
 
 * CENTRE TAP
-XCCT ctr vss cap_cmim w=63u l=63u                       ; 6 pF, common-mode resonance near 14 GHz
-XRCT ct ctr vss rppd w=20u l=1.5u                       ; 20 ohm damps the envelope loop through the centre tap
+XCCT ct vss cap_cmim w=36u l=36u                        ; 2 pF, 4 ohm near 2f0; 6 pF or more lets the envelope squeg
 .ends
 
 .subckt band_unit tkp tkn on off vss

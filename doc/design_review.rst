@@ -82,7 +82,7 @@ First review
    * - 8
      - The centre tap takes about 6 ns to charge with 20 pF at 2 mA, not 3 ns.
      - low
-     - The centre-tap capacitor is now 6 pF (finding 9).
+     - The centre-tap capacitor is now 2 pF (finding 10).
      - ``whole.startup_ns``
    * - 9
      - The plan's CML buffer into stage 1 at 1.08 V was marked sound. Block runs show the
@@ -146,10 +146,11 @@ Found in design
      - Covered by
    * - 10
      - With 20 pF at the centre tap, the envelope squegs between 0.51 and 0.64 V with a
-       period near 6 ns, which the estimator's settle check refuses.
+       period near 6 ns, and with 6 pF it still swings at about 770 MHz at slow on band 0.
      - high
-     - 6 pF at the centre tap settles within 10 ns and puts the common-mode resonance with
-       the coil near 14 GHz, below 2f0.
+     - 2 pF at the centre tap, with no series resistor, settles within 12 ns at slow on
+       band 0 and is about 4 ohm at 2f0. A damping resistor settled it too but let the tail
+       noise through.
      - the estimator's envelope check in every phase-noise bench
    * - 11
      - At 1.08 V the PMOS branch that feeds the varactor gate bias runs out of headroom
@@ -157,3 +158,9 @@ Found in design
      - medium
      - Still open.
      - ``tuning`` at slow
+   * - 12
+     - The tank settles in one of two amplitude states, 0.35 to 0.5 V or 0.65 to 0.8 V peak
+       differential, depending on its history.
+     - high
+     - Still open.
+     - ``tuning`` prints each code's swing

@@ -51,8 +51,8 @@ pclk_duty_pct              52.4      53.7      51.0
 prescaler_off_ua           2.0       1.7       18.9
 =========================  ========  ========  ========
 
-One corner takes about 20 s of CPU for div_range, 6 to 11 s for
-div_static, 5 s for buffer_band and 21 s for cml2cmos_duty.
+One corner takes about 16 to 19 s of CPU for div_range, 5 to 7 s for
+div_static, 5 s for buffer_band and 16 s for cml2cmos_duty.
 
 Failures met
 ------------
@@ -87,35 +87,47 @@ were set at 5.7 um to stay under 20 fF at typical. The slow corner gives
 Silent tank
 ~~~~~~~~~~~
 
-The static bench now runs the whole chain and counts crossings of
-stage 1, stage 2 and pclk, and the row figure is their sum. With a silent
-tank stage 1 settles at about 60 mV, which is the offset of its master
-track pair carried round the ring rather than a latched state. Every
-cml_div2 free-runs near 3 GHz from such a level. Scratch runs at typical
-gave these results:
+The static bench runs the whole chain and counts crossings of stage 1,
+stage 2 and pclk, and the row figure is their sum. With a silent tank
+stage 1 settles at about 60 mV. This is the offset of its master track
+pair carried round the ring, because at DC the inverting ring through the
+master outweighs the positive feedback of the slave hold pair, so the
+balanced point is stable. Every cml_div2 free-runs near 3 GHz from such a
+level. Stages 2 to 4 hold still only when the static level at the input
+of stage 2 is about 0.25 V or more, since a fully steered clock pair then
+opens their rings.
 
-- Stage 2 to 4 hold still only when the static level at the input of
-  stage 2 is about 0.25 V or more. A stage with its clock pair fully
-  steered then latches at full swing and holds the next stage.
-- A 3:1 clock-pair width ratio in cml_div2 did not stop free-running, and
-  the stage output fell to 0.4 V peak to peak, so stage 3 passed its clock
-  through. Ratios of 1.5:1 and 2:1 kept stage 2 static on 60 mV of the
-  right polarity, but stage 3 still free-ran from the 60 mV that stage 2
-  then held.
-- A constant bleed current on the track node of the master and the hold
-  node of the slave made the free-running larger.
-- Wider hold pairs or narrower slave track pairs in stage 1 left its
-  static level near 60 mV.
-- A stronger master track offset in stage 1 raises the static level
-  (4 um against 10 um gives 190 mV, 3 um against 12 um gives 275 mV). With
-  3u/12u and a 2:1 cml_div2 clock pair favouring clkn, the whole chain
-  was static, but the offset also stays on the output while it divides,
-  so its output no longer crossed zero and nothing divided at 8.5 or
-  11.5 GHz.
+These changes were run at typical and none went into the cells:
 
-None of these went into the cells. A static level from a latched state
-rather than from an offset, which would not appear while the stage
-divides, is the open route.
+- A clock-pair width ratio of 1.5:1 to 3:1 in cml_div2, with either
+  direction of its master track offset. Stages 2 to 4 still free-ran.
+- Wider hold pairs, narrower slave track pairs or a bleed current in
+  stage 1. The static level stayed near 60 mV.
+- A stronger master track offset in stage 1 (3 um against 12 um gives
+  275 mV). The chain was static, but the offset stays on the output while
+  it divides, so nothing divided at 8.5 or 11.5 GHz.
+- A lower DC bias on the clkn gates of stage 1, set by a resistor from
+  bias_n to vss (0.64 to 0.94 of the diode voltage), with clkn devices of
+  6 to 36 um. Each setting either latched at 0.2 to 0.5 V and then never
+  divided, because the 0.12 V peak clock cannot flip the holding slave, or
+  stayed at 50 to 90 mV. Between the two lies a range that neither latches
+  nor divides at 11.5 GHz.
+- Clock devices at half the density (36 um on clkp). The extra gate load
+  on the buffer lost 11.5 GHz.
+- AC coupling from the stage output to the master track pair (about 75 fF,
+  with 40 kohm to the output common mode). This opens the ring at DC, and
+  the whole chain was static with stage 1 latched at 0.51 V. The stage then
+  never starts, because the master gets no DC input, its own offset agrees
+  with the held slave and the clock has nothing to flip. A half or a third
+  of the DC path restored gave only 0.10 to 0.23 V, and the added output
+  load lost 11.5 GHz.
+
+A latched static state needs a weak slave track pair without a clock and
+a strong one with it, and 0.12 V peak at the stage 1 clock gates leaves no
+margin for both. Two routes remain open. One is a larger clock at stage 1,
+which needs a change to the frozen buffer. The other is a clock-activity
+detector (a rectifier on the clock gates) that lowers the clkn bias only
+when the tank is silent.
 
 Still failing
 -------------
@@ -123,8 +135,6 @@ Still failing
 - div_static fails at every corner, because stage 2 free-runs.
 - Stage 1 free-runs with a silent tank at slow.
 - The slow corner gives no pclk at either end with the present buffer.
-  The earlier buffer divided at 11.5 GHz at slow, and the cause has not
-  been traced.
 - The fast corner divides wrongly at both ends.
 - The buffer loads the tank with 20.1 fF a side at slow.
 
