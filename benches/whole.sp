@@ -74,9 +74,11 @@ meas tran tank_t2 when vd=0 rise=361 td=130n
 let freq = 360 / (tank_t2 - tank_t1)
 
 * PCLK
+* pclk may be missing where the prescaler fails, so its measures start from 0 and are checked below.
+let pclk_t1 = 0
+let pclk_t2 = 0
 meas tran pclk_t1 when v(pclk)=0.6 rise=1 td=130n
 meas tran pclk_t2 when v(pclk)=0.6 rise=21 td=130n
-let pclk_freq = 20 / (pclk_t2 - pclk_t1)
 meas tran pclk_off_max max v(pclk) from=10n to=82n
 meas tran pclk_off_min min v(pclk) from=10n to=82n
 
@@ -132,14 +134,18 @@ if swing_final < 0.15
   echo "error: final swing under 0.15 V peak differential"
 else
   let freq_ghz = freq / 1e9
-  let divide_ratio = freq / pclk_freq
   let startup_ns = (t_90 - t_en) * 1e9
   let tail_step_mv = 1000 * max(abs(tgate_low - tgate_before), abs(tgate_high - tgate_before))
   let power_mw = -1000 * supply_current * @vdd[dc]
   let swing_vpk = swing_final
   let pclk_idle_swing = pclk_off_max - pclk_off_min
   echo "freq_ghz = $&freq_ghz"
-  echo "divide_ratio = $&divide_ratio"
+  if pclk_t1 > 0 and pclk_t2 > pclk_t1
+    let divide_ratio = freq * (pclk_t2 - pclk_t1) / 20
+    echo "divide_ratio = $&divide_ratio"
+  else
+    echo "no pclk after enable, so divide_ratio is withheld"
+  end
   echo "startup_ns = $&startup_ns"
   echo "swing_vpk = $&swing_vpk"
   echo "tail_step_mv = $&tail_step_mv"
@@ -154,7 +160,7 @@ else
     echo "count = $&count"
     echo "count_error = $&count_error"
   else
-    echo "error: tm_sdo did not resolve to clean levels"
+    echo "tm_sdo did not resolve to clean levels, so the counts are withheld"
   end
 end
 .endc

@@ -50,7 +50,30 @@ falling edges, so seven falling edges give the count MSB first.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads, read from `signoff run
+signoff/oditankvco.toml` (the run CI makes), at the corner named. Phase noise is an
+estimate. The specification's limit is in the second column, and open rows stand in
+signoff/pending.
+
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.88 | 9.76 | 10.02 | whole |
+| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.02 to 11.06 | 8.86 to 11.00 | 9.20 to 11.08 | tuning |
+| share of 9.6 to 10.4 GHz covered (%) | 100 | 93.3 | 92.9 | 93.9 | tuning |
+| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -108.7 / -107.3 / -105.6 | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
+| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -80.1 / -85.8 / -81.4 | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
+| start-up, enable to 90% of the swing (ns) | 20 at slow | 4.5 | 4.6 | 4.1 | whole |
+| swing (V peak differential) | | 0.40 | 0.35 | 0.42 | whole |
+| divide ratio | 15.98 to 16.02 | 16.00 | no pclk | 11.66 | whole |
+| count error (counts) | 1 | 0.53 | 39 | 4.9 | whole |
+| supply power (mW) | 24 at tt | 14.6 | 10.2 | 18.9 | whole |
+| detector line error (%) | 10 | 5.8 | 18.2 | 18.1 | detector |
+| tail gate settling from power-up (us) | 100 | 46.8 | 60.0 | 36.1 | bias |
+| counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (Icarus) |
+| counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
+
+The slow and fast phase-noise runs stop because the tank does not hold one amplitude state
+there, and the prescaler does not divide at slow. The design notes give the causes.
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure combines an impulse sensitivity from charge kicks at
