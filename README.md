@@ -89,6 +89,9 @@ modulation from the varactor gate bias.
 | `make bench BENCH=tuning CORNER=slow` | one bench at one corner |
 | `make pending` | the open items |
 
+A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 23 minutes on 8 cores
+and 99 CPU minutes, so it also fits a 2-core machine's 120-minute limit.
+
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, Icarus
 Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
