@@ -34,37 +34,5 @@ ctm_sclk tm_sclk 0 10f
 * tm_rst_n must be pulsed low after time 0 and before every window. A reset held
 * low from time 0 gives no negedge in Icarus, and the unknown registers then read
 * as 0 through the dac_bridge.
-* The lines below go in the deck's .control block after tran, with v(tm_sclk)
-* and v(tm_sdo) saved. They sample v(tm_sdo) at falling tm_sclk edges number
-* first_fall to first_fall + 6 and print the count only when all seven samples
-* are clean levels. meas is avoided because it prints each result as a figure.
-*
-*   let first_fall = 1
-*   let points = length(v(tm_sclk))
-*   let sclk_high = v(tm_sclk) gt tm_half_supply
-*   let falls = sclk_high[0,points-2] * (1 - sclk_high[1,points-1])
-*   let rank = floor(avg(falls) * (vector(points-1) + 1) + 0.5)
-*   let sdo = v(tm_sdo)[1,points-1]
-*   let count = 0
-*   let clean = 1
-*   let edge = first_fall
-*   while edge < first_fall + 7
-*     let pick = falls * (rank eq edge)
-*     let level = mean(pick * sdo) * (points - 1)
-*     if abs(mean(pick) * (points - 1) - 1) > 0.01
-*       let clean = 0
-*     end
-*     if level > 1.6 * tm_half_supply
-*       let count = 2 * count + 1
-*     else
-*       if level < 0.4 * tm_half_supply and level > -0.4 * tm_half_supply
-*         let count = 2 * count
-*       else
-*         let clean = 0
-*       end
-*     end
-*     let edge = edge + 1
-*   end
-*   if clean = 1
-*     echo "count = $&count"
-*   end
+* The readout is decoded in the deck's .control block by sampling v(tm_sdo) at falling
+* tm_sclk edges, as benches/whole.sp and benches/cosim_check.sp do.

@@ -1,7 +1,8 @@
 tuning curves over band code and vtune
 .include $ROOT/circuit/oditankvco.spice
 .option method=gear reltol=1e-4
-* Tank noise current 4kT/Rp for about 300 ohm differential, as .noise gives for the loaded tank, in 10 ps steps.
+* Tank noise current, 4kT/Rp in 10 ps steps for 300 ohm differential, the band 0 end of the tank
+* resistance that the loopgain bench reads (about 170 ohm on band 7 gives a larger current).
 .param inoise=1.66u
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
@@ -14,19 +15,8 @@ Vb2 band2 0 0
 Vb1 band1 0 0
 Vb0 band0 0 0
 Vtm tm_en 0 0
-* FRONT END AND THE FIRST DIVIDER AS THE BUFFER'S LOAD
-Xfront vdd 0 ibias en vtune band2 band1 band0 outp outn det_out det_ref
-+ idiv1 idiv2 idiv3 idiv4 icnv tkp tkn oditankvco_front
-Xdiv1 vdd 0 outp outn d1p d1n idiv1 tm_en cml_div2_first
-Cpll_p outp 0 20f
-Cpll_n outn 0 20f
-Cdet_out det_out 0 1p
-Cdet_ref det_ref 0 1p
-* The other prescaler branches are left out, each into a load near its running voltage.
-Rdiv2 idiv2 0 30k
-Rdiv3 idiv3 0 30k
-Rdiv4 idiv4 0 30k
-Rcnv icnv 0 30k
+* FRONT END AND LOADS
+.include $ROOT/benches/front_loads.inc
 Inoise tkp tkn dc 0 trrandom(2 10p 0 {inoise} 0)
 .tran 1p 46n 0 3p
 .control

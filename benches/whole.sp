@@ -2,7 +2,8 @@ whole circuit from enable with the test-mode counter
 .include $ROOT/circuit/oditankvco.spice
 .include $ROOT/benches/counter_cosim.inc
 .option method=gear reltol=1e-4
-* Tank noise current 4kT/Rp for about 300 ohm differential, as .noise gives for the loaded tank, in 10 ps steps.
+* Tank noise current, 4kT/Rp in 10 ps steps for 300 ohm differential, the band 0 end of the tank
+* resistance that the loopgain bench reads (about 170 ohm on band 7 gives a larger current).
 .param inoise=1.66u
 
 * SUPPLY AND BIAS
@@ -64,10 +65,11 @@ save v(tkp) v(tkn) v(pclk) v(tm_sclk) v(tm_sdo) v(xfront.xcore.tgate) i(vdd) v(e
 tran 1p 192n 0 3p
 
 * TANK
+let half = tm_half_supply
 let vd = v(tkp) - v(tkn)
 meas tran swing_final max vd from=150n to=170n
 let threshold = 0.9 * swing_final
-meas tran t_en when v(en)=0.6 rise=1
+meas tran t_en when v(en)=$&half rise=1
 meas tran t_90 when vd=threshold rise=1 td=84n
 meas tran tank_t1 when vd=0 rise=1 td=130n
 meas tran tank_t2 when vd=0 rise=361 td=130n
@@ -77,8 +79,8 @@ let freq = 360 / (tank_t2 - tank_t1)
 * pclk may be missing where the prescaler fails, so its measures start from 0 and are checked below.
 let pclk_t1 = 0
 let pclk_t2 = 0
-meas tran pclk_t1 when v(pclk)=0.6 rise=1 td=130n
-meas tran pclk_t2 when v(pclk)=0.6 rise=21 td=130n
+meas tran pclk_t1 when v(pclk)=$&half rise=1 td=130n
+meas tran pclk_t2 when v(pclk)=$&half rise=21 td=130n
 meas tran pclk_off_max max v(pclk) from=10n to=82n
 meas tran pclk_off_min min v(pclk) from=10n to=82n
 
@@ -92,7 +94,6 @@ meas tran supply_current avg i(vdd) from=130n to=170n
 
 * SERIAL READOUTS
 * meas is not used here because it prints every result as a figure.
-let half = @vdd[dc] / 2
 let points = length(v(tm_sclk))
 let sclk_high = v(tm_sclk) gt half
 let falls = sclk_high[0,points-2] * (1 - sclk_high[1,points-1])

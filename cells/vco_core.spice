@@ -1,6 +1,6 @@
 .subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
 * CROSS-COUPLED PAIR
-XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm at 1.4 mA, loop gain above 2 on band 7
+XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm at 1.4 mA, loop gain 1.6 on band 7
 XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * FIXED TANK TRIM
@@ -10,7 +10,7 @@ XCFN tkn vss cap_cmim w=13u l=13u
 * VARACTORS
 XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
 XCVN tkn gvn cap_cmim w=21u l=21u
-XMVP vtune gvp vtune vss sg13_lv_nmos w=10u l=1u ng=10  ; inversion mode, 125 to 20 fF a side, about 1.5 band steps
+XMVP vtune gvp vtune vss sg13_lv_nmos w=10u l=1u ng=10  ; inversion mode, 125 to 20 fF a side
 XMVN vtune gvn vtune vss sg13_lv_nmos w=10u l=1u ng=10
 XRGP gvp vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
 XRGN gvn vgf vss rppd w=0.5u l=9.6u
@@ -44,7 +44,7 @@ XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for fli
 * ENABLE STEERING
 XIE1 en en_n vdd vss inv_drive
 XIE2 en_n en_b vdd vss inv_drive
-XMEN ct en_n dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28     ; 30 mV at 2.8 mA
+XMEN ct en_n dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28     ; drops about 0.27 V, since its gate drive is only the tail drain
 XMST dummy en_b dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28   ; matches the enable switch, so the tail drain stays put
 XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the running ct at 2.8 mA
 XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, keeps ct near its running level while disabled

@@ -45,31 +45,25 @@ module tm_counter_tb;
             edges++;
 
     // CHECKS
-    task automatic check(input string name, input int expected, input int got);
+    task automatic record(input string name, input string reference, input string got, input bit pass);
         string verdict;
-        verdict = got == expected ? "ok" : "FAIL";
+        verdict = pass ? "ok" : "FAIL";
         checks++;
-        if (got != expected)
+        if (!pass)
             failures++;
-        $display("check %s expected %0d read %0d %s", name, expected, got, verdict);
+        $display("check %s %s read %s %s", name, reference, got, verdict);
+    endtask
+
+    task automatic check(input string name, input int expected, input int got);
+        record(name, $sformatf("expected %0d", expected), $sformatf("%0d", got), got == expected);
     endtask
 
     task automatic check_pattern(input string name, input string expected, input string got);
-        string verdict;
-        verdict = got == expected ? "ok" : "FAIL";
-        checks++;
-        if (got != expected)
-            failures++;
-        $display("check %s expected %s read %s %s", name, expected, got, verdict);
+        record(name, {"expected ", expected}, got, got == expected);
     endtask
 
     task automatic check_near(input string name, input real ideal, input int got);
-        string verdict;
-        verdict = (got - ideal < 1.0 && got - ideal > -1.0) ? "ok" : "FAIL";
-        checks++;
-        if (verdict != "ok")
-            failures++;
-        $display("check %s ideal %0.3f read %0d %s", name, ideal, got, verdict);
+        record(name, $sformatf("ideal %0.3f", ideal), $sformatf("%0d", got), got - ideal < 1.0 && got - ideal > -1.0);
     endtask
 
     // TESTER SEQUENCES

@@ -66,13 +66,14 @@ signoff/pending.
 | swing (V peak differential) | | 0.40 | 0.35 | 0.42 | whole |
 | divide ratio | 15.98 to 16.02 | 16.00 | no pclk | 11.66 | whole |
 | count error (counts) | 1 | 0.53 | 39 | 4.9 | whole |
-| supply power (mW) | 24 at tt | 14.6 | 10.2 | 18.9 | whole |
+| supply power of the transistor blocks (mW) | 24 at tt | 14.6 | 10.2 | 18.9 | whole |
 | detector line error (%) | 10 | 5.8 | 18.2 | 18.1 | detector |
 | tail gate settling from power-up (us) | 100 | 46.8 | 60.0 | 36.1 | bias |
 | counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (Icarus) |
 | counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
 
-The slow and fast phase-noise runs stop because the tank does not hold one amplitude state
+The power row leaves out the counter, which is RTL here; the flow's vectorless estimate
+for it is 0.6 to 1.0 mW. The slow and fast phase-noise runs stop because the tank does not hold one amplitude state
 there, and the prescaler does not divide at slow. The design notes give the causes.
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
