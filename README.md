@@ -60,8 +60,9 @@ signoff/pending.
 | frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.88 | 9.76 | 10.02 | whole |
 | tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.02 to 11.06 | 8.86 to 11.00 | 9.20 to 11.08 | tuning |
 | share of 9.6 to 10.4 GHz covered (%) | 100 | 93.3 | 92.9 | 93.9 | tuning |
-| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -108.7 / -107.3 / -105.6 | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
-| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -80.1 / -85.8 / -81.4 | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
+| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -108.7 / -107.3 / not measured | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
+| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -80.2 / -85.5 / not measured | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
+| tail path's share at 1 MHz / 100 kHz, band 0 (%) | 25 | 30.5 / 84.7 | not measured | not measured | pnoise_top |
 | start-up, enable to 90% of the swing (ns) | 20 at slow | 4.5 | 4.6 | 4.1 | whole |
 | swing (V peak differential) | | 0.40 | 0.35 | 0.42 | whole |
 | divide ratio | 15.98 to 16.02 | 16.00 | no pclk | 11.66 | whole |
@@ -73,7 +74,8 @@ signoff/pending.
 | counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
 
 The power row leaves out the counter, which is RTL here; the flow's vectorless estimate
-for it is 0.6 to 1.0 mW. The slow and fast phase-noise runs stop because the tank does not hold one amplitude state
+for it is 0.6 to 1.0 mW. At band 4 the estimator stops at tt because its two kick signs at the centre tap disagree
+by 1.2% (limit 1%). The slow and fast phase-noise runs stop because the tank does not hold one amplitude state
 there, and the prescaler does not divide at slow. The design notes give the causes.
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -90,8 +92,8 @@ modulation from the varactor gate bias.
 | `make bench BENCH=tuning CORNER=slow` | one bench at one corner |
 | `make pending` | the open items |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 23 minutes on 8 cores
-and 99 CPU minutes, so it also fits a 2-core machine's 120-minute limit.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 21 minutes on 8 cores
+and 83 CPU minutes, so it also fits a 2-core machine's 120-minute limit.
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, Icarus
 Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
