@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test pytest signoff pending bench detector-fit clean
+.PHONY: all rtl layout layout-png sim test pytest signoff pending bench detector-fit clean
 
-all: rtl
+all: rtl layout
 
 # RTL FOR D_COSIM
 rtl: build/rtl/tm_counter.vvp
@@ -12,14 +12,28 @@ build/rtl/tm_counter.vvp: rtl/tm_counter.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s tm_counter -o $@ $<
 
+# DRAWN CORE
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py cells/vco_core.spice
+	mkdir -p build/gds
+	klayout -zz -rd output=$@ -r layout/vco_core.py
+
+layout-png: build/gds/vco_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -rd props=$(KLAYOUT_PATH)/tech/sg13g2.lyp \
+	  -rd width=900 -rd height=1000 -r layout/render.py
+
 # WHOLE CIRCUIT AT TYPICAL
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/oditankvco.toml whole --corner tt
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=tuning CORNER=slow
 BENCH ?= whole
 CORNER ?= tt
-bench: rtl
+bench: rtl layout
 	signoff sim signoff/oditankvco.toml $(BENCH) --corner $(CORNER)
 
 # DETECTOR LINE FIT AT TYPICAL
@@ -28,12 +42,12 @@ detector-fit:
 	SIGNOFF_DIR=build/signoff/oditankvco.sim.detector/spec/detector/tt $(PYTHON) benches/detector_line.py --fit
 
 # WHAT CI RUNS
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

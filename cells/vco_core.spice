@@ -15,7 +15,11 @@ XMVN vtune gvn vtune vss sg13_lv_nmos w=10u l=1u ng=10
 XRGP gvp vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
 XRGN gvn vgf vss rppd w=0.5u l=9.6u
 XRVF vgvar vgf vss rppd w=0.5u l=1520u                  ; 800 kohm with 40 pF, corner near 5 kHz for FM noise at 100 kHz
-XCVF vgf vss cap_cmim w=163u l=163u
+XCVF1 vgf vss cap_cmim w=73u l=73u
+XCVF2 vgf vss cap_cmim w=73u l=73u
+XCVF3 vgf vss cap_cmim w=73u l=73u
+XCVF4 vgf vss cap_cmim w=73u l=73u
+XCVF5 vgf vss cap_cmim w=73u l=73u
 
 * BAND BANK
 XBI0 band0 bn0 vdd vss inv_core
@@ -35,7 +39,11 @@ XMREF iref iref sref vdd sg13_lv_pmos w=25u l=1u ng=5   ; 50 uA, 1:56 to the tai
 
 * GATE FILTER
 XRF iref tgate vss rppd w=0.5u l=385u                   ; 200 kohm
-XCF vdd tgate cap_cmim w=163u l=163u                    ; 40 pF, tail gate adds about 21 pF
+XCF1 vdd tgate cap_cmim w=73u l=73u                     ; 8 pF each, five for 40 pF under the kit's MIM area limit
+XCF2 vdd tgate cap_cmim w=73u l=73u
+XCF3 vdd tgate cap_cmim w=73u l=73u
+XCF4 vdd tgate cap_cmim w=73u l=73u
+XCF5 vdd tgate cap_cmim w=73u l=73u
 
 * TAIL
 XRDEG vdd stail vss rppd w=14u l=2u                     ; 37 ohm, 0.1 V at 2.8 mA

@@ -492,8 +492,8 @@ class Tank:
             x1, x2 = self.trunk_x[key]
             self.canvas.metal(3, x1, bottom, x2, top + 0.3)
         for side in (-1, 1):
-            x1, x2 = sorted((side * self.plate, side * (self.plate + self.column)))
-            self.canvas.metal(6, x1 + 0.6, bottom, x2 - 0.6, self.top)
+            middle = side * (self.plate + self.column / 2)
+            self.canvas.metal(6, middle - 1.5, strips_bottom, middle + 1.5, self.top)
             t1, t2 = sorted((side * self.tap_x, side * (self.tap_x + 1.0)))
             tap(self.canvas, "p", t1, strips_bottom, t2, strips_top)
             trunk = self.trunk_x[(side, "vss")]
