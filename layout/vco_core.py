@@ -643,6 +643,24 @@ def tail_block(canvas, sizes, top, channel):
                 channel.reach(name, bus[0], bus[1], 3, max(ref["s"][2], ref["g"][2]))
         taps.append(row.tap("n", left, left + total))
         bottom = row.bus(4)[0] - 0.5
+
+    # TAIL SLICE FOR THE LOW BANDS
+    if "XMSL" in sizes:
+        _, _, slice_params = sizes["XMSL"]
+        slice_fingers = int(slice_params["ng"]) // 2
+        slice_finger = value(slice_params["w"]) * 1e6 / int(slice_params["ng"])
+        slice_unit, slice_straps = mos_unit(canvas.layout, model, slice_finger, length, slice_fingers,
+                                            "tail_slice_unit")
+        slice_width = slice_fingers * (length + 0.38) + 0.3
+        y = bottom - 1.4 - slice_finger - 2.4
+        row = Row(canvas, slice_unit, slice_straps, slice_finger, -slice_width - 0.4, y, slice_width)
+        for placed in row.add(2):
+            interleave(canvas, placed, [("d", row.bus(0)), ("s", row.bus(2)), ("g", row.bus(1))], 4)
+        for index, name in enumerate(["dtail", "tgate", "rslice"]):
+            bus = row.bus(index)
+            channel.reach(name, bus[0], bus[1], 3, slice_width + 0.4)
+        taps.append(row.tap("n", left, left + total))
+        bottom = row.bus(2)[0] - 0.5
     canvas.box(NWELL, left - 1.0, bottom + 0.5, left + total + 1.0, taps[0][3] + 0.5)
 
     # WELL TIES TO VDD
@@ -728,8 +746,8 @@ def head_stub(canvas, channel, name, head, level=3):
 
 
 # ASSEMBLY
-CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "band0", "band1", "band2", "en", "en_n", "en_b",
-                "dummy", "dtail", "tgate", "stail", "iref", "sref"]
+CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "band0", "band1", "band2", "bn2", "en", "en_n", "en_b",
+                "dummy", "dtail", "tgate", "stail", "iref", "sref", "rslice", "sslice"]
 PORTS = ["vdd", "vss", "vtune", "band0", "band1", "band2", "en", "iref"]
 
 
@@ -752,9 +770,11 @@ def enable_block(canvas, sizes, top, channel):
     for name in ("dtail", "dummy", "en_n", "en_b"):
         channel.reach(name, *buses[name], 3, width + 6.0 if name == "dummy" else width + 0.6)
     canvas.metal(3, left, buses["ct"][0], 1.0, buses["ct"][1])
+    # The switches sit in their own n-well, tied to the tail drain.
     well = row.tap("n", left - 0.3, width + 0.9)
     canvas.box(NWELL, left - 1.3, buses["en_b"][0] - 0.6, width + 1.9, well[3] + 0.5)
-    channel.reach("vdd", well[1] + 0.2, well[3] - 0.2, 1, well[2])
+    bulk = sizes["XMEN"][0][3]
+    channel.reach(bulk, well[1] + 0.2, well[3] - 0.2, 1, well[2])
 
     # PRECHARGE RESISTOR BESIDE THE STEERING SWITCH
     first, last, _ = resistor(canvas, sizes["XRPRE"][2], width + 3.0, buses["ct"][0] + 0.13, longest=5.0)
@@ -859,12 +879,12 @@ def build(schematic, output):
         y -= height
 
     # TANK TRUNKS INTO THE CHANNEL
-    for index, name in enumerate(["vss", "vtune", "vgf", "band0", "band1", "band2"]):
+    for index, name in enumerate(["vss", "vtune", "vgf", "band0", "band1", "band2", "bn2"]):
         trunk = tank.trunk_x[(-1, name)]
         level = y - 0.5 - index * 0.8
         core.vias(2, trunk[0], level - 0.4, trunk[1], level)
         channel.reach(name, level - 0.4, level, 2, trunk[1])
-    y -= 5.5
+    y -= 6.5
     tank.finish(y - 6.5, strips_top, bank_bottom + 0.5)
     y -= 8.0
 
@@ -934,6 +954,29 @@ def build(schematic, output):
     core.metal(2, last_head[0], last_head[1] - 2.5, last_head[2], last_head[3] + 0.15)
     channel.reach("tgate", last_head[1] - 2.5, last_head[1] - 2.0, 2, last_head[2])
     y = outline[1] - 3.5
+
+    # SLICE SWITCH AND ITS DEGENERATION
+    if "XMSW" in sizes:
+        first_head, last_head, outline = resistor(core, sizes["XRDS"][2], edge + 12.0, y - 3.0)
+        head_stub(core, channel, "sslice", first_head)
+        head_stub(core, channel, "rslice", last_head, level=2)
+        y = outline[1] - 2.0
+        _, model, switch = sizes["XMSW"]
+        fingers = int(switch["ng"])
+        finger = value(switch["w"]) * 1e6 / fingers
+        length = value(switch["l"]) * 1e6
+        unit, straps = mos_unit(layout, model, finger, length, fingers, "slice_switch")
+        width = fingers * (length + 0.38) + 0.3
+        row = Row(core, unit, straps, finger, edge + 12.0, y - finger - 2.4, width)
+        placed = row.add(1)[0]
+        interleave(core, placed, [("d", row.bus(0)), ("g", row.bus(1))], 3)
+        channel.reach("sslice", *row.bus(0), 3, placed["d"][2])
+        channel.reach("bn2", *row.bus(1), 3, placed["g"][2])
+        ties = row.tap("n", placed["s"][0] - 0.3, placed["s"][2] + 0.3)
+        core.metal(1, placed["s"][0], placed["s"][1], placed["s"][2], ties[1] + 0.1)
+        core.box(NWELL, ties[0] - 1.0, row.y - 1.6, ties[2] + 1.0, ties[3] + 0.3)
+        channel.reach("vdd", ties[1] + 0.2, ties[3] - 0.2, 1, ties[2])
+        y = row.bus(1)[0] - 3.0
 
     # GATE FILTER AND VARACTOR BIAS FILTER CAPACITORS
     for prefix, bottom_net, top_net in (("XCF", "tgate", "vdd"), ("XCVF", "vss", "vgf")):
