@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png sim test pytest signoff pending bench detector-fit clean
+.PHONY: all rtl layout extract layout-png sim test pytest signoff pending bench detector-fit clean
 
-all: rtl layout
+all: rtl extract
 
 # RTL FOR D_COSIM
 rtl: build/rtl/tm_counter.vvp
@@ -22,18 +22,25 @@ build/gds/vco_core.gds: layout/vco_core.py cells/vco_core.spice
 	mkdir -p build/gds
 	klayout -zz -rd output=$@ -r layout/vco_core.py
 
+# Magic's extraction gives one device a finger; the simulated netlist joins them.
+extract: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/gds/vco_core.gds cells/vco_core.spice layout/merge_fingers.py
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
+
 layout-png: build/gds/vco_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -rd props=$(KLAYOUT_PATH)/tech/sg13g2.lyp \
 	  -rd width=900 -rd height=1000 -r layout/render.py
 
 # WHOLE CIRCUIT AT TYPICAL
-sim: rtl layout
+sim: rtl extract
 	signoff sim signoff/oditankvco.toml whole --corner tt
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=tuning CORNER=slow
 BENCH ?= whole
 CORNER ?= tt
-bench: rtl layout
+bench: rtl extract
 	signoff sim signoff/oditankvco.toml $(BENCH) --corner $(CORNER)
 
 # DETECTOR LINE FIT AT TYPICAL
@@ -42,12 +49,12 @@ detector-fit:
 	SIGNOFF_DIR=build/signoff/oditankvco.sim.detector/spec/detector/tt $(PYTHON) benches/detector_line.py --fit
 
 # WHAT CI RUNS
-test: rtl layout pytest signoff
+test: rtl extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
