@@ -82,10 +82,147 @@ def merge(lines):
     return result
 
 
+# SCHEMATIC NAMES
+def read_cell(lines, cell):
+    """Devices of `cell` with its subcircuit instances expanded, as (name, model, nodes, params).
+
+    A device XM1 inside instance XU0 becomes XU0_XM1 on nets XU0_<net>, as the extraction
+    names them."""
+    subckts, current = {}, None
+    joined = []
+    for line in lines:
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = subckts.setdefault(words[1], {"ports": words[2:], "devices": []})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "Xx":
+            plain = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            current["devices"].append((words[0].upper(), plain[-1], plain[:-1], params))
+    if cell not in subckts:
+        raise NetlistError(f"no subcircuit {cell} in the schematic")
+
+    def expand(name, prefix, mapping):
+        found = []
+        for device, model, nodes, params in subckts[name]["devices"]:
+            mapped = [mapping.get(n, (prefix + n).lower()) for n in nodes]
+            if model in subckts:
+                inner = dict(zip(subckts[model]["ports"], mapped))
+                found += expand(model, prefix + device + "_", inner)
+            else:
+                found.append((prefix + device, model, mapped, params))
+        return found
+
+    return expand(cell, "", {port: port for port in subckts[cell]["ports"]})
+
+
+def signature(model, nodes, params):
+    """What identifies a device between the schematic and the extraction."""
+    if model in MOS_MODELS:
+        drain, gate, source, bulk = nodes
+        return (model, frozenset((drain, source)), gate, bulk, round(number(params["l"]) * 1e9))
+    size = tuple(round(number(params[k]) * 1e8) for k in ("w", "l") if k in params)
+    if model == "cap_cmim":
+        return (model, tuple(nodes[:2]), size)
+    return (model, frozenset(nodes[:2]), size[:1])
+
+
+def rename(lines, schematic):
+    """Extracted devices renamed after the schematic's. Resistor segments in series between
+    two schematic nets take the schematic name with a _S<k> suffix."""
+    wanted = {}
+    for name, model, nodes, params in schematic:
+        wanted.setdefault(signature(model, nodes, params), []).append(name)
+    known_nets = {n for _, _, nodes, _ in schematic for n in nodes}
+    parsed = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) > 3:
+            plain = [w for w in words[1:] if "=" not in w]
+            params = {k.lower(): v for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
+            parsed.append([words[0], plain[-1], plain[:-1], params, line])
+        else:
+            parsed.append(None)
+
+    # SERIES RESISTOR SEGMENTS
+    segments = {}
+    for index, item in enumerate(parsed):
+        if item and item[1] == "rppd":
+            for node in item[2][:2]:
+                segments.setdefault(node, []).append(index)
+    chain_of = {}
+    for index, item in enumerate(parsed):
+        if not item or item[1] != "rppd" or index in chain_of:
+            continue
+        start = [n for n in item[2][:2] if n in known_nets]
+        if not start:
+            continue
+        chain, node, current = [], start[0], index
+        while True:
+            chain.append(current)
+            ends = parsed[current][2][:2]
+            node = ends[1] if ends[0] == node else ends[0]
+            if node in known_nets:
+                break
+            following = [i for i in segments.get(node, []) if i != current]
+            if len(following) != 1:
+                break
+            current = following[0]
+        if parsed[chain[-1]][2][:2] and node in known_nets:
+            total = sum(number(parsed[i][3]["l"]) for i in chain)
+            width = parsed[chain[0]][3]["w"]
+            key = signature("rppd", [start[0], node], {"w": width, "l": f"{total}"})
+            for i in chain:
+                chain_of[i] = (key, chain)
+
+    # NAMES
+    names = {}
+    for index, item in enumerate(parsed):
+        if not item:
+            continue
+        _, model, nodes, params, _ = item
+        if index in chain_of:
+            key, chain = chain_of[index]
+            if chain[0] == index and wanted.get(key):
+                base = wanted[key].pop(0)
+                for k, member in enumerate(chain):
+                    names[member] = base if len(chain) == 1 else f"{base}_S{k + 1}"
+            continue
+        if model in MOS_MODELS or model == "cap_cmim" or model == "rppd":
+            try:
+                key = signature(model, nodes, params)
+            except (KeyError, ValueError):
+                continue
+            if model == "cap_cmim" and not wanted.get(key):
+                key = signature(model, nodes[1::-1], params)
+            if wanted.get(key):
+                names[index] = wanted[key].pop(0)
+    result = []
+    for index, line in enumerate(lines):
+        if index in names:
+            words = line.split()
+            result.append(" ".join([names[index]] + words[1:]))
+        else:
+            result.append(line)
+    left = sorted(n for names_left in wanted.values() for n in names_left)
+    return result, left
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="join transistor fingers of an extracted netlist")
     parser.add_argument("source")
     parser.add_argument("output")
+    parser.add_argument("--schematic", help="name the devices after this schematic")
+    parser.add_argument("--cell", default="vco_core")
     arguments = parser.parse_args(argv)
     try:
         lines = open(arguments.source).read().splitlines()
@@ -97,7 +234,12 @@ def main(argv=None):
         return 2
     try:
         merged = merge(lines)
-    except NetlistError as error:
+        if arguments.schematic:
+            schematic = read_cell(open(arguments.schematic).read().splitlines(), arguments.cell)
+            merged, left = rename(merged, schematic)
+            if left:
+                raise NetlistError("schematic devices with no extracted match: " + " ".join(left))
+    except (NetlistError, OSError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 2
     with open(arguments.output, "w") as handle:

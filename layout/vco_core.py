@@ -463,6 +463,10 @@ class Tank:
         self.canvas.metal(1, column[0], first_b[1], first_b[2], first_b[3])
         self.link(1, right_plate, half + 1.6, source[1] - 0.15, source[3] + 0.15, 1)
 
+        # The unit's own nets are labelled, so that the extraction names them as the schematic does.
+        self.canvas.label(1, f"xu{index}_a", (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
+        self.canvas.label(1, f"xu{index}_b", (source[0] + source[2]) / 2, (source[1] + source[3]) / 2)
+
         # SUBSTRATE TIES BESIDE THE SWITCH
         for side in (-1, 1):
             x1, x2 = sorted((side * self.inner_tap_x, side * (self.inner_tap_x + 1.0)))
