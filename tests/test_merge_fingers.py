@@ -77,3 +77,48 @@ def test_command(tmp_path):
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(output)]) == 2
     (tmp_path / "empty.spice").write_text("* nothing\n")
     assert merge_fingers.main([str(tmp_path / "empty.spice"), str(output)]) == 2
+
+
+SCHEMATIC = """.subckt core d g s b r
+XMA d g s b sg13_lv_nmos w=10u l=0.13u ng=2
+XR1 r s b rppd w=0.5u l=20u
+XC1 d b cap_cmim w=5u l=5u
+XU0 d r b unit
+.ends
+
+.subckt unit top bottom b
+XC top mid cap_cmim w=3u l=3u
+XM mid bottom b b sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+EXTRACTED = """.subckt core d g s b r
+X0 s g d b sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=5u l=0.13u
+X1 d g s b sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=5u l=0.13u
+X2 r n1 b rppd l=10u w=0.5u
+X3 n1 s b rppd l=10u w=0.5u
+X4 d b cap_cmim l=4.99999u w=4.99999u
+X5 d xu0_mid cap_cmim l=3u w=3u
+X6 xu0_mid r b b sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.13u
+Cw0 n1 b 1e-15
+.ends
+"""
+
+
+def test_devices_take_the_schematic_names():
+    schematic = merge_fingers.read_cell(SCHEMATIC.splitlines(), "core")
+    assert {name for name, *_ in schematic} == {"XMA", "XR1", "XC1", "XU0_XC", "XU0_XM"}
+    merged = merge_fingers.merge(EXTRACTED.splitlines())
+    named, left = merge_fingers.rename(merged, schematic)
+    assert left == []
+    first = {line.split()[0] for line in named if line.startswith("X")}
+    assert first == {"XMA", "XR1_S1", "XR1_S2", "XC1", "XU0_XC", "XU0_XM"}
+
+
+def test_a_missing_device_is_reported():
+    schematic = merge_fingers.read_cell(SCHEMATIC.splitlines(), "core")
+    lines = [line for line in EXTRACTED.splitlines() if not line.startswith("X5")]
+    _, left = merge_fingers.rename(merge_fingers.merge(lines), schematic)
+    assert left == ["XU0_XC"]
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.read_cell(SCHEMATIC.splitlines(), "other")
