@@ -753,6 +753,7 @@ def head_stub(canvas, channel, name, head, level=3):
 CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "band0", "band1", "band2", "bn2", "en", "en_n", "en_b",
                 "dummy", "dtail", "tgate", "stail", "iref", "sref", "rslice", "sslice"]
 PORTS = ["vdd", "vss", "vtune", "band0", "band1", "band2", "en", "iref"]
+CAPS_A_ROW = 5
 
 
 def enable_block(canvas, sizes, top, channel):
@@ -853,7 +854,7 @@ def build(schematic, output):
     # CHANNEL, LEFT OF EVERYTHING BELOW THE TANK
     filter_caps = sorted(name for name in sizes if re.fullmatch(r"XCF\d+", name))
     cap_width = value(sizes[filter_caps[0]][2]["w"]) * 1e6
-    caps_width = len(filter_caps) * (cap_width + 1.2 + 1.6) - 1.6
+    caps_width = min(len(filter_caps), CAPS_A_ROW) * (cap_width + 1.2 + 1.6) - 1.6
     tail = sizes["XMTAIL"][2]
     tail_width = 3 * ((int(tail["ng"]) // 8) * (value(tail["l"]) * 1e6 + 0.38) + 0.3) + 1.6
     edge = -max(tank.plate + tank.column, caps_width / 2, tail_width / 2 + 12.0) - 3.0
@@ -985,10 +986,12 @@ def build(schematic, output):
     # GATE FILTER AND VARACTOR BIAS FILTER CAPACITORS
     for prefix, bottom_net, top_net in (("XCF", "tgate", "vdd"), ("XCVF", "vss", "vgf")):
         parts = sorted(name for name in sizes if re.fullmatch(prefix + r"\d+", name))
-        lower, upper, y_low = cap_row(core, sizes[parts[0]][2], len(parts), -caps_width / 2, y - 3.0)
-        channel.reach(bottom_net, lower[1], lower[3], 5, lower[0])
-        channel.reach(top_net, upper[1], upper[3], 6, upper[0])
-        y = y_low - 4.0
+        for start in range(0, len(parts), CAPS_A_ROW):
+            count = min(CAPS_A_ROW, len(parts) - start)
+            lower, upper, y_low = cap_row(core, sizes[parts[start]][2], count, -caps_width / 2, y - 3.0)
+            channel.reach(bottom_net, lower[1], lower[3], 5, lower[0])
+            channel.reach(top_net, upper[1], upper[3], 6, upper[0])
+            y = y_low - 4.0
 
     channel.finish(y)
     for name in PORTS:
