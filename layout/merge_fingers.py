@@ -217,12 +217,36 @@ def rename(lines, schematic):
     return result, left
 
 
+def lump(lines, below, ground):
+    """Coupling capacitors under `below` farads moved to ground at both of their ends.
+
+    A node keeps all of its capacitance, while ngspice no longer solves hundreds of
+    femtofarad couplings that set its time step."""
+    kept, moved = [], {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc" and ground not in words[1:3]:
+            farads = number(words[3])
+            if farads < below:
+                for node in words[1:3]:
+                    moved[node] = moved.get(node, 0.0) + farads
+                continue
+        kept.append(line)
+    ends = [i for i, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if not ends:
+        raise NetlistError("no .ends")
+    added = [f"Clump{i} {node} {ground} {farads:.6g}" for i, (node, farads) in enumerate(sorted(moved.items()))]
+    return kept[:ends[-1]] + added + kept[ends[-1]:]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="join transistor fingers of an extracted netlist")
     parser.add_argument("source")
     parser.add_argument("output")
     parser.add_argument("--schematic", help="name the devices after this schematic")
     parser.add_argument("--cell", default="vco_core")
+    parser.add_argument("--lump", type=float, default=0.0, help="coupling below this many fF goes to ground")
+    parser.add_argument("--ground", default="vss")
     arguments = parser.parse_args(argv)
     try:
         lines = open(arguments.source).read().splitlines()
@@ -239,6 +263,8 @@ def main(argv=None):
             merged, left = rename(merged, schematic)
             if left:
                 raise NetlistError("schematic devices with no extracted match: " + " ".join(left))
+        if arguments.lump > 0:
+            merged = lump(merged, arguments.lump * 1e-15, arguments.ground)
     except (NetlistError, OSError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 2

@@ -122,3 +122,14 @@ def test_a_missing_device_is_reported():
     assert left == ["XU0_XC"]
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.read_cell(SCHEMATIC.splitlines(), "other")
+
+
+def test_small_couplings_go_to_ground():
+    lines = [".subckt core a b vss", "Cw0 a b 1e-16", "Cw1 a b 2e-15", "Cw2 a vss 5e-17", "Cw3 b a 0.2f", ".ends"]
+    lumped = merge_fingers.lump(lines, 0.3e-15, "vss")
+    assert "Cw1 a b 2e-15" in lumped and "Cw2 a vss 5e-17" in lumped
+    grounded = {line.split()[1]: merge_fingers.number(line.split()[3]) for line in lumped if line.startswith("Clump")}
+    assert grounded == pytest.approx({"a": 3e-16, "b": 3e-16})
+    assert lumped[-1] == ".ends"
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.lump(["Cw0 a b 1e-16"], 0.3e-15, "vss")
