@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extract layout-png sim test pytest signoff pending bench detector-fit clean
+.PHONY: all rtl layout extract layout-png crossings sim test pytest signoff pending bench detector-fit clean
 
 all: rtl extract
 
@@ -42,6 +42,20 @@ BENCH ?= whole
 CORNER ?= tt
 bench: rtl extract
 	signoff sim signoff/oditankvco.toml $(BENCH) --corner $(CORNER)
+
+# CROSSINGS OF THE RANGES, ONCE OUTSIDE CI
+# Each block's shortest bench at slow and cold, fast and hot at 1.08 V, and each extreme corner
+# with its passives flipped; every run's output is kept in build/crossings.
+CROSSING_BENCHES ?= loopgain bias div_range cml2cmos_duty detector
+CROSSING_CORNERS ?= slow fast_low slow_bcs fast_wcs
+crossings: rtl extract
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 # DETECTOR LINE FIT AT TYPICAL
 detector-fit:
