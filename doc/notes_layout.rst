@@ -47,8 +47,36 @@ signoff runs it does not enforce them:
 The simulated core is Magic's extraction with each transistor's fingers joined into one
 device (``layout/merge_fingers.py``), named after the schematic so that the phase-noise point
 files and probes keep working. The widths, junction areas and every wiring capacitance are
-kept. Magic's netlist has one device a finger (733 transistors against 27), and the whole
-bench ran more than 10 CPU minutes at tt on it without finishing.
+kept, but couplings under 0.3 fF between two signal nets are moved to vss at both ends. A 15 ns
+transient of the core alone with its coil took these CPU times at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - CPU (s)
+     - swing (V)
+   * - schematic
+     - 4.8
+     - 0.399
+   * - Magic's extraction, one device a finger (733 transistors)
+     - 187
+     - 0.338
+   * - fingers joined (27 transistors)
+     - 86
+     - 0.420
+   * - fingers joined, couplings under 0.3 fF lumped
+     - 10.7
+     - 0.420
+
+The 15 ns run is not settled, so its swing only compares the netlists. The joined netlist
+spends its time on 891 couplings under 0.1 fF. The whole bench at tt took 591 CPU s on the
+extracted core against 488 s on the schematic (both runs on a shared machine).
+
+The schematic's transistors carry the kit's pre-layout estimates of their own wiring, which the
+extraction replaces with drawn wiring (``pre_layout=0``). The extracted core therefore runs
+about 2.3% faster at band 4 (whole bench at tt, 10.11 GHz against 9.88 GHz on the first
+cut's sizes), and the band plan is set on the extracted core.
 
 Failures met
 ------------
