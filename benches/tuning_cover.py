@@ -1,6 +1,3 @@
-"""Tuning figures from the tuning bench's run log: range, cover and band overlap."""
-
-import os
 import pathlib
 import sys
 
@@ -11,29 +8,74 @@ TUNES = (0.2, 0.6, 1.0)
 BAND_LOW_GHZ = 9.6
 BAND_HIGH_GHZ = 10.4
 SWING_MIN = 0.15
+SLOW_NODES = ("tgate", "vgf", "dtail", "ct")
+START_TOLERANCE_V = 1e-3
+FREQ_SETTLE_GHZ = 1e-3
+SWING_SETTLE = 0.01
+# Read windows of each vtune level, as timed by the PWL source in tuning.sp.
+WINDOWS = {1.0: (6e-9, 8e-9), 0.2: (13e-9, 15e-9), 0.6: (26e-9, 28e-9)}
+
+
+def fail(message):
+    raise SystemExit(f"tuning_cover: {message}")
+
+
+def parse(log_path):
+    if not log_path.is_file():
+        fail(f"no run log at {log_path}")
+    dc, start, points = {}, {}, {}
+    for line in log_path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("dcpoint", "startpoint", "tunepoint"):
+            continue
+        try:
+            if fields[0] == "tunepoint":
+                if len(fields) != 8:
+                    raise ValueError
+                code, tune = int(fields[1]), round(float(fields[2]), 3)
+                points[(code, tune)] = tuple(float(value) for value in fields[3:])
+            else:
+                if len(fields) != 4:
+                    raise ValueError
+                table = dc if fields[0] == "dcpoint" else start
+                table[(int(fields[1]), fields[2])] = float(fields[3])
+        except ValueError:
+            fail(f"unparsed line: {line!r}")
+    return dc, start, points
+
+
+def check_start(dc, start):
+    # Every code must begin its transient at its own operating point.
+    for code in range(CODES):
+        for node in SLOW_NODES:
+            if (code, node) not in dc or (code, node) not in start:
+                fail(f"code {code} has no start check of {node}")
+            offset = start[(code, node)] - dc[(code, node)]
+            if abs(offset) > START_TOLERANCE_V:
+                fail(f"code {code} starts with {node} {1000 * offset:+.2f} mV off its DC value")
+
+
+def settled_frequency(code, tune, point):
+    freq_early, freq_late, swing_early, swing_late, end = point
+    low, high = WINDOWS[tune]
+    if not low < end <= high:
+        fail(f"code {code} at vtune {tune} was read at {end * 1e9:.2f} ns, outside its window")
+    if min(swing_early, swing_late) < SWING_MIN:
+        fail(f"code {code} at vtune {tune} swings {min(swing_early, swing_late):.3f} V, under {SWING_MIN} V")
+    if abs(freq_late - freq_early) > FREQ_SETTLE_GHZ:
+        fail(f"code {code} at vtune {tune} has not settled: {freq_early:.5f} then {freq_late:.5f} GHz")
+    if abs(swing_late - swing_early) > SWING_SETTLE * swing_late:
+        fail(f"code {code} at vtune {tune} has not settled: swing {swing_early:.4f} then {swing_late:.4f} V")
+    return freq_late
 
 
 def read_points(log_path):
-    if not log_path.is_file():
-        raise SystemExit(f"tuning_cover: no run log at {log_path}")
-    table = {}
-    for line in log_path.read_text().splitlines():
-        if not line.startswith("tunepoint"):
-            continue
-        fields = line.split()
-        try:
-            code, tune, freq, swing = int(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])
-        except (IndexError, ValueError):
-            raise SystemExit(f"tuning_cover: unparsed line: {line!r}")
-        if len(fields) != 5:
-            raise SystemExit(f"tuning_cover: unparsed line: {line!r}")
-        if swing < SWING_MIN:
-            raise SystemExit(f"tuning_cover: code {code} at vtune {tune} swings {swing:.3f} V, under {SWING_MIN} V")
-        table[(code, round(tune, 3))] = freq
-    missing = [(c, t) for c in range(CODES) for t in TUNES if (c, round(t, 3)) not in table]
+    dc, start, points = parse(log_path)
+    missing = [(c, t) for c in range(CODES) for t in TUNES if (c, t) not in points]
     if missing:
-        raise SystemExit(f"tuning_cover: missing points {missing}")
-    return np.array([[table[(c, round(t, 3))] for t in TUNES] for c in range(CODES)])
+        fail(f"missing points {missing}")
+    check_start(dc, start)
+    return np.array([[settled_frequency(c, t, points[(c, t)]) for t in TUNES] for c in range(CODES)])
 
 
 def monotonic_span(freqs):
@@ -50,10 +92,9 @@ def monotonic_span(freqs):
 
 
 def cover_pct(spans):
-    edges = sorted(spans)
     covered = 0.0
     reach = BAND_LOW_GHZ
-    for low, high in edges:
+    for low, high in sorted(spans):
         low, high = max(low, reach), min(high, BAND_HIGH_GHZ)
         if high > low:
             covered += high - low
@@ -66,10 +107,11 @@ def smallest_overlap_mhz(spans):
     return min(1000 * (spans[code + 1][1] - spans[code][0]) for code in range(CODES - 1))
 
 
-def main():
-    run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    freqs = read_points(run_dir / "run.log")
+def report(log_path):
+    freqs = read_points(log_path)
     spans = [monotonic_span(row) for row in freqs]
+    for code, row in enumerate(freqs):
+        print(f"code {code} at vtune 0.2, 0.6 and 1.0 V: " + ", ".join(f"{freq:.4f}" for freq in row) + " GHz")
     print(f"f_low_ghz = {freqs.min():.4f}")
     print(f"f_high_ghz = {freqs.max():.4f}")
     print(f"cover_pct = {cover_pct(spans):.2f}")
@@ -80,4 +122,6 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        fail("usage: tuning_cover.py TUNING_LOG")
+    report(pathlib.Path(sys.argv[1]))

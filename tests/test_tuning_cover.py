@@ -9,12 +9,20 @@ spec = importlib.util.spec_from_file_location("tuning_cover", ROOT / "benches" /
 tuning_cover = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tuning_cover)
 
+CASES = ROOT / "tests" / "cases"
+DC = {"tgate": 0.4997, "vgf": 0.9089, "dtail": 0.6784, "ct": 0.4739}
 
-def write_log(path, freqs, swing=0.4):
+
+def write_log(path, freqs, swing=0.4, start_offset=None, drift_ghz=0.0, read_at=None):
     lines = ["ngspice header"]
     for code, row in enumerate(freqs):
+        for node, value in DC.items():
+            lines.append(f"dcpoint {code} {node} {value}")
+            shift = start_offset.get((code, node), 0.0) if start_offset else 0.0
+            lines.append(f"startpoint {code} {node} {value + shift}")
         for tune, freq in zip(tuning_cover.TUNES, row):
-            lines.append(f"tunepoint {code} {tune} {freq} {swing}")
+            end = read_at if read_at is not None else tuning_cover.WINDOWS[tune][1] - 0.2e-9
+            lines.append(f"tunepoint {code} {tune} {freq - drift_ghz} {freq} {swing} {swing} {end}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -24,11 +32,11 @@ def ladder(step=0.25, span=0.35, top=11.0):
 
 
 def test_full_cover_and_overlap(tmp_path):
-    write_log(tmp_path / "run.log", ladder())
-    freqs = tuning_cover.read_points(tmp_path / "run.log")
+    write_log(tmp_path / "tuning.log", ladder())
+    freqs = tuning_cover.read_points(tmp_path / "tuning.log")
     spans = [tuning_cover.monotonic_span(row) for row in freqs]
-    assert tuning_cover.cover_pct(spans) == pytest.approx(100.0)
-    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(100.0)
+    assert tuning_cover.cover_pct(spans) == pytest.approx(100.0, abs=1e-9)
+    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(100.0, abs=1e-6)
 
 
 def test_hole_is_counted(tmp_path):
@@ -36,7 +44,12 @@ def test_hole_is_counted(tmp_path):
     freqs = np.array(ladder(step=0.5))
     spans = [tuning_cover.monotonic_span(row) for row in freqs]
     assert tuning_cover.cover_pct(spans) < 100
-    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(-150.0)
+    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(-150.0, abs=1e-6)
+
+
+def test_cover_of_a_half_window():
+    # One band from 9.6 to 10.0 GHz covers half of 9.6 to 10.4 GHz.
+    assert tuning_cover.cover_pct([(9.4, 10.0)]) == pytest.approx(50.0, abs=1e-9)
 
 
 def test_folded_band_covers_only_its_rising_part():
@@ -47,36 +60,86 @@ def test_folded_band_covers_only_its_rising_part():
 
 
 def test_smallest_overlap_in_both_orders():
-    wide = (10.0, 10.6)
-    spans_a = [(10.5, 11.0), wide, (9.7, 10.1), (9.3, 9.75)]
+    spans_a = [(10.5, 11.0), (10.0, 10.6), (9.7, 10.1), (9.3, 9.75)]
     spans_b = [(10.5, 11.0), (10.05, 10.6), (9.7, 10.1), (9.3, 9.65)]
     original = tuning_cover.CODES
     tuning_cover.CODES = 4
     try:
-        assert tuning_cover.smallest_overlap_mhz(spans_a) == pytest.approx(50.0)
-        assert tuning_cover.smallest_overlap_mhz(spans_b) == pytest.approx(-50.0)
+        assert tuning_cover.smallest_overlap_mhz(spans_a) == pytest.approx(50.0, abs=1e-6)
+        assert tuning_cover.smallest_overlap_mhz(spans_b) == pytest.approx(-50.0, abs=1e-6)
     finally:
         tuning_cover.CODES = original
 
 
+def test_recorded_run_reads_back():
+    # Log of the bench at tt on the first cut, cut down to its collected lines.
+    freqs = tuning_cover.read_points(CASES / "tuning_first_cut_tt.log")
+    assert freqs[0, 2] == pytest.approx(11.0967, abs=1e-9)
+    assert freqs[7, 0] == pytest.approx(9.09846, abs=1e-9)
+    spans = [tuning_cover.monotonic_span(row) for row in freqs]
+    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(36.3, abs=0.05)
+
+
+@pytest.mark.parametrize("node", tuning_cover.SLOW_NODES)
+def test_false_start_fails(tmp_path, node):
+    write_log(tmp_path / "tuning.log", ladder(), start_offset={(3, node): -1.5e-3})
+    with pytest.raises(SystemExit, match=f"code 3 starts with {node} -1.50 mV"):
+        tuning_cover.read_points(tmp_path / "tuning.log")
+
+
+def test_start_within_tolerance_passes(tmp_path):
+    write_log(tmp_path / "tuning.log", ladder(), start_offset={(3, "tgate"): 0.5e-3})
+    tuning_cover.read_points(tmp_path / "tuning.log")
+
+
+def test_missing_start_check_fails(tmp_path):
+    write_log(tmp_path / "tuning.log", ladder())
+    text = (tmp_path / "tuning.log").read_text().replace("startpoint 5 vgf", "startpoint 5 other")
+    (tmp_path / "tuning.log").write_text(text)
+    with pytest.raises(SystemExit, match="code 5 has no start check of vgf"):
+        tuning_cover.read_points(tmp_path / "tuning.log")
+
+
+def test_drifting_frequency_fails(tmp_path):
+    write_log(tmp_path / "tuning.log", ladder(), drift_ghz=0.002)
+    with pytest.raises(SystemExit, match="not settled"):
+        tuning_cover.read_points(tmp_path / "tuning.log")
+
+
+def test_drifting_swing_fails(tmp_path):
+    write_log(tmp_path / "tuning.log", ladder())
+    text = (tmp_path / "tuning.log").read_text().replace("tunepoint 2 0.6 10.325 10.325 0.4 0.4",
+                                                        "tunepoint 2 0.6 10.325 10.325 0.38 0.4")
+    (tmp_path / "tuning.log").write_text(text)
+    with pytest.raises(SystemExit, match="code 2 at vtune 0.6 has not settled: swing"):
+        tuning_cover.read_points(tmp_path / "tuning.log")
+
+
+def test_stale_measure_fails(tmp_path):
+    # A failed measure keeps the previous level's time, which lies outside this level's window.
+    write_log(tmp_path / "tuning.log", ladder(), read_at=7.5e-9)
+    with pytest.raises(SystemExit, match="outside its window"):
+        tuning_cover.read_points(tmp_path / "tuning.log")
+
+
 def test_dead_point_fails(tmp_path):
-    write_log(tmp_path / "run.log", ladder(), swing=0.1)
+    write_log(tmp_path / "tuning.log", ladder(), swing=0.1)
     with pytest.raises(SystemExit, match="under"):
-        tuning_cover.read_points(tmp_path / "run.log")
+        tuning_cover.read_points(tmp_path / "tuning.log")
 
 
 def test_missing_point_fails(tmp_path):
-    write_log(tmp_path / "run.log", ladder()[:7])
+    write_log(tmp_path / "tuning.log", ladder()[:7])
     with pytest.raises(SystemExit, match="missing"):
-        tuning_cover.read_points(tmp_path / "run.log")
+        tuning_cover.read_points(tmp_path / "tuning.log")
 
 
 def test_garbled_line_fails(tmp_path):
-    (tmp_path / "run.log").write_text("tunepoint 0 0.2 ten 0.4\n")
+    (tmp_path / "tuning.log").write_text("tunepoint 0 0.2 ten 10.1 0.4 0.4 1.4e-8\n")
     with pytest.raises(SystemExit, match="unparsed"):
-        tuning_cover.read_points(tmp_path / "run.log")
+        tuning_cover.read_points(tmp_path / "tuning.log")
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(SystemExit, match="no run log"):
-        tuning_cover.read_points(tmp_path / "run.log")
+        tuning_cover.read_points(tmp_path / "tuning.log")

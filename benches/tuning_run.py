@@ -1,0 +1,115 @@
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import tuning_cover  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "tuning.sp"
+KIT = "ihp-sg13g2"
+WORKERS = 2
+TIMEOUT_S = 1800
+FATAL = re.compile(
+    r"(?:^|-> )\s*error|interrupted due to error|timestep too small|singular matrix|"
+    r"no simulations run|transient op started|unable to find definition|unknown subckt|"
+    r"\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
+    re.IGNORECASE | re.MULTILINE)
+KEPT = ("dcpoint", "startpoint", "tunepoint")
+
+
+def fail(message):
+    raise SystemExit(f"tuning_run: {message}")
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set; run this through signoff")
+    return value
+
+
+def deck_text(header, netlist, code):
+    lines = TEMPLATE.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    bits = [(code >> shift) & 1 for shift in (2, 1, 0)]
+    return "\n".join([
+        lines[0],
+        header.strip("\n"),
+        f".include {netlist}",
+        f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]}",
+        *lines[1:],
+        "",
+    ])
+
+
+def run_code(folder, deck):
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(ROOT))
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        kit = pathlib.Path(setting("PDK_ROOT")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+        if not kit.is_file():
+            fail(f"the kit's {kit} is missing")
+        shutil.copy(kit, folder / ".spiceinit")
+        environment["PDK"] = KIT
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            raise
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    cpu_s = usage.ru_utime + usage.ru_stime
+    return os.waitstatus_to_exitcode(status), text, cpu_s
+
+
+def main():
+    header_path = pathlib.Path(setting("SIGNOFF_HEADER"))
+    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
+    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
+    if not header_path.is_file():
+        fail(f"SIGNOFF_HEADER {header_path} names no file")
+    if not netlist.is_file():
+        fail(f"SIGNOFF_NETLIST {netlist} is missing")
+    header = header_path.read_text()
+
+    # ONE NGSPICE JOB PER CODE
+    # A second run in one ngspice process can start from a false operating point, so every
+    # code gets its own process and its own operating point.
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for code in range(tuning_cover.CODES):
+            folder = run_dir / f"code{code}"
+            if folder.exists():
+                shutil.rmtree(folder)
+            jobs[code] = pool.submit(run_code, folder, deck_text(header, netlist, code))
+    results = {code: job.result() for code, job in jobs.items()}
+
+    # COLLECT
+    kept = []
+    cpu_s = 0.0
+    for code, (status, text, job_cpu_s) in sorted(results.items()):
+        cpu_s += job_cpu_s
+        match = FATAL.search(text)
+        if status != 0 or match:
+            reason = match.group(0).strip() if match else f"exit status {status}"
+            fail(f"code {code} failed ({reason}), see {run_dir}/code{code}/ngspice.log")
+        for line in text.splitlines():
+            if line.startswith(KEPT):
+                kind, rest = line.split(maxsplit=1)
+                kept.append(f"{kind} {code} {rest}")
+    log_path = run_dir / "tuning.log"
+    log_path.write_text("\n".join(kept) + "\n")
+
+    tuning_cover.report(log_path)
+    print(f"tuning_cpu_s = {cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    main()
