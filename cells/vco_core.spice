@@ -4,8 +4,8 @@ XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm at 1.4 mA
 XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=13u l=13u                       ; 260 fF a side places band 4 near 9.9 GHz
-XCFN tkn vss cap_cmim w=13u l=13u
+XCFP tkp vss cap_cmim w=15.2u l=15.2u                   ; 350 fF a side places band 4 near 9.9 GHz
+XCFN tkn vss cap_cmim w=15.2u l=15.2u
 
 * VARACTORS
 XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
@@ -30,7 +30,7 @@ XU5 tkp tkn band2 bn2 vss band_unit
 XU6 tkp tkn band2 bn2 vss band_unit
 
 * REFERENCE
-XRREF vdd sref vss rppd w=1u l=8u                       ; 56 times the tail degeneration
+XRREF vdd sref vss rppd w=1u l=8.6u                     ; 2.36 kohm, 56 times the tail degeneration
 XMREF iref iref sref vdd sg13_lv_pmos w=25u l=1u ng=5   ; 50 uA, 1:56 to the tail
 
 * GATE FILTER
@@ -41,11 +41,18 @@ XCF vdd tgate cap_cmim w=163u l=163u                    ; 40 pF, tail gate adds 
 XRDEG vdd stail vss rppd w=14u l=2u                     ; 37 ohm, 0.1 V at 2.8 mA
 XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for flicker, 2.8 mA
 
+* TAIL SLICE FOR THE LOW BANDS
+XMSW sslice bn2 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10    ; about 25 ohm, part of the slice degeneration
+XRDS sslice rslice vss rppd w=4u l=1.63u                  ; 122 ohm, with the switch 0.12 V at 0.8 mA like the tail
+XMSL dtail tgate rslice vdd sg13_lv_pmos w=400u l=1u ng=80  ; 0.8 mA on bands 4 to 7, loop gain 2 at slow on band 7
+
 * ENABLE STEERING
+* The enable PMOS and its twin sit in their own n-well on the tail drain.
 XIE1 en en_n vdd vss inv_drive
 XIE2 en_n en_b vdd vss inv_drive
-XMEN ct en_n dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28     ; drops about 0.27 V, since its gate drive is only the tail drain
-XMST dummy en_b dtail vdd sg13_lv_pmos w=280u l=0.13u ng=28   ; matches the enable switch, so the tail drain stays put
+XMEN ct en_n dtail dtail sg13_lv_pmos w=560u l=0.13u ng=56    ; bulk on the tail drain drops the threshold, tail 0.1 V out of triode at slow
+XMST dummy en_b dtail dtail sg13_lv_pmos w=560u l=0.13u ng=56 ; matches the enable switch, so the tail drain stays put
+CNW dtail vss 150f                                      ; estimated n-well of the two switches to substrate
 XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the running ct at 2.8 mA
 XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, keeps ct near its running level while disabled
 
@@ -54,8 +61,8 @@ XCCT ct vss cap_cmim w=36u l=36u                        ; 2 pF, 4 ohm near 2f0; 
 .ends
 
 .subckt band_unit tkp tkn on off vss
-XCA tkp a cap_cmim w=7.7u l=7.7u                        ; 90 fF a side, 35 fF differential step
-XCB tkn b cap_cmim w=7.7u l=7.7u
+XCA tkp a cap_cmim w=6.5u l=6.5u                        ; 65 fF a side, 25 fF differential step
+XCB tkn b cap_cmim w=6.5u l=6.5u
 XMS a on b vss sg13_lv_nmos w=50u l=0.13u ng=10         ; 13 ohm on, unit Q near 27
 XRA a off vss rppd w=0.5u l=38u                         ; 20 kohm, drives the switch ends to vdd when off
 XRB b off vss rppd w=0.5u l=38u
