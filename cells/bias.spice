@@ -3,7 +3,7 @@
 XMIN ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2       ; 50 uA, L 1 um for matching and output resistance
 
 * CORE REFERENCE
-XMCORE iref_core ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 ; sinks 50 uA from the core's reference diode
+XMCORE iref_core ibias vss vss sg13_lv_nmos w=40u l=1u ng=8 ; 200 uA, four units of the input diode, for the core's reference
 
 * SOURCED BRANCHES
 XMPS pdiode ibias vss vss sg13_lv_nmos w=10u l=1u ng=2      ; 50 uA into the PMOS diode

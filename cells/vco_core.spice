@@ -1,11 +1,11 @@
 .subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
 * CROSS-COUPLED PAIR
-XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm at 1.4 mA, loop gain 1.6 on band 7
+XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm, loop gain 2.1 at slow on band 7 with the slice
 XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=15.2u l=15.2u                   ; 350 fF a side places band 4 near 9.9 GHz
-XCFN tkn vss cap_cmim w=15.2u l=15.2u
+XCFP tkp vss cap_cmim w=14.6u l=14.6u                   ; 330 fF a side centres the window near 10 GHz
+XCFN tkn vss cap_cmim w=14.6u l=14.6u
 
 * VARACTORS
 XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
@@ -30,19 +30,19 @@ XU5 tkp tkn band2 bn2 vss band_unit
 XU6 tkp tkn band2 bn2 vss band_unit
 
 * REFERENCE
-XRREF vdd sref vss rppd w=1u l=8.6u                     ; 2.36 kohm, 56 times the tail degeneration
-XMREF iref iref sref vdd sg13_lv_pmos w=25u l=1u ng=5   ; 50 uA, 1:56 to the tail
+XRREF vdd sref vss rppd w=4u l=8.8u                     ; 590 ohm, 14 times the tail degeneration
+XMREF iref iref sref vdd sg13_lv_pmos w=100u l=1u ng=20 ; 200 uA, 1:14 to the tail, so the reference noise counts a quarter as much
 
 * GATE FILTER
-XRF iref tgate vss rppd w=0.5u l=385u                   ; 200 kohm
-XCF vdd tgate cap_cmim w=163u l=163u                    ; 40 pF, tail gate adds about 21 pF
+XRF iref tgate vss rppd w=0.5u l=280u                   ; 150 kohm, 13 us with the gates, settles within 100 us at slow
+XCF vdd tgate cap_cmim w=230u l=230u                    ; 79 pF, the tail and slice gates add 9.5 pF
 
 * TAIL
-XRDEG vdd stail vss rppd w=14u l=2u                     ; 37 ohm, 0.1 V at 2.8 mA
+XRDEG vdd stail vss rppd w=14u l=2u                     ; 42 ohm, 0.12 V at 2.8 mA
 XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for flicker, 2.8 mA
 
 * TAIL SLICE FOR THE LOW BANDS
-XMSW sslice bn2 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10    ; about 25 ohm, part of the slice degeneration
+XMSW sslice bn2 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10    ; about 20 ohm, part of the slice degeneration
 XRDS sslice rslice vss rppd w=4u l=1.63u                  ; 122 ohm, with the switch 0.12 V at 0.8 mA like the tail
 XMSL dtail tgate rslice vdd sg13_lv_pmos w=400u l=1u ng=80  ; 0.8 mA on bands 4 to 7, loop gain 2 at slow on band 7
 
@@ -54,16 +54,16 @@ XMEN ct en_n dtail dtail sg13_lv_pmos w=560u l=0.13u ng=56    ; bulk on the tail
 XMST dummy en_b dtail dtail sg13_lv_pmos w=560u l=0.13u ng=56 ; matches the enable switch, so the tail drain stays put
 CNW dtail vss 150f                                      ; estimated n-well of the two switches to substrate
 XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the running ct at 2.8 mA
-XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, keeps ct near its running level while disabled
+XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, holds ct while disabled and leaks 30 to 50 uA while enabled
 
 * CENTRE TAP
 XCCT ct vss cap_cmim w=36u l=36u                        ; 2 pF, 4 ohm near 2f0; 6 pF or more lets the envelope squeg
 .ends
 
 .subckt band_unit tkp tkn on off vss
-XCA tkp a cap_cmim w=6.5u l=6.5u                        ; 65 fF a side, 25 fF differential step
-XCB tkn b cap_cmim w=6.5u l=6.5u
-XMS a on b vss sg13_lv_nmos w=50u l=0.13u ng=10         ; 13 ohm on, unit Q near 27
+XCA tkp a cap_cmim w=7u l=7u                            ; 75 fF a side, 27 fF differential step
+XCB tkn b cap_cmim w=7u l=7u
+XMS a on b vss sg13_lv_nmos w=50u l=0.13u ng=10         ; 13 ohm on, unit Q near 33
 XRA a off vss rppd w=0.5u l=38u                         ; 20 kohm, drives the switch ends to vdd when off
 XRB b off vss rppd w=0.5u l=38u
 .ends
@@ -74,6 +74,6 @@ XMN out in vss vss sg13_lv_nmos w=1u l=0.13u
 .ends
 
 .subckt inv_drive in out vdd vss
-XMP out in vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; 1 pF of switch gate in about 100 ps
+XMP out in vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; 560 um of switch gate in about 100 ps
 XMN out in vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 .ends
