@@ -4,8 +4,8 @@ XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm, loop gai
 XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=14.6u l=14.6u                   ; 330 fF a side centres the window near 10 GHz
-XCFN tkn vss cap_cmim w=14.6u l=14.6u
+XCFP tkp vss cap_cmim w=16.2u l=16.2u                   ; 400 fF a side centres the window near 10 GHz on the extracted core
+XCFN tkn vss cap_cmim w=16.2u l=16.2u
 
 * VARACTORS
 XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
