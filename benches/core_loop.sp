@@ -3,7 +3,7 @@ small-signal loop gain of the drawn core alone with its coil on band 7
 
 * SUPPLY, REFERENCE AND CONTROLS
 Vdd vdd 0 {vdd}
-Iref iref 0 50u
+Iref iref 0 200u
 Vgvar vgvar_src 0 0.9
 Rgvar vgvar_src vgvar 10k
 Ven en 0 {vdd}
