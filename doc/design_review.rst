@@ -164,3 +164,120 @@ Found in design
      - high
      - Still open.
      - ``tuning`` prints each code's swing
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and re-simulated block by block at tt, slow and fast. The
+revised plan was then read once more against the specification. Each row below names the run
+or test that now covers the finding, and the figures quoted are in the notes of the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tuning bench ran its eight codes with alter and run in one ngspice process, and
+       a later code started from a false operating point (tail drain above vdd, filtered gate
+       at 0.24 V), which the notes read as a second amplitude state.
+     - high
+     - One ngspice job per code, each checking the tail gate, the varactor gate filter, the
+       tail drain and the centre tap at t = 0 against the operating point within 1 mV, with
+       1 ps steps. The loop-gain bench reads both of its states from one operating point.
+     - ``tuning`` (``cover_pct``, ``band_overlap``), ``tests/test_tuning_run.py``
+   * - R2
+     - The detector bench read its hold node 3 to 4 ns after the start, about 40 ns before it
+       settled, and swept a common mode that the coupling caps remove.
+     - high
+     - Read from 50 to 55 ns, no common-mode sweep, a zero-swing point and points down to
+       0.15 V, the replica with three sinks, the line refitted once at tt.
+     - ``detector_line``, ``detector_mismatch``, the dead-tank rows,
+       ``tests/test_detector_line.py``
+   * - R3
+     - Snapshot restarts lose the settled state away from 27 C, so no phase-noise figure
+       existed at slow and fast.
+     - high
+     - The kicks are applied one after another in long transients that repeat the settle
+       from t = 0, with the 0.2% restart check kept on every stretch.
+     - the phase-noise rows at slow and fast
+   * - R4
+     - Estimator tests that could not fail (absolute tolerance of 1e-12), noisy devices that
+       no group claimed, stationary sources read before oscillation, and a centre-tap
+       reading shorter than the varactor gates' recovery.
+     - high
+     - Comparisons in dB, every noisy device claimed once or ignored with a reason, sources
+       at the settled mean bias, a noise-only probe device against an independent term, and
+       a check that the DC term holds with a window twice as long.
+     - ``tests/test_pnoise_*.py``, the estimator's refusal checks
+   * - R5
+     - The enable PMOS, with its bulk on vdd, left the tail 56 mV out of triode at slow.
+     - high
+     - The enable PMOS and its twin sit in their own n-well on the tail drain.
+     - project row ``tail_headroom`` at every corner
+   * - R6
+     - The band step was only 10 to 15% short of the varactor span.
+     - medium
+     - A 27 fF band step with about 30% overlap, the fixed trim set on the extracted core.
+     - ``tuning_cover``, ``band_overlap``
+   * - R7
+     - The prescaler did not divide at slow and fast, and div_range fed each stage from an
+       ideal source without its wire loads.
+     - high
+     - A symmetric stage 1, later stages sized for their own frequency, div_range fed by the
+       real buffer with the assembly's loads and the bias block's mirrors. A margin row for
+       each stage replaces the buffer's bandwidth row, because the bandwidth says nothing
+       about whether the next stage toggles.
+     - ``div_range``, the stage margin rows, ``stage1_margin`` with mismatch
+   * - R8
+     - A disabled core was counted (62 to 121), and a dead enabled core let the prescaler
+       free-run at plausible counts.
+     - high
+     - The prescaler and converter run only while en and tm_en are both high, and the
+       tester reads the detector, whose dead-tank threshold sits below the smallest live
+       swing.
+     - ``count_disabled``, the disabled prescaler's current, the dead-tank rows
+   * - R9
+     - The tail path (reference and filter resistor) took 85% of the estimate at 100 kHz on
+       band 0.
+     - medium
+     - A four times larger reference, more degeneration and a 79 pF filter.
+     - the tail-share rows at bands 0, 4 and 7
+   * - R10
+     - Several size comments did not hold (degeneration, tail gate capacitance, leakage of
+       the precharge resistor, stage 1 gate widths, detector load).
+     - low
+     - Each comment now gives the measured value.
+     - reading of the cells
+   * - P1
+     - The band plan might be too narrow once the cmim moves 10% at the corners.
+     - high (claimed)
+     - Kept as a check: the tuning bench runs every corner on the extracted core.
+     - ``tuning_low``, ``tuning_high``
+   * - P2
+     - A switch in triode would expose the tail drain to the centre tap, and 3 pF or more
+       there squegged on the first cut.
+     - high
+     - The switch stays in saturation while the core runs. Slow and fast band 0 were run for
+       40 ns at 1 ps steps and held their envelope.
+     - ``headroom``, the estimator's envelope check
+   * - P3
+     - Varactor gate resistors of 20 kohm alone give about -103.8 dBc/Hz at 1 MHz.
+     - high
+     - The gate resistors stay at 5 kohm behind the common filter.
+     - the FM term of every phase-noise bench
+   * - P4
+     - Band 7 at slow swings under the detector's range.
+     - medium
+     - The detector is characterised down to 0.15 V, with its dead-tank threshold below.
+     - the dead-tank rows
+   * - P5
+     - The prescaler's bias wakes 25 to 30 ns after en when its mirror gates are pulled down.
+     - medium
+     - The mirror gates stay biased and switches open the tails, so the chain runs about
+       3 ns after en. The whole bench opens its window 22 ns after en.
+     - ``prescaler_off``, ``whole``
