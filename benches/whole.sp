@@ -26,7 +26,7 @@ Rtm tm_en_src tm_en 1k
 * The macro's two halves are placed here, so that the noise current can reach the tank nodes.
 Xfront vdd 0 ibias en vtune band2 band1 band0 outp outn det_out det_ref
 + idiv1 idiv2 idiv3 idiv4 icnv tkp tkn oditankvco_front
-Xprescaler vdd 0 outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_prescaler
+Xprescaler vdd 0 en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_prescaler
 Cpll_p outp 0 20f
 Cpll_n outn 0 20f
 Cdet_out det_out 0 1p

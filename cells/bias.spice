@@ -8,12 +8,12 @@ XMCORE iref_core ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 ; sinks 50 uA from t
 * SOURCED BRANCHES
 XMPS pdiode ibias vss vss sg13_lv_nmos w=10u l=1u ng=2      ; 50 uA into the PMOS diode
 XMPD pdiode pdiode vdd vdd sg13_lv_pmos w=20u l=1u ng=4     ; 4 um per 10 uA, VSDsat about 0.15 V
-XMBUF ibuf pdiode vdd vdd sg13_lv_pmos w=16u l=1u ng=4      ; 40 uA, buffer tail 4.0 mA
-XMD1 idiv1 pdiode vdd vdd sg13_lv_pmos w=16u l=1u ng=4      ; 40 uA, stage 1 2.0 mA
-XMD2 idiv2 pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; 20 uA, stage 2 about 0.8 mA
-XMD3 idiv3 pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; 20 uA, stage 3 about 0.8 mA, free-runs at 16 uA
-XMD4 idiv4 pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; 20 uA, stage 4 about 0.8 mA
-XMCNV icnv pdiode vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; 20 uA, converter 0.5 mA
+XMBUF ibuf pdiode vdd vdd sg13_lv_pmos w=29u l=2u ng=4      ; 40 uA, L 2 um and trimmed width centre the branch over the corners
+XMD1 idiv1 pdiode vdd vdd sg13_lv_pmos w=29u l=2u ng=4      ; 40 uA
+XMD2 idiv2 pdiode vdd vdd sg13_lv_pmos w=14.5u l=2u ng=2    ; 20 uA
+XMD3 idiv3 pdiode vdd vdd sg13_lv_pmos w=14.5u l=2u ng=2    ; 20 uA
+XMD4 idiv4 pdiode vdd vdd sg13_lv_pmos w=14.5u l=2u ng=2    ; 20 uA
+XMCNV icnv pdiode vdd vdd sg13_lv_pmos w=14.5u l=2u ng=2    ; 20 uA
 XMDET idet pdiode vdd vdd sg13_lv_pmos w=4u l=1u ng=1       ; 10 uA, detector and replica
 
 * VARACTOR GATE BIAS

@@ -1,26 +1,26 @@
 .subckt cml2cmos vdd vss inp inn out iref en
 * ENABLE
-XM1 en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM2 en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM3 iref en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; sinks iref and turns the tail off while disabled
 * A pull-down here would draw current through the input pair, whose gates sit at vdd while disabled.
-XM4 amp_out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; holds the amplifier output high, so out stays at 0
+XM1 amp_out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; holds the amplifier output high, so out stays at 0
 
 * TAIL MIRROR
-XM5 iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1          ; diode, 10 uA/um at 20 uA
-XM6 tail iref vss vss sg13_lv_nmos w=50u l=0.5u ng=25        ; 1:25 for a 0.5 mA tail
+* The mirror gate stays biased while disabled, and only the source switch opens.
+XM2 iref iref ref_s vss sg13_lv_nmos w=2u l=0.5u ng=1          ; diode, 10 uA/um at 20 uA
+XM3 ref_s vdd vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1         ; always-on twin of the tail switch
+XM4 tail iref tail_sw vss sg13_lv_nmos w=50u l=0.5u ng=25      ; 1:25 for a 0.5 mA tail
+XM5 tail_sw en vss vss sg13_lv_nmos w=20u l=0.13u ng=4         ; tail switch
 
 * AMPLIFIER
-XM7 mirror inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM8 amp_out inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM9 mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XM10 amp_out mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM6 mirror inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM7 amp_out inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM8 mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM9 amp_out mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * INVERTERS
-XM11 stage1 amp_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM12 stage1 amp_out vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1   ; strong PMOS puts the threshold near the middle of the amplifier swing
-XM13 stage2 stage1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM14 stage2 stage1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM15 out stage2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM16 out stage2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XM10 stage1 amp_out vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM11 stage1 amp_out vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1    ; strong PMOS puts the threshold near the middle of the amplifier swing
+XM12 stage2 stage1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM13 stage2 stage1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM14 out stage2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM15 out stage2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends

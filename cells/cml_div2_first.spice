@@ -8,32 +8,28 @@ XM3 iref en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; sinks iref and pu
 * The clock transistors have their sources on vss and no tail, because three stacked levels do not fit
 * at 1.08 V and -20 C. Their gates are AC-coupled and biased as mirrors of the reference diode.
 XM4 iref iref vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; reference diode, 40 uA/um like the clock transistors
-XR5 iref bias_p vss rppd w=0.5u l=40u                        ; about 20 kohm
-XR6 iref bias_n vss rppd w=0.5u l=40u
-XC1 bias_p clkp cap_cmim w=10u l=10u                         ; about 150 fF, four times the 32 um of gate behind it
-XC2 bias_n clkn cap_cmim w=7.1u l=7.1u                       ; about 76 fF for 16 um of gate
+XR5 iref bias_p vss rppd w=0.5u l=10u                        ; about 5 kohm
+XR6 iref bias_n vss rppd w=0.5u l=10u
+XC1 bias_p clkp cap_cmim w=10u l=10u                         ; about 150 fF
+XC2 bias_n clkn cap_cmim w=10u l=10u
 
 * MASTER LATCH
-* The clock transistors on clkp are three times as wide as those on clkn, so with no clock the master
-* mostly tracks and the slave mostly holds. The ring stays closed through the weaker pairs, and the stage
-* settles at its track-pair offset (about 60 mV) rather than at a latched level.
-XM7 track_m bias_p vss vss sg13_lv_nmos w=18u l=0.13u ng=4   ; 0.72 mA at the bias point
-XM8 hold_m bias_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2     ; 0.24 mA
-* The 8u side sets the state the divider holds and breaks the symmetry of the netlist.
-XM9 master_n outn track_m vss sg13_lv_nmos w=6u l=0.13u ng=2 ; wide for headroom, track node near 0.07 V at slow
-XM10 master_p outp track_m vss sg13_lv_nmos w=8u l=0.13u ng=2
-XM11 master_n master_p hold_m vss sg13_lv_nmos w=10u l=0.13u ng=2
-XM12 master_p master_n hold_m vss sg13_lv_nmos w=10u l=0.13u ng=2
-XR1 vdd master_p vss rppd w=2u l=4u                          ; about 560 ohm, 450 fails at fast and 690 at slow
-XR2 vdd master_n vss rppd w=2u l=4u
+XM7 track_m bias_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XM8 hold_m bias_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XM9 master_n outn track_m vss sg13_lv_nmos w=6u l=0.13u ng=2
+XM10 master_p outp track_m vss sg13_lv_nmos w=6u l=0.13u ng=2
+XM11 master_n master_p hold_m vss sg13_lv_nmos w=6u l=0.13u ng=2
+XM12 master_p master_n hold_m vss sg13_lv_nmos w=6u l=0.13u ng=2
+XR1 vdd master_p vss rppd w=2u l=6u                          ; about 560 ohm
+XR2 vdd master_n vss rppd w=2u l=6u
 
 * SLAVE LATCH
-XM13 track_s bias_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XM14 hold_s bias_p vss vss sg13_lv_nmos w=18u l=0.13u ng=4
+XM13 track_s bias_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XM14 hold_s bias_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 XM15 outn master_p track_s vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM16 outp master_n track_s vss sg13_lv_nmos w=6u l=0.13u ng=2
-XM17 outn outp hold_s vss sg13_lv_nmos w=10u l=0.13u ng=2
-XM18 outp outn hold_s vss sg13_lv_nmos w=10u l=0.13u ng=2
-XR3 vdd outp vss rppd w=2u l=4u
-XR4 vdd outn vss rppd w=2u l=4u
+XM17 outn outp hold_s vss sg13_lv_nmos w=6u l=0.13u ng=2
+XM18 outp outn hold_s vss sg13_lv_nmos w=6u l=0.13u ng=2
+XR3 vdd outp vss rppd w=2u l=6u
+XR4 vdd outn vss rppd w=2u l=6u
 .ends

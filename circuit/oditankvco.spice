@@ -4,16 +4,19 @@
 .subckt oditankvco vdd vss ibias en vtune band2 band1 band0 outp outn tm_en pclk det_out det_ref
 Xfront vdd vss ibias en vtune band2 band1 band0 outp outn det_out det_ref
 + idiv1 idiv2 idiv3 idiv4 icnv tkp tkn oditankvco_front
-Xprescaler vdd vss outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_prescaler
+Xprescaler vdd vss en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_prescaler
 .ends
 
 * Four dividers and the converter, loaded with their wires.
-.subckt oditankvco_prescaler vdd vss outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv
-Xdiv1 vdd vss outp outn d1p d1n idiv1 tm_en cml_div2_first
-Xdiv2 vdd vss d1p d1n d2p d2n idiv2 tm_en cml_div2
-Xdiv3 vdd vss d2p d2n d3p d3n idiv3 tm_en cml_div2
-Xdiv4 vdd vss d3p d3n d4p d4n idiv4 tm_en cml_div2
-Xcnv vdd vss d4p d4n pclk icnv tm_en cml2cmos
+* They run only while both en and tm_en are high, because an unclocked divider free-runs and a
+* disabled core would otherwise be counted.
+.subckt oditankvco_prescaler vdd vss en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv
+Xgate vdd vss en tm_en run oditankvco_run_gate
+Xdiv1 vdd vss outp outn d1p d1n idiv1 run cml_div2_first
+Xdiv2 vdd vss d1p d1n d2p d2n idiv2 run cml_div2
+Xdiv3 vdd vss d2p d2n d3p d3n idiv3 run cml_div2
+Xdiv4 vdd vss d3p d3n d4p d4n idiv4 run cml_div2
+Xcnv vdd vss d4p d4n pclk icnv run cml2cmos
 
 * WIRE LOADS
 Cw_d1p d1p vss 4f
@@ -31,6 +34,18 @@ Cw_idiv3 idiv3 vss 30f
 Cw_idiv4 idiv4 vss 30f
 Cw_icnv icnv vss 30f
 Cw_tm_en tm_en vss 20f
+Cw_en en vss 20f
+Cw_run run vss 40f
+.ends
+
+* Prescaler enable, en and tm_en
+.subckt oditankvco_run_gate vdd vss en tm_en run
+XM1 run_n en mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM2 mid tm_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM3 run_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM4 run_n tm_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM5 run run_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; about 300 fF of switch gates behind it
+XM6 run run_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 .ends
 
 * Bias, core, coil, buffer and detector, shared with the tuning bench so that both see the same tank loads.
