@@ -34,16 +34,16 @@ Xpre vdd 0 en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_presc
 Cpclk pclk 0 10f
 
 * STAGE FIXTURES
-* A sine behind the driving stage's own load resistor stands in for stage 1, 2 or 3, at the common
-* mode that the chain run measures. Fixture A is a stage loaded by the next stage and the converter,
+* A trapezoid with 80 ps edges behind the driving stage's own load resistor stands in for stage 1, 2
+* or 3, at the common mode that the chain run measures. Fixture A is a stage loaded by the next stage and the converter,
 * fixture B a stage loaded by the converter alone. Each has its own bias block.
 .param fa=4.25e9 amp_a=0 cm_a=0.9 fb=1.0625e9 amp_b=0 cm_b=0.9
 Xbias_a vdd 0 ibias_a nc_a1 nc_a2 nc_a3 ia_dut ia_next nc_a4 ia_cnv nc_a5 nc_a6 bias
 Ibias_a vdd ibias_a 50u
-Va_p a_src_p 0 sin({cm_a} {amp_a/2} {fa})
-Va_n a_src_n 0 sin({cm_a} {-amp_a/2} {fa})
-XRa_p a_src_p a_in_p 0 rppd w=1u l=4.5u
-XRa_n a_src_n a_in_n 0 rppd w=1u l=4.5u
+Va_p a_src_p 0 pulse({cm_a-amp_a/2} {cm_a+amp_a/2} 0 80p 80p {0.5/fa-80p} {1/fa})
+Va_n a_src_n 0 pulse({cm_a+amp_a/2} {cm_a-amp_a/2} 0 80p 80p {0.5/fa-80p} {1/fa})
+XRa_p a_src_p a_in_p 0 rsil w=0.5u l=92u
+XRa_n a_src_n a_in_n 0 rsil w=0.5u l=92u
 Ven_fix en_fix_src 0 {fixtures_on*vdd}
 Ren_fix en_fix_src en_fix 1k
 Xa_dut vdd 0 a_in_p a_in_n a_out_p a_out_n ia_dut en_fix cml_div2
@@ -58,10 +58,10 @@ Ca_6 a_next_n 0 4f
 Ca_7 a_pclk 0 10f
 Xbias_b vdd 0 ibias_b nc_b1 nc_b2 nc_b3 nc_b4 nc_b5 ib_dut ib_cnv nc_b6 nc_b7 bias
 Ibias_b vdd ibias_b 50u
-Vb_p b_src_p 0 sin({cm_b} {amp_b/2} {fb})
-Vb_n b_src_n 0 sin({cm_b} {-amp_b/2} {fb})
-XRb_p b_src_p b_in_p 0 rppd w=1u l=4.5u
-XRb_n b_src_n b_in_n 0 rppd w=1u l=4.5u
+Vb_p b_src_p 0 pulse({cm_b-amp_b/2} {cm_b+amp_b/2} 0 80p 80p {0.5/fb-80p} {1/fb})
+Vb_n b_src_n 0 pulse({cm_b+amp_b/2} {cm_b-amp_b/2} 0 80p 80p {0.5/fb-80p} {1/fb})
+XRb_p b_src_p b_in_p 0 rsil w=0.5u l=92u
+XRb_n b_src_n b_in_n 0 rsil w=0.5u l=92u
 Xb_dut vdd 0 b_in_p b_in_n b_out_p b_out_n ib_dut en_fix cml_div2
 Xb_cnv vdd 0 b_out_p b_out_n b_pclk ib_cnv en_fix cml2cmos
 Cb_1 b_in_p 0 4f
@@ -169,9 +169,10 @@ foreach fin_hz 8.5e9 11.5e9
   set fref1 = "$&fix_ref_1"
 
   * SENSITIVITY SEARCH
-  * A bisection on the source amplitude between 20 mV and 0.8 V. A pass needs two windows of
-  * three output periods at exactly half the input frequency and more than 0.1 V out. The
-  * sensitivity is the amplitude measured at the stage's input on the smallest pass.
+  * A bisection on the source amplitude between 20 mV and 0.8 V, 12% apart after six runs. A pass
+  * needs two windows of three output periods at exactly half the input frequency and more than
+  * 0.1 V out. The sensitivity is the amplitude measured at the stage's input on the smallest pass.
+  * The largest step is a hundredth of the input period.
   foreach stage 2 3 4
     if $stage = 2
       set divide = 2
@@ -189,9 +190,11 @@ foreach fin_hz 8.5e9 11.5e9
       set in_now = $in4
     end
     let f_in = $fin_hz / $divide
-    let t_stop = 3n + 17 / f_in
+    let t_stop = 2n + 17 / f_in
+    let t_max = 0.01 / f_in
     set f_in_hz = "$&f_in"
     set t_stop_s = "$&t_stop"
+    set t_max_s = "$&t_max"
     if $stage = 4
       alterparam fb = $f_in_hz
       alterparam cm_b = $cm_now
@@ -203,7 +206,7 @@ foreach fin_hz 8.5e9 11.5e9
     set hi = 0.8
     set sens = -1
     set tries = 0
-    repeat 7
+    repeat 6
       if $tries = 0
         set amp = $hi
       else
@@ -218,7 +221,7 @@ foreach fin_hz 8.5e9 11.5e9
         alterparam amp_b = 0
       end
       reset
-      tran 1p $t_stop_s 0 3p
+      tran 1p $t_stop_s 0 $t_max_s
       let start_error = max(abs(v(ia_dut)[0] - $fref0), abs(v(ib_dut)[0] - $fref1))
       if start_error > 1m
         echo "error: stage $stage at the $end end started $&start_error V off its operating point"
@@ -236,11 +239,11 @@ foreach fin_hz 8.5e9 11.5e9
       let t3 = -1
       let out_pk = -1
       let in_pk = -1
-      meas tran t1 when vout=0 rise=1 td=3n
-      meas tran t2 when vout=0 rise=4 td=3n
-      meas tran t3 when vout=0 rise=7 td=3n
-      meas tran out_pk max vout from=3n to=$t_stop_s
-      meas tran in_pk max vin from=3n to=$t_stop_s
+      meas tran t1 when vout=0 rise=1 td=2n
+      meas tran t2 when vout=0 rise=4 td=2n
+      meas tran t3 when vout=0 rise=7 td=2n
+      meas tran out_pk max vout from=2n to=$t_stop_s
+      meas tran in_pk max vin from=2n to=$t_stop_s
       let period_1 = (t2 - t1) * $f_in_hz / 6
       let period_2 = (t3 - t2) * $f_in_hz / 6
       let pass = (t1 gt 0) and (t2 gt t1) and (t3 gt t2) and (abs(period_1 - 1) lt 2m) and (abs(period_2 - 1) lt 2m) and (out_pk gt 0.1)

@@ -2,10 +2,10 @@
 * TAIL MIRROR
 * The mirror gate stays biased while disabled and only the source switches open, so the stage is ready
 * within a few ns of en instead of waiting for iref to recharge the tail gates.
-XM1 iref iref ref_s vss sg13_lv_nmos w=8u l=0.5u ng=2          ; diode, 2.5 uA/um for a low VDSsat
-XM2 ref_s vdd vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1         ; always-on twin of the tail switches, holds the 1:25 ratio
-XM3 tail_m iref sw_m vss sg13_lv_nmos w=200u l=0.5u ng=50      ; 0.5 mA a latch
-XM4 tail_s iref sw_s vss sg13_lv_nmos w=200u l=0.5u ng=50
+XM1 iref iref ref_s vss sg13_lv_nmos w=8u l=0.3u ng=2          ; diode, 2.5 uA/um for a low VDSsat
+XM2 ref_s vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; always-on twin of the tail switches, holds the 1:20 ratio
+XM3 tail_m iref sw_m vss sg13_lv_nmos w=160u l=0.3u ng=40      ; 0.4 mA a latch
+XM4 tail_s iref sw_s vss sg13_lv_nmos w=160u l=0.3u ng=40
 XM5 sw_m en vss vss sg13_lv_nmos w=20u l=0.13u ng=4            ; tail switch
 XM6 sw_s en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
@@ -13,20 +13,20 @@ XM6 sw_s en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 XM7 track_m clkp tail_m vss sg13_lv_nmos w=8u l=0.13u ng=2    ; wide for a low VGS, keeps the tail out of triode at slow
 XM8 hold_m clkn tail_m vss sg13_lv_nmos w=8u l=0.13u ng=2
 * The unequal track pair breaks the symmetry of the netlist, so the divider leaves its balanced point.
-XM9 master_n outn track_m vss sg13_lv_nmos w=2.5u l=0.13u ng=2
-XM10 master_p outp track_m vss sg13_lv_nmos w=3.5u l=0.13u ng=2
-XM11 master_n master_p hold_m vss sg13_lv_nmos w=5u l=0.13u ng=2
-XM12 master_p master_n hold_m vss sg13_lv_nmos w=5u l=0.13u ng=2
-XR1 vdd master_p vss rppd w=1u l=4.5u                          ; about 1.25 kohm
-XR2 vdd master_n vss rppd w=1u l=4.5u
+XM9 master_n outn track_m vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM10 master_p outp track_m vss sg13_lv_nmos w=4.4u l=0.13u ng=2
+XM11 master_n master_p hold_m vss sg13_lv_nmos w=9u l=0.13u ng=2
+XM12 master_p master_n hold_m vss sg13_lv_nmos w=9u l=0.13u ng=2
+XR1 vdd master_p vss rsil w=0.5u l=92u                          ; about 1.25 kohm
+XR2 vdd master_n vss rsil w=0.5u l=92u
 
 * SLAVE LATCH
 XM13 track_s clkn tail_s vss sg13_lv_nmos w=8u l=0.13u ng=2
 XM14 hold_s clkp tail_s vss sg13_lv_nmos w=8u l=0.13u ng=2
-XM15 outn master_p track_s vss sg13_lv_nmos w=2.5u l=0.13u ng=2
-XM16 outp master_n track_s vss sg13_lv_nmos w=2.5u l=0.13u ng=2
-XM17 outn outp hold_s vss sg13_lv_nmos w=5u l=0.13u ng=2
-XM18 outp outn hold_s vss sg13_lv_nmos w=5u l=0.13u ng=2
-XR3 vdd outp vss rppd w=1u l=4.5u
-XR4 vdd outn vss rppd w=1u l=4.5u
+XM15 outn master_p track_s vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM16 outp master_n track_s vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM17 outn outp hold_s vss sg13_lv_nmos w=9u l=0.13u ng=2
+XM18 outp outn hold_s vss sg13_lv_nmos w=9u l=0.13u ng=2
+XR3 vdd outp vss rsil w=0.5u l=92u
+XR4 vdd outn vss rsil w=0.5u l=92u
 .ends

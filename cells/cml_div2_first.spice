@@ -20,8 +20,8 @@ XM9 master_n outn track_m vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM10 master_p outp track_m vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM11 master_n master_p hold_m vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM12 master_p master_n hold_m vss sg13_lv_nmos w=6u l=0.13u ng=2
-XR1 vdd master_p vss rppd w=2u l=6u                          ; about 560 ohm
-XR2 vdd master_n vss rppd w=2u l=6u
+XR1 vdd master_p vss rsil w=0.5u l=55u                          ; about 560 ohm
+XR2 vdd master_n vss rsil w=0.5u l=55u
 
 * SLAVE LATCH
 XM13 track_s bias_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
@@ -30,6 +30,6 @@ XM15 outn master_p track_s vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM16 outp master_n track_s vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM17 outn outp hold_s vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM18 outp outn hold_s vss sg13_lv_nmos w=6u l=0.13u ng=2
-XR3 vdd outp vss rppd w=2u l=6u
-XR4 vdd outn vss rppd w=2u l=6u
+XR3 vdd outp vss rsil w=0.5u l=55u
+XR4 vdd outn vss rsil w=0.5u l=55u
 .ends
