@@ -62,45 +62,42 @@ meas tran i_tm_low avg i(vpre) from=50n to=60n
 let prescaler_off_ua = -1e6 * min(i_en_low, i_tm_low)
 
 * ACTIVITY WHILE DISABLED
-* Crossings of stage 1, stage 2, stage 4 and pclk while en is low and while tm_en is low.
-let window_en = (time gt 15n) and (time lt 30n)
-let window_tm = (time gt 45n) and (time lt 60n)
-let window = window_en or window_tm
-let points = length(time)
-let toggles = 0
-let k = 0
-while k < 4
-  if k = 0
-    let level = v(xpre.d1p) - v(xpre.d1n)
-  end
-  if k = 1
-    let level = v(xpre.d2p) - v(xpre.d2n)
-  end
-  if k = 2
-    let level = v(xpre.d4p) - v(xpre.d4n)
-  end
-  if k = 3
-    let level = v(pclk) - vmid
-  end
-  let above = level gt 0
-  let change = abs(above[1,points-1] - above[0,points-2]) * window[1,points-1]
-  let toggles = toggles + floor(mean(change) * (points - 1) + 0.5)
-  let k = k + 1
+* A stage counts as active when its differential output passes 50 mV, or pclk its midpoint, in
+* either disabled window (15 to 30 ns with en low, 45 to 60 ns with tm_en low).
+let d1 = v(xpre.d1p) - v(xpre.d1n)
+let d2 = v(xpre.d2p) - v(xpre.d2n)
+let d4 = v(xpre.d4p) - v(xpre.d4n)
+let active = 0
+foreach start 15n 45n
+  let t_d1 = -1
+  let t_d2 = -1
+  let t_d4 = -1
+  let t_pclk = -1
+  meas tran t_d1 when d1=0.05 cross=1 td=$start
+  meas tran t_d2 when d2=0.05 cross=1 td=$start
+  meas tran t_d4 when d4=0.05 cross=1 td=$start
+  meas tran t_pclk when v(pclk)=$&vmid cross=1 td=$start
+  let stop = $start + 15n
+  let active = active + (t_d1 gt 0 and t_d1 lt stop) + (t_d2 gt 0 and t_d2 lt stop)
+  let active = active + (t_d4 gt 0 and t_d4 lt stop) + (t_pclk gt 0 and t_pclk lt stop)
 end
 
 * WAKE-UP
-* From en rising at 30 ns to the first pclk rise, which includes up to one pclk period.
+* From en rising at 30.05 ns to the third pclk rise, whose period to the fourth must already be
+* 16 tank periods within 2%.
 let t_wake = -1
-meas tran t_wake when v(pclk)=$&vmid rise=1 td=30.05n
-if t_wake lt 0 or t_wake gt 40n
-  echo "error: no pclk after en rose"
+let t_next = -1
+meas tran t_wake when v(pclk)=$&vmid rise=3 td=30.05n
+meas tran t_next when v(pclk)=$&vmid rise=4 td=30.05n
+if t_wake lt 0 or t_next gt 40n or abs((t_next - t_wake) * 10G / 16 - 1) gt 0.02
+  echo "error: pclk did not resume at 16 tank periods after en rose"
   set failed = 1
 end
 
 if $failed = 0
   let prescaler_wake_ns = (t_wake - 30.05n) * 1e9
   echo "prescaler_off_ua = $&prescaler_off_ua"
-  echo "prescaler_off_toggles = $&toggles"
+  echo "prescaler_off_active = $&active"
   echo "prescaler_wake_ns = $&prescaler_wake_ns"
 end
 .endc

@@ -4,11 +4,10 @@
 XM1 amp_out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; holds the amplifier output high, so out stays at 0
 
 * TAIL MIRROR
-* The mirror gate stays biased while disabled, and only the source switch opens.
-XM2 iref iref ref_s vss sg13_lv_nmos w=2u l=0.5u ng=1          ; diode, 10 uA/um at 20 uA
-XM3 ref_s vdd vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1         ; always-on twin of the tail switch
-XM4 tail iref tail_sw vss sg13_lv_nmos w=50u l=0.5u ng=25      ; 1:25 for a 0.5 mA tail
-XM5 tail_sw en vss vss sg13_lv_nmos w=20u l=0.13u ng=4         ; tail switch
+* The mirror gate stays biased while disabled, and only the switch above the tail opens.
+XM2 iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1            ; diode, 10 uA/um at 20 uA
+XM4 tail_sw iref vss vss sg13_lv_nmos w=50u l=0.5u ng=25       ; 1:25 for a 0.5 mA tail
+XM5 tail en tail_sw vss sg13_lv_nmos w=20u l=0.13u ng=4        ; tail switch
 
 * AMPLIFIER
 XM6 mirror inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2

@@ -5,7 +5,7 @@ XM2 tail iref vss vss sg13_lv_nmos w=200u l=0.5u ng=100      ; 1:100 for a 4.0 m
 
 * GATE BIAS
 XM3 vbias iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1         ; 40 uA through the bias resistor
-XR1 vdd vbias vss rppd w=0.5u l=3u                           ; about 1.7 kohm, gates sit about 70 mV under vdd
+XR1 vdd vbias vss rppd w=0.5u l=6u                           ; about 3.4 kohm, gates about 0.14 V under vdd for pair headroom
 XR2 vbias gate_p vss rppd w=0.5u l=40u                       ; about 20 kohm, high-pass corner near 0.1 GHz
 XR3 vbias gate_n vss rppd w=0.5u l=40u
 
@@ -19,6 +19,6 @@ XC2 inn gate_n cap_cmim w=5.7u l=5.7u
 * and needs swing rather than a particular common mode.
 XM4 outn gate_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8      ; narrow so the gate takes a larger share of the coupled swing
 XM5 outp gate_n tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-XR4 vdd outn vss rppd w=4u l=2.3u                            ; about 150 ohm, 135 loses 11.5 GHz at tt with this pair
-XR5 vdd outp vss rppd w=4u l=2.3u
+XR4 vdd outn vss rppd w=4u l=3u                              ; about 195 ohm
+XR5 vdd outp vss rppd w=4u l=3u
 .ends

@@ -1,13 +1,13 @@
 .subckt cml_div2 vdd vss clkp clkn outp outn iref en
 * TAIL MIRROR
-* The mirror gate stays biased while disabled and only the source switches open, so the stage is ready
-* within a few ns of en instead of waiting for iref to recharge the tail gates.
-XM1 iref iref ref_s vss sg13_lv_nmos w=8u l=0.3u ng=2          ; diode, 2.5 uA/um for a low VDSsat
-XM2 ref_s vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; always-on twin of the tail switches, holds the 1:20 ratio
-XM3 tail_m iref sw_m vss sg13_lv_nmos w=160u l=0.3u ng=40      ; 0.4 mA a latch
-XM4 tail_s iref sw_s vss sg13_lv_nmos w=160u l=0.3u ng=40
-XM5 sw_m en vss vss sg13_lv_nmos w=20u l=0.13u ng=4            ; tail switch
-XM6 sw_s en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* The mirror gate stays biased while disabled and switches between the tails and the clock pairs
+* open, so the stage is ready within a few ns of en. Switches under the tails kicked the shared
+* gate through 320 um of tail and stalled the wake-up for over 8 ns.
+XM1 iref iref vss vss sg13_lv_nmos w=8u l=0.3u ng=2            ; diode, 2.5 uA/um for a low VDSsat
+XM3 sw_m iref vss vss sg13_lv_nmos w=160u l=0.3u ng=40         ; 0.4 mA a latch
+XM4 sw_s iref vss vss sg13_lv_nmos w=160u l=0.3u ng=40
+XM5 tail_m en sw_m vss sg13_lv_nmos w=20u l=0.13u ng=4         ; tail switch
+XM6 tail_s en sw_s vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * MASTER LATCH
 XM7 track_m clkp tail_m vss sg13_lv_nmos w=8u l=0.13u ng=2    ; wide for a low VGS, keeps the tail out of triode at slow
