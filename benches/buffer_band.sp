@@ -1,4 +1,4 @@
-buffer_band: CML buffer gain, bandwidth and swing into one divider stage and the pin load
+buffer_band: CML buffer tank load, gain, bandwidth and swing into stage 1, its wires and the pin load
 Vdd vdd 0 {vdd}
 Vpre vdd_pre 0 {vdd}
 
@@ -19,6 +19,8 @@ Rtm_en tm_en_src tm_en 1k
 Xbuf vdd 0 inp inn outp outn iref_buf cml_buffer
 Cpin_p outp 0 20f
 Cpin_n outn 0 20f
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
 Xd1 vdd_pre 0 outp outn d1p d1n iref_d1 tm_en cml_div2_first
 Xd2 vdd_pre 0 d1p d1n d2p d2n iref_d2 tm_en cml_div2
 

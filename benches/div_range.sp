@@ -169,7 +169,7 @@ foreach fin_hz 8.5e9 11.5e9
   set fref1 = "$&fix_ref_1"
 
   * SENSITIVITY SEARCH
-  * A bisection on the source amplitude between 20 mV and 0.8 V, 12% apart after six runs. A pass
+  * A bisection on the source amplitude between 20 mV and 0.8 V, 16% apart after five runs. A pass
   * needs two windows of three output periods at exactly half the input frequency and more than
   * 0.1 V out. The sensitivity is the amplitude measured at the stage's input on the smallest pass.
   * The largest step is a hundredth of the input period.
@@ -190,7 +190,7 @@ foreach fin_hz 8.5e9 11.5e9
       set in_now = $in4
     end
     let f_in = $fin_hz / $divide
-    let t_stop = 2n + 17 / f_in
+    let t_stop = 2n + 15 / f_in
     let t_max = 0.01 / f_in
     set f_in_hz = "$&f_in"
     set t_stop_s = "$&t_stop"
@@ -206,7 +206,7 @@ foreach fin_hz 8.5e9 11.5e9
     set hi = 0.8
     set sens = -1
     set tries = 0
-    repeat 6
+    repeat 5
       if $tries = 0
         set amp = $hi
       else

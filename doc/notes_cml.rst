@@ -4,144 +4,209 @@ CML buffer, prescaler and converter
 Design
 ------
 
-The buffer is an AC-coupled NMOS pair (16 um) with 150 ohm rppd loads and
-a 4.0 mA tail. Its 50 fF coupling caps hold the tank load at 19.8 fF a
-side at typical. Stage 1 (cml_div2_first) is a master-slave divider with
-no tail. Its clock transistors have their sources on vss and AC-coupled
-gates biased as mirrors of a reference diode, with 18 um on clkp and 6 um
-on clkn, so with no clock the master tracks and the slave holds. Stages 2
-to 4 use cml_div2, DC-coupled CML latches on mirrored tails (0.5 mA a
-latch from 20 uA) with 1.25 kohm loads. The converter is a mirror-loaded
-amplifier followed by three inverters.
+The buffer is an AC-coupled NMOS pair (16 um) with 195 ohm rppd loads and
+a 4.0 mA tail. Its gates sit about 0.14 V under vdd so that the pair keeps
+some drain headroom at slow, and its 50 fF coupling caps hold the tank
+load under 20 fF a side.
 
-=================  ==========  ========================
+Stage 1 (cml_div2_first) is a symmetric master-slave divider with no
+tail. The four clock transistors (12 um each) have their gates AC-coupled
+through 150 fF and biased through 5 kohm as mirrors of a 1 um reference
+diode at 40 uA/um. Track and hold pairs are 6 um, and the loads are rsil
+of about 745 ohm. A 160 um switch under the clock transistors opens while
+the stage is disabled, and a twin of it sits under the reference diode.
+
+Stages 2 to 4 use cml_div2, DC-coupled CML latches on mirrored tails
+(0.4 mA a latch from 20 uA) with 8 um clock transistors, a 4 um and
+4.4 um track pair, a 9 um hold pair and rsil loads of about 1.25 kohm. The
+unequal track pair breaks the symmetry of the netlist. Switches between
+the tails and the clock pairs open while disabled. The converter is a
+mirror-loaded amplifier followed by three inverters, switched the same way.
+
+The prescaler and the converter run only while en and tm_en are both high.
+A NAND gate and an inverter in the prescaler half of the assembly make the
+run signal, which drives every switch. The mirror gates stay biased while
+the switches are open, so the chain gives steady pclk about 3 ns after en
+rises (prescaler_off bench).
+
+The loads are rsil rather than rppd because the latches run short of gain
+at fast and of speed at slow. Against tt, rsil moves -3% at slow and +6% at
+fast, while rppd moves +9% and -9%, which is the wrong direction on both
+counts.
+
+=================  ==========  ====================================
 block              iref        supply current at tt
-=================  ==========  ========================
-cml_buffer         40 uA       about 3.7 mA
-cml_div2_first     40 uA       about 2.0 mA
+=================  ==========  ====================================
+cml_buffer         40 uA       about 4.0 mA
+cml_div2_first     40 uA       about 1.9 mA
 cml_div2 (each)    20 uA       about 0.8 mA
 cml2cmos           20 uA       about 0.5 mA
-=================  ==========  ========================
+=================  ==========  ====================================
 
-The four dividers and the converter draw 4.9 mA together at typical, so
-the buffer and prescaler take about 8.6 mA. With tm_en low the prescaler
-draws 2.0 uA at typical, 1.7 uA at slow and 18.9 uA at fast.
+The dividers draw about 4.3 mA together, over the 3.9 mA of the plan.
+
+The bias branches for these blocks are PMOS of L 2 um with widths trimmed
+from the nominal ratio (29 um for 40 uA, 14.5 um for 20 uA). With L 1 um
+and the nominal widths the branches ran +9% at tt and +17% at fast, from
+the channel-length modulation of the input mirror and of the branches,
+whose drains sit far from the PMOS diode at 1.32 V. The trimmed branches
+read 0%, -7% and +6% at tt, slow and fast (operating point of the chain).
+
+Test mode timing
+----------------
+
+The whole bench raises en at 84 ns and opens the count window at 106 ns,
+22 ns later. The datasheet gives a minimum delay of 20 ns from en rising
+to tm_window rising, which covers the 20 ns start-up limit of the core.
+The prescaler itself is ready within about 3 ns.
+
+Stage margin
+------------
+
+The margin of a stage is its real input amplitude over its sensitivity at
+the same frequency, both read at the stage's input as a peak differential
+voltage. The real input comes from the chain behind the real buffer, fed
+by a tank stand-in of 0.3 V peak differential, the smallest swing on any
+band and corner, through 80 ohm a side. The sensitivity is the smallest
+input at which the stage divides exactly by two with more than 0.1 V out.
+For stage 1 it is found by scaling the tank stand-in behind the real
+buffer (stage1_margin bench). For stages 2 to 4 it is found with a
+trapezoid of 80 ps edges through the driving stage's load resistor, at the
+common mode that the chain shows (div_range bench). Every stage is biased
+from its own bias-block branch and loaded by its next stage and the
+assembly's wire loads.
+
+The margin replaces the buffer's bandwidth row. A bandwidth says nothing
+about whether stage 1 divides. The first cut's buffer read 15.7 GHz at
+slow against a 17 GHz row, which costs under 1 dB at 11.5 GHz, while the
+prescaler failed there because stage 1 needed 352 mV. The margin measures
+that failure directly for each stage at both ends of the range. The buffer
+keeps a tank-load row (buffer_tank_load, at most 20 fF).
 
 Results
 -------
 
-The benches drive the buffer with 0.2 V peak a side at 0.42 V common mode
-through 80 ohm a side.
+Every figure comes from the schematic with the assembly's estimated wire
+loads, at the corner named, from the bench named.
 
-=========================  ========  ========  ========
-figure                     tt        slow      fast
-=========================  ========  ========  ========
-div_ratio_low (8.5 GHz)    15.999    no pclk   6.34
-div_ratio_high (11.5 GHz)  15.995    no pclk   9.82
-div_static_toggles         99        162       104
-stage 1 toggles            0         85        0
-stage 2 toggles            79        63        86
-pclk toggles               20        14        18
-div_static_vdiff_mv        61        63        66
-buffer_bw_ghz              17.6      15.7      20.1
-buffer_gain_10g_db         -3.3      -2.9      -4.6
-buffer_cin_ff              19.8      20.1      19.0
-buffer_swing_vpp (V)       0.245     0.257     0.211
-pclk_duty_pct              52.4      53.7      51.0
-prescaler_off_ua           2.0       1.7       18.9
-=========================  ========  ========  ========
+==============================  =======  =======  =======  ==============
+figure                          tt       slow     fast     bench
+==============================  =======  =======  =======  ==============
+divide_ratio (whole, band 4)    16.000   16.000   16.000   whole
+count_error (counts)            0.53     0.04     FAST_CE  whole
+count_disabled (counts)         0        0        FAST_CD  whole
+power_mw                        13.2     9.4      FAST_PW  whole
+startup_ns                      4.1      4.7      FAST_SU  whole
+swing_vpk (V)                   0.40     0.35     FAST_SW  whole
+div_ratio_low (8.5 GHz)         TT_RL    SL_RL    FA_RL    div_range
+div_ratio_high (11.5 GHz)       TT_RH    SL_RH    FA_RH    div_range
+stage1_margin_low               3.08     1.31     3.10     stage1_margin
+stage1_margin_high              2.27     1.31     1.55     stage1_margin
+stage2_margin_low               TT_2L    SL_2L    FA_2L    div_range
+stage2_margin_high              TT_2H    SL_2H    FA_2H    div_range
+stage3_margin_low               TT_3L    SL_3L    FA_3L    div_range
+stage3_margin_high              TT_3H    SL_3H    FA_3H    div_range
+stage4_margin_low               TT_4L    SL_4L    FA_4L    div_range
+stage4_margin_high              TT_4H    SL_4H    FA_4H    div_range
+prescaler_off_ua                0.77     0.67     1.55     prescaler_off
+prescaler_off_active            0        0        0        prescaler_off
+prescaler_wake_ns               2.9      3.2      2.8      prescaler_off
+buffer_cin_ff                   19.2     19.0     18.6     buffer_band
+buffer_swing_vpp (V, 10 GHz)    0.29     0.28     0.25     buffer_band
+pclk_duty_pct                   52.4     53.5     51.1     cml2cmos_duty
+==============================  =======  =======  =======  ==============
 
-One corner takes about 16 to 19 s of CPU for div_range, 5 to 7 s for
-div_static, 5 s for buffer_band and 16 s for cml2cmos_duty.
+CPU time for one corner: whole about 405 s, div_range about DR_CPU s,
+stage1_margin about 50 to 60 s, prescaler_off about 20 s, buffer_band
+about 2.5 s and cml2cmos_duty under 1 s.
 
 Failures met
 ------------
 
-No pclk at 8.5 GHz
-~~~~~~~~~~~~~~~~~~
+Stage 1 does not regenerate at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The chain divided correctly at 8.5 GHz at typical, as a probe of every
-stage output showed. The bench asked for seven pclk rises after 6 ns in a
-19 ns run, which needs 19.2 ns at 531 MHz. The measure now starts at 4 ns
-and the low-end run lasts 18 ns.
+The symmetric stage 1 with 560 ohm rppd loads, 8 um track and 10 um hold
+pairs needed 0.3 V at 8.5 GHz at fast behind a 150 ohm source, while a
+slow corner case needed 0.2 V at 11.5 GHz. At fast the hold pair's gm
+times the load was about 1.15, so the balanced state stayed stable with a
+small clock. The rppd loads fall 9% at fast and rise 9% at slow, which
+takes gain where it is short and speed where it is short. rsil loads move
+the other way (+6% at fast, -3% at slow) and fixed the low end at fast
+(stage1_margin 2.0 to 9.7 over the trials).
 
-Idle current
+Stage 1 sensitivity window
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sensitivity of stage 1 is a narrow window whose centre moves with
+the corner, its load resistor and the load of stage 2. A 17% change of the
+load resistor or a change of the stage 2 clock width from 4 to 8 um moved
+the window by about 10 to 15% in frequency. The stage 1 margin rows stay
+open at slow (1.31 at both ends) and at fast at 11.5 GHz (1.55). Attempts,
+each with its stage1_margin figures (low and high end):
+
+- Load resistor swept from 600 to 840 ohm (rsil) with 6 um pairs: 700 ohm
+  gave 1.24 and 2.13 at slow and 1.76 and 2.14 at fast, 840 ohm gave 3.87
+  and 0.82 at slow.
+- 8 um track and hold pairs with 570 ohm: 2.17 and 3.15 at tt, 1.38 and
+  1.71 at slow, 1.94 and 1.82 at fast. Its smaller output then failed
+  stage 2 at 11.5 GHz at fast in the chain, so it was not kept.
+- 50% more current in stage 1 (0.67 um reference diode): 1.34 and 1.12 at
+  slow, 0.91 and 4.0 at fast.
+- A two-stage buffer (1.2 mA and 2.8 mA) for more clock swing: each stage
+  gained under 1 at 11.5 GHz, so the output was no larger than that of one
+  stage (0.19 to 0.23 V against 0.21 to 0.25 V at 0.4 V tank swing).
+- Narrower clock transistors (8 um at 60 uA/um): the buffer output rose
+  only 3% and stage 1 needed more input (0.4 V tank at fast, 8.5 GHz).
+
+Later stages at slow
+~~~~~~~~~~~~~~~~~~~~
+
+With 4 um clock transistors and L 0.5 um tails at 0.5 mA, the tail sat
+at 44 to 68 mV at slow, deep in triode, and stage 3 divided wrongly at
+8.5 GHz. The cause is the stack: the output common mode at slow is about
+0.85 V, and the 2.5 um track pair needed a VGS of about 0.75 V, which left
+the clock transistor and the tail about 0.1 V together. Wider clock
+transistors (8 um), a wider track pair (4 um), L 0.3 um tails at 2.5 uA/um
+and 0.4 mA a latch lift the tail to 0.15 to 0.2 V at slow. A 9 um hold
+pair brought the low-frequency sensitivity from 0.3 to 0.15 V. With
+12 um clock transistors the stages were too slow for stage 3 at tt, and
+with 0.4 mA and rppd loads stage 3 followed its input 1:1 at fast.
+
+Stage 2 still fails at 11.5 GHz at slow, where stage 1 gives it only
+0.16 V (div_range, no pclk at the high end). Attempts: 0.5 mA a latch
+with 950 ohm loads lost stage 3 at 8.5 GHz at slow (stage 3 output
+0.14 V), 1 kohm loads at 0.4 mA lost the 8.5 GHz end at slow as well, and
+8 um clock transistors in stage 2 load stage 1 so that it no longer
+reaches 11.5 GHz at slow and fast. The whole circuit divides correctly at
+band 4 on every corner.
+
+Slow wake-up
 ~~~~~~~~~~~~
 
-The 107 uA came from the bench. It was read 2 ns after tm_en fell, while
-the stage 1 clock-gate bias (20 kohm against about 200 fF) was still
-discharging. A run with tm_en low from the start draws 0.3 uA. The bench
-now reads the current 10 ns after tm_en falls.
+Pulling iref low to disable stage 1 left 0.2 pC on the clock coupling
+caps to be recharged from 40 uA, and the stage took about 10 ns to give
+50 mV after en rose. Switches under the tails of stages 2 to 4 kicked the
+shared mirror gate through 320 um of tail when they closed, and stage 2
+stayed stuck for more than 8 ns. Stage 1 now has a source switch with the
+clock gates left biased, and stages 2 to 4 and the converter have their
+switches between the tail and the clock pair. pclk is steady about 3 ns
+after en at every corner.
 
-Buffer tank load
-~~~~~~~~~~~~~~~~
+Activity count on a balanced node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Smaller coupling caps alone (49 fF with the 20 um pair) brought the load
-to 20 fF but lost 11.5 GHz at typical, because the buffer swing fell to
-0.23 V. The pair was narrowed to 16 um, so the gate takes a larger share
-of the coupled swing, and the loads were raised to 150 ohm to get the
-swing back. The Miller capacitance then rises with the gain, so the caps
-were set at 5.7 um to stay under 20 fF at typical. The slow corner gives
-20.1 fF.
-
-Silent tank
-~~~~~~~~~~~
-
-The static bench runs the whole chain and counts crossings of stage 1,
-stage 2 and pclk, and the row figure is their sum. With a silent tank
-stage 1 settles at about 60 mV. This is the offset of its master track
-pair carried round the ring, because at DC the inverting ring through the
-master outweighs the positive feedback of the slave hold pair, so the
-balanced point is stable. Every cml_div2 free-runs near 3 GHz from such a
-level. Stages 2 to 4 hold still only when the static level at the input
-of stage 2 is about 0.25 V or more, since a fully steered clock pair then
-opens their rings.
-
-These changes were run at typical and none went into the cells:
-
-- A clock-pair width ratio of 1.5:1 to 3:1 in cml_div2, with either
-  direction of its master track offset. Stages 2 to 4 still free-ran.
-- Wider hold pairs, narrower slave track pairs or a bleed current in
-  stage 1. The static level stayed near 60 mV.
-- A stronger master track offset in stage 1 (3 um against 12 um gives
-  275 mV). The chain was static, but the offset stays on the output while
-  it divides, so nothing divided at 8.5 or 11.5 GHz.
-- A lower DC bias on the clkn gates of stage 1, set by a resistor from
-  bias_n to vss (0.64 to 0.94 of the diode voltage), with clkn devices of
-  6 to 36 um. Each setting either latched at 0.2 to 0.5 V and then never
-  divided, because the 0.12 V peak clock cannot flip the holding slave, or
-  stayed at 50 to 90 mV. Between the two lies a range that neither latches
-  nor divides at 11.5 GHz.
-- Clock devices at half the density (36 um on clkp). The extra gate load
-  on the buffer lost 11.5 GHz.
-- AC coupling from the stage output to the master track pair (about 75 fF,
-  with 40 kohm to the output common mode). This opens the ring at DC, and
-  the whole chain was static with stage 1 latched at 0.51 V. The stage then
-  never starts, because the master gets no DC input, its own offset agrees
-  with the held slave and the clock has nothing to flip. A half or a third
-  of the DC path restored gave only 0.10 to 0.23 V, and the added output
-  load lost 11.5 GHz.
-
-A latched static state needs a weak slave track pair without a clock and
-a strong one with it, and 0.12 V peak at the stage 1 clock gates leaves no
-margin for both. Two routes remain open. One is a larger clock at stage 1,
-which needs a change to the frozen buffer. The other is a clock-activity
-detector (a rectifier on the clock gates) that lowers the clkn bias only
-when the tank is silent.
-
-Still failing
--------------
-
-- div_static fails at every corner, because stage 2 free-runs.
-- Stage 1 free-runs with a silent tank at slow.
-- The slow corner gives no pclk at either end with the present buffer.
-- The fast corner divides wrongly at both ends.
-- The buffer loads the tank with 20.1 fF a side at slow.
+The first activity count in prescaler_off took the sign of each disabled
+stage's differential output and read 1200 crossings from solver noise on a
+node balanced at vdd. A stage now counts as active only when its output
+passes 50 mV, or pclk its midpoint.
 
 Bench measures
 --------------
 
 A failed ngspice measure keeps its old value, so every measure is preset
-to an impossible value and checked before a figure is printed. This
-ngspice build has neither sgn nor sum, so the crossing counts use a
-normalised sign and the mean.
+to an impossible value and checked before a figure is printed, and the
+measures that may fail are listed in the bench's may_fail. The benches
+that run several transients in one ngspice process take an operating
+point first and fail a run whose AC-coupling bias nodes or mirror gates
+start more than 1 mV away from it.
