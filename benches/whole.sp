@@ -34,7 +34,8 @@ Cdet_ref det_ref 0 1p
 Inoise tkp tkn dc 0 trrandom(2 10p 0 {inoise} 0)
 
 * TESTER
-* Reset pulses before each window, 64 ns windows, seven shift clocks after each.
+* Reset pulses before each window, 64 ns windows, seven shift clocks after each. The enabled
+* window opens 22 ns after en, over the datasheet's minimum of 20 ns from en to tm_window.
 Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd}
 + 104n {vdd} 104.1n 0 105n 0 105.1n {vdd})
 Rrst rst_src tm_rst_n 100
