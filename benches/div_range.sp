@@ -110,9 +110,11 @@ foreach fin_hz 8.5e9 11.5e9
   let start_error = max(abs(v(xbuf.gate_p)[0] - $ref0), abs(v(xbuf.gate_n)[0] - $ref1))
   let start_error = max(start_error, abs(v(xpre.xdiv1.bias_p)[0] - $ref2))
   let start_error = max(start_error, abs(v(xpre.xdiv1.bias_n)[0] - $ref3))
+  set chain_ok = 1
   if start_error > 1m
     echo "error: chain run at the $end end started $&start_error V off its operating point"
     set failed = 1
+    set chain_ok = 0
   end
 
   * RATIO
@@ -122,7 +124,7 @@ foreach fin_hz 8.5e9 11.5e9
   let t_last = -1
   meas tran t_first when v(pclk)=$&vmid rise=1 td=4n
   meas tran t_last when v(pclk)=$&vmid rise=7 td=4n
-  if t_first > 0 and t_last > t_first
+  if $chain_ok = 1 and t_first > 0 and t_last > t_first
     let ratio = $fin_hz * (t_last - t_first) / 6
     echo "div_ratio_$end = $&ratio"
   else
@@ -206,6 +208,7 @@ foreach fin_hz 8.5e9 11.5e9
     set hi = 0.8
     set sens = -1
     set tries = 0
+    set stage_ok = $chain_ok
     repeat 5
       if $tries = 0
         set amp = $hi
@@ -226,6 +229,7 @@ foreach fin_hz 8.5e9 11.5e9
       if start_error > 1m
         echo "error: stage $stage at the $end end started $&start_error V off its operating point"
         set failed = 1
+        set stage_ok = 0
       end
       if $stage = 4
         let vout = v(b_out_p) - v(b_out_n)
@@ -260,7 +264,7 @@ foreach fin_hz 8.5e9 11.5e9
       let tries = $tries + 1
       set tries = "$&tries"
     end
-    if $sens > 0
+    if $stage_ok = 1 and $sens > 0
       let margin = $in_now / $sens
       echo "stage{$stage}_margin_$end = $&margin"
       echo "stage{$stage}_input_v_$end = $in_now"

@@ -70,6 +70,7 @@ foreach fin_hz 8.5e9 11.5e9
   set sens = -1
   set real = -1
   set tries = 0
+  set end_ok = 1
   repeat 8
     if $tries = 0
       set amp = 0.3
@@ -90,6 +91,7 @@ foreach fin_hz 8.5e9 11.5e9
     if start_error > 1m
       echo "error: run at the $end end started $&start_error V off its operating point"
       set failed = 1
+      set end_ok = 0
     end
     let vout = v(d1p) - v(d1n)
     let vin = v(outp) - v(outn)
@@ -123,7 +125,7 @@ foreach fin_hz 8.5e9 11.5e9
     let tries = $tries + 1
     set tries = "$&tries"
   end
-  if $sens > 0
+  if $end_ok = 1 and $sens > 0
     let margin = $real / $sens
     echo "stage1_margin_$end = $&margin"
     echo "stage1_input_v_$end = $real"
