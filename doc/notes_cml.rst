@@ -93,21 +93,21 @@ loads, at the corner named, from the bench named.
 figure                          tt       slow     fast     bench
 ==============================  =======  =======  =======  ==============
 divide_ratio (whole, band 4)    16.000   16.000   16.000   whole
-count_error (counts)            0.53     0.04     FAST_CE  whole
-count_disabled (counts)         0        0        FAST_CD  whole
-power_mw                        13.2     9.4      FAST_PW  whole
-startup_ns                      4.1      4.7      FAST_SU  whole
-swing_vpk (V)                   0.40     0.35     FAST_SW  whole
-div_ratio_low (8.5 GHz)         TT_RL    SL_RL    FA_RL    div_range
-div_ratio_high (11.5 GHz)       TT_RH    SL_RH    FA_RH    div_range
+count_error (counts)            0.53     0.04     0.08     whole
+count_disabled (counts)         0        0        0        whole
+power_mw                        13.2     9.4      16.9     whole
+startup_ns                      4.1      4.7      4.3      whole
+swing_vpk (V)                   0.40     0.35     0.42     whole
+div_ratio_low (8.5 GHz)         16.000   15.999   16.001   div_range
+div_ratio_high (11.5 GHz)       16.000   no pclk  16.001   div_range
 stage1_margin_low               3.08     1.31     3.10     stage1_margin
 stage1_margin_high              2.27     1.31     1.55     stage1_margin
-stage2_margin_low               TT_2L    SL_2L    FA_2L    div_range
-stage2_margin_high              TT_2H    SL_2H    FA_2H    div_range
-stage3_margin_low               TT_3L    SL_3L    FA_3L    div_range
-stage3_margin_high              TT_3H    SL_3H    FA_3H    div_range
-stage4_margin_low               TT_4L    SL_4L    FA_4L    div_range
-stage4_margin_high              TT_4H    SL_4H    FA_4H    div_range
+stage2_margin_low               8.6      4.4      8.9      div_range
+stage2_margin_high              1.28     0.44     1.42     div_range
+stage3_margin_low               2.32     1.91     2.45     div_range
+stage3_margin_high              1.54     1.24     2.99     div_range
+stage4_margin_low               2.02     1.40     2.74     div_range
+stage4_margin_high              1.70     1.34     2.29     div_range
 prescaler_off_ua                0.77     0.67     1.55     prescaler_off
 prescaler_off_active            0        0        0        prescaler_off
 prescaler_wake_ns               2.9      3.2      2.8      prescaler_off
@@ -116,7 +116,10 @@ buffer_swing_vpp (V, 10 GHz)    0.29     0.28     0.25     buffer_band
 pclk_duty_pct                   52.4     53.5     51.1     cml2cmos_duty
 ==============================  =======  =======  =======  ==============
 
-CPU time for one corner: whole about 405 s, div_range about DR_CPU s,
+Over six fixed-seed mismatch samples at tt, stage1_margin reads 2.58 to
+3.75 at 8.5 GHz and 1.88 to 2.26 at 11.5 GHz, one sample under 2.
+
+CPU time for one corner: whole 400 to 475 s, div_range about 320 to 350 s,
 stage1_margin about 50 to 60 s, prescaler_off about 20 s, buffer_band
 about 2.5 s and cml2cmos_duty under 1 s.
 
