@@ -12,9 +12,9 @@ XRdet idet 0 0 rppd w=0.5u l=80u
 XRvg vgvar 0 0 rppd w=0.5u l=80u
 
 * TANK STAND-IN
-* 0.3 V peak differential, the smallest swing on any band and corner, behind half the band 7
-* tank resistance on each side.
-.param fin=8.5e9 tank_vpk=0.3
+* 0.3 V peak differential, about the smallest swing on any band and corner (band 7 at slow), behind
+* half the band 7 tank resistance on each side. The fixture runs switch the chain off.
+.param fin=8.5e9 tank_vpk=0.3 chain_on=1 fixtures_on=0
 Vtank_p tank_p 0 sin(0.45 {chain_on*tank_vpk/2} {fin})
 Vtank_n tank_n 0 sin(0.45 {-chain_on*tank_vpk/2} {fin})
 Rtank_p tank_p tkp 80
@@ -26,7 +26,6 @@ Cw_outp outp 0 8f
 Cw_outn outn 0 8f
 Cpll_p outp 0 20f
 Cpll_n outn 0 20f
-.param chain_on=1 fixtures_on=0
 Ven en 0 {vdd}
 Vtm tm_en_src 0 {chain_on*vdd}
 Rtm tm_en_src tm_en 1k
@@ -34,9 +33,10 @@ Xpre vdd 0 en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_presc
 Cpclk pclk 0 10f
 
 * STAGE FIXTURES
-* A trapezoid with 80 ps edges behind the driving stage's own load resistor stands in for stage 1, 2
-* or 3, at the common mode that the chain run measures. Fixture A is a stage loaded by the next stage and the converter,
-* fixture B a stage loaded by the converter alone. Each has its own bias block.
+* A trapezoid with 80 ps edges behind the driving stage's own load resistor stands in for stage 1,
+* 2 or 3, at the common mode that the chain run measures. Fixture A is a stage loaded by the next
+* stage and the converter, fixture B a stage loaded by the converter alone. Each has its own bias
+* block.
 .param fa=4.25e9 amp_a=0 cm_a=0.9 fb=1.0625e9 amp_b=0 cm_b=0.9
 Xbias_a vdd 0 ibias_a nc_a1 nc_a2 nc_a3 ia_dut ia_next nc_a4 ia_cnv nc_a5 nc_a6 bias
 Ibias_a vdd ibias_a 50u

@@ -14,8 +14,8 @@ XRd3 idiv3 0 0 rppd w=0.5u l=40u
 XRd4 idiv4 0 0 rppd w=0.5u l=40u
 
 * TANK STAND-IN
-* The real swing is 0.3 V peak differential, the smallest on any band and corner, behind half the
-* band 7 tank resistance on each side. The search scales it.
+* The real swing is 0.3 V peak differential, about the smallest on any band and corner (band 7 at
+* slow), behind half the band 7 tank resistance on each side. The search scales it.
 .param fin=8.5e9 tank_vpk=0.3
 Vtank_p tank_p 0 sin(0.45 {tank_vpk/2} {fin})
 Vtank_n tank_n 0 sin(0.45 {-tank_vpk/2} {fin})
