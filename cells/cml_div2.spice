@@ -4,7 +4,7 @@
 * open, so the stage is ready within a few ns of en. Switches under the tails kicked the shared
 * gate through 320 um of tail and stalled the wake-up for over 8 ns.
 XM1 iref iref vss vss sg13_lv_nmos w=8u l=0.3u ng=2            ; diode, 2.5 uA/um for a low VDSsat
-XM3 sw_m iref vss vss sg13_lv_nmos w=160u l=0.3u ng=40         ; 0.4 mA a latch, 0.15 to 0.2 V at the tail at slow
+XM3 sw_m iref vss vss sg13_lv_nmos w=160u l=0.3u ng=40         ; 1:20, 0.34 mA a latch at tt, 0.25 mA and 20 mV out of triode at slow
 XM4 sw_s iref vss vss sg13_lv_nmos w=160u l=0.3u ng=40
 XM5 tail_m en sw_m vss sg13_lv_nmos w=20u l=0.13u ng=4         ; tail switch, about 10 mV
 XM6 tail_s en sw_s vss sg13_lv_nmos w=20u l=0.13u ng=4

@@ -16,8 +16,8 @@ diode at 40 uA/um. Track and hold pairs are 6 um, and the loads are rsil
 of about 745 ohm. A 160 um switch under the clock transistors opens while
 the stage is disabled, and a twin of it sits under the reference diode.
 
-Stages 2 to 4 use cml_div2, DC-coupled CML latches on mirrored tails
-(0.4 mA a latch from 20 uA) with 8 um clock transistors, a 4 um and
+Stages 2 to 4 use cml_div2, DC-coupled CML latches on 1:20 mirrored tails
+(0.34 mA a latch at tt, 0.25 mA at slow and 0.44 mA at fast) with 8 um clock transistors, a 4 um and
 4.4 um track pair, a 9 um hold pair and rsil loads of about 1.25 kohm. The
 unequal track pair breaks the symmetry of the netlist. Switches between
 the tails and the clock pairs open while disabled. The converter is a
@@ -37,13 +37,14 @@ counts.
 =================  ==========  ====================================
 block              iref        supply current at tt
 =================  ==========  ====================================
-cml_buffer         40 uA       about 4.0 mA
+cml_buffer         40 uA       about 3.5 mA
 cml_div2_first     40 uA       about 1.9 mA
-cml_div2 (each)    20 uA       about 0.8 mA
+cml_div2 (each)    20 uA       about 0.7 mA
 cml2cmos           20 uA       about 0.5 mA
 =================  ==========  ====================================
 
-The dividers draw about 4.3 mA together, over the 3.9 mA of the plan.
+The prescaler half draws 4.5 mA at tt with the converter, so the dividers
+take about 4.0 mA against 3.9 mA in the plan.
 
 The bias branches for these blocks are PMOS of L 2 um with widths trimmed
 from the nominal ratio (29 um for 40 uA, 14.5 um for 20 uA). With L 1 um
@@ -170,19 +171,28 @@ at 44 to 68 mV at slow, deep in triode, and stage 3 divided wrongly at
 8.5 GHz. The cause is the stack: the output common mode at slow is about
 0.85 V, and the 2.5 um track pair needed a VGS of about 0.75 V, which left
 the clock transistor and the tail about 0.1 V together. Wider clock
-transistors (8 um), a wider track pair (4 um), L 0.3 um tails at 2.5 uA/um
-and 0.4 mA a latch lift the tail to 0.15 to 0.2 V at slow. A 9 um hold
+transistors (8 um), a wider track pair (4 um) and L 0.3 um tails at
+2.5 uA/um leave the tail 20 mV out of triode at slow (0.13 V against a
+VDSsat of 0.11 V). A 9 um hold
 pair brought the low-frequency sensitivity from 0.3 to 0.15 V. With
 12 um clock transistors the stages were too slow for stage 3 at tt, and
 with 0.4 mA and rppd loads stage 3 followed its input 1:1 at fast.
 
 Stage 2 still fails at 11.5 GHz at slow, where stage 1 gives it only
-0.16 V (div_range, no pclk at the high end). Attempts: 0.5 mA a latch
-with 950 ohm loads lost stage 3 at 8.5 GHz at slow (stage 3 output
-0.14 V), 1 kohm loads at 0.4 mA lost the 8.5 GHz end at slow as well, and
-8 um clock transistors in stage 2 load stage 1 so that it no longer
-reaches 11.5 GHz at slow and fast. The whole circuit divides correctly at
-band 4 on every corner.
+0.16 V, and it divides by four even with 0.4 V at 5.75 GHz there
+(div_range, no pclk at the high end). Attempts, each checked in the chain
+at 8.5, 9.8 and 11.5 GHz:
+
+- 0.5 mA a latch with 950 ohm loads: stage 3 failed at 8.5 GHz at slow
+  (stage 3 output 0.14 V) and stage 2 gave 47 mV at 11.5 GHz.
+- 1 kohm loads at the same current: the 8.5 GHz end failed at slow too.
+- 30 uA into stage 2 alone (0.6 mA a latch): stage 2's output rose by 20
+  to 45% at every corner, but its tail fell into triode at slow (87 mV
+  against 115 mV) and 11.5 GHz still failed there.
+- A 12 um hold pair: better at 1 to 3 GHz, but stage 2 failed at 5.75 GHz
+  at tt.
+
+The whole circuit divides correctly at band 4 on every corner.
 
 Slow wake-up
 ~~~~~~~~~~~~
