@@ -1,7 +1,7 @@
 .subckt cml_buffer vdd vss inp inn outp outn iref
 * TAIL MIRROR
 XM1 iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1          ; 40 uA diode
-XM2 tail iref vss vss sg13_lv_nmos w=200u l=0.5u ng=100      ; 1:100 for a 4.0 mA tail
+XM2 tail iref vss vss sg13_lv_nmos w=200u l=0.5u ng=100      ; 1:100, about 3.5 mA at tt
 
 * GATE BIAS
 XM3 vbias iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1         ; 40 uA through the bias resistor
