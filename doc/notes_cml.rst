@@ -5,9 +5,9 @@ Design
 ------
 
 The buffer is an AC-coupled NMOS pair (16 um) with 195 ohm rppd loads and
-a 1:100 tail of about 3.5 mA. Its gates sit about 0.14 V under vdd so that the pair keeps
-some drain headroom at slow, and its 50 fF coupling caps hold the tank
-load under 20 fF a side.
+a 1:100 tail of about 3.5 mA. Its gates sit about 0.14 V under vdd so that
+the pair keeps some drain headroom at slow, and its 50 fF coupling caps
+hold the tank load under 20 fF a side.
 
 Stage 1 (cml_div2_first) is a symmetric master-slave divider with no
 tail. The four clock transistors (12 um each) have their gates AC-coupled
