@@ -17,11 +17,12 @@ of about 745 ohm. A 160 um switch under the clock transistors opens while
 the stage is disabled, and a twin of it sits under the reference diode.
 
 Stages 2 to 4 use cml_div2, DC-coupled CML latches on 1:20 mirrored tails
-(0.34 mA a latch at tt, 0.25 mA at slow and 0.44 mA at fast) with 8 um clock transistors, a 4 um and
-4.4 um track pair, a 9 um hold pair and rsil loads of about 1.25 kohm. The
-unequal track pair breaks the symmetry of the netlist. Switches between
-the tails and the clock pairs open while disabled. The converter is a
-mirror-loaded amplifier followed by three inverters, switched the same way.
+(0.34 mA a latch at tt, 0.25 mA at slow and 0.44 mA at fast) with 8 um
+clock transistors, a 4 um and 4.4 um track pair, a 9 um hold pair and rsil
+loads of about 1.25 kohm. The unequal track pair breaks the symmetry of
+the netlist. Switches between the tails and the clock pairs open while
+disabled. The converter is a mirror-loaded amplifier followed by three
+inverters, switched the same way.
 
 The prescaler and the converter run only while en and tm_en are both high.
 A NAND gate and an inverter in the prescaler half of the assembly make the
