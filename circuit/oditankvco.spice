@@ -11,7 +11,7 @@ Xprescaler vdd vss en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankv
 * They run only while both en and tm_en are high, because an unclocked divider free-runs and a
 * disabled core would otherwise be counted.
 .subckt oditankvco_prescaler vdd vss en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv
-Xgate vdd vss en tm_en run oditankvco_run_gate
+Xgate vdd vss en tm_en run run_gate
 Xdiv1 vdd vss outp outn d1p d1n idiv1 run cml_div2_first
 Xdiv2 vdd vss d1p d1n d2p d2n idiv2 run cml_div2
 Xdiv3 vdd vss d2p d2n d3p d3n idiv3 run cml_div2
@@ -38,15 +38,6 @@ Cw_en en vss 20f
 Cw_run run vss 40f
 .ends
 
-* Prescaler enable, en and tm_en
-.subckt oditankvco_run_gate vdd vss en tm_en run
-XM1 run_n en mid vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM2 mid tm_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM3 run_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM4 run_n tm_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM5 run run_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; drives 300 um of switch gates, about 0.5 pF
-XM6 run run_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
-.ends
 
 * Bias, core, coil, buffer and detector, shared with the tuning bench so that both see the same tank loads.
 .subckt oditankvco_front vdd vss ibias en vtune band2 band1 band0 outp outn det_out det_ref
