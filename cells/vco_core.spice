@@ -1,6 +1,6 @@
 .subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
 * CROSS-COUPLED PAIR
-XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm, loop gain 2.1 at slow on band 7 with the slice
+XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm, loop gain 2.04 at slow on band 7 with the slice
 XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * FIXED TANK TRIM
@@ -30,7 +30,7 @@ XU5 tkp tkn band2 bn2 vss band_unit
 XU6 tkp tkn band2 bn2 vss band_unit
 
 * REFERENCE
-XRREF vdd sref vss rppd w=4u l=8.8u                     ; 590 ohm, 14 times the tail degeneration
+XRREF vdd sref vss rppd w=4u l=12.94u                   ; 880 ohm, 14 times the tail degeneration
 XMREF iref iref sref vdd sg13_lv_pmos w=100u l=1u ng=20 ; 200 uA, 1:14 to the tail, so the reference noise counts a quarter as much
 
 * GATE FILTER
@@ -38,21 +38,21 @@ XRF iref tgate vss rppd w=0.5u l=280u                   ; 150 kohm, 13 us with t
 XCF vdd tgate cap_cmim w=230u l=230u                    ; 79 pF, the tail and slice gates add 9.5 pF
 
 * TAIL
-XRDEG vdd stail vss rppd w=14u l=2u                     ; 42 ohm, 0.12 V at 2.8 mA
+XRDEG vdd stail vss rppd w=14u l=3.09u                  ; 63 ohm, 0.18 V at 2.8 mA, cuts the tail's gain from gate noise to 0.4 of its gm
 XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for flicker, 2.8 mA
 
 * TAIL SLICE FOR THE LOW BANDS
 XMSW sslice bn2 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10    ; about 20 ohm, part of the slice degeneration
-XRDS sslice rslice vss rppd w=4u l=1.63u                  ; 122 ohm, with the switch 0.12 V at 0.8 mA like the tail
-XMSL dtail tgate rslice vdd sg13_lv_pmos w=400u l=1u ng=80  ; 0.8 mA on bands 4 to 7, loop gain 2 at slow on band 7
+XRDS sslice rslice vss rppd w=4u l=2.49u                  ; 180 ohm, with the switch 0.18 V at 0.88 mA like the tail
+XMSL dtail tgate rslice vdd sg13_lv_pmos w=440u l=1u ng=88  ; 0.88 mA on bands 4 to 7, loop gain 2 at slow on band 7
 
 * ENABLE STEERING
 * The enable PMOS and its twin sit in their own n-well on the tail drain.
 XIE1 en en_n vdd vss inv_drive
 XIE2 en_n en_b vdd vss inv_drive
-XMEN ct en_n dtail dtail sg13_lv_pmos w=560u l=0.13u ng=56    ; bulk on the tail drain drops the threshold, tail 0.1 V out of triode at slow
-XMST dummy en_b dtail dtail sg13_lv_pmos w=560u l=0.13u ng=56 ; matches the enable switch, so the tail drain stays put
-CNW dtail vss 150f                                      ; estimated n-well of the two switches to substrate
+XMEN ct en_n dtail dtail sg13_lv_pmos w=1120u l=0.13u ng=112  ; bulk on the tail drain drops the threshold, tail 0.1 V out of triode at slow
+XMST dummy en_b dtail dtail sg13_lv_pmos w=1120u l=0.13u ng=112 ; matches the enable switch, so the tail drain stays put
+CNW dtail vss 300f                                      ; estimated n-well of the two switches to substrate
 XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the running ct at 2.8 mA
 XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, holds ct while disabled and leaks 30 to 50 uA while enabled
 
@@ -74,6 +74,6 @@ XMN out in vss vss sg13_lv_nmos w=1u l=0.13u
 .ends
 
 .subckt inv_drive in out vdd vss
-XMP out in vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; 560 um of switch gate in about 100 ps
+XMP out in vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; drives 1120 um of switch gate
 XMN out in vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 .ends
