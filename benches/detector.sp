@@ -1,35 +1,56 @@
-peak detector line against swing, common mode and bias
+peak detector line against swing and bias, read after 50 ns of settling
 .option method=gear reltol=1e-4
-.param amp=0.5 vcm=0.6
+.param amp=0.5
 Vdd vdd 0 {vdd}
-Vsp sp 0 dc {vcm} sin({vcm} {amp/2} 10g)
-Vsn sn 0 dc {vcm} sin({vcm} {-amp/2} 10g)
+
+* TANK STAND-IN
+* 80 ohm a side is the tank's source impedance at resonance seen from the detector taps.
+Vsp sp 0 dc 0.5 sin(0.5 {amp/2} 10g)
+Vsn sn 0 dc 0.5 sin(0.5 {-amp/2} 10g)
 Rsp sp inp 80
 Rsn sn inn 80
+
+* DETECTOR AND TESTER LOAD
 Idet vdd idet 10u
 Xdet vdd 0 inp inn out ref idet peak_detector
 Cout out 0 1p
 Cref ref 0 1p
-.tran 1p 4n 0 2p
+
 .control
-set amps = ( 0.3 0.4 0.5 0.6 0.7 0.8 )
-set cms = ( 0.5 0.6 0.7 )
+set amps = ( 0 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 )
 set ibs = ( 9u 10u 11u )
 foreach ib $ibs
-  foreach cm $cms
-    foreach a $amps
-      alterparam amp = $a
-      alterparam vcm = $cm
-      reset
-      alter idet dc = $ib
-      run
-      let vdiff = v(inp) - v(inn)
-      let vdet = v(out) - v(ref)
-      meas tran swing max vdiff from=3n to=4n
-      meas tran level avg vdet from=3n to=4n
-      echo "detpoint $ib $cm $a $&swing $&level"
-      destroy all
-    end
+  foreach a $amps
+    alterparam amp = $a
+    reset
+    alter idet dc = $ib
+
+    * DC values of the slow nodes, against which the transient's first point is checked
+    op
+    let dc_out = v(out)
+    let dc_ref = v(ref)
+    let dc_gp = v(xdet.gp)
+    let dc_grp = v(xdet.grp)
+    let dc_bias = v(xdet.bdiode)
+    set dcout = "$&dc_out"
+    set dcref = "$&dc_ref"
+    set dcgp = "$&dc_gp"
+    set dcgrp = "$&dc_grp"
+    set dcbias = "$&dc_bias"
+
+    tran 2p 55n 0 2p
+    let err_out = abs(v(out)[0] - $dcout)
+    let err_ref = abs(v(ref)[0] - $dcref)
+    let err_gp = abs(v(xdet.gp)[0] - $dcgp)
+    let err_grp = abs(v(xdet.grp)[0] - $dcgrp)
+    let err_bias = abs(v(xdet.bdiode)[0] - $dcbias)
+    let vdiff = v(inp) - v(inn)
+    let vdet = v(out) - v(ref)
+    meas tran swing max vdiff from=50n to=55n
+    meas tran level avg vdet from=50n to=55n
+    meas tran early avg vdet from=45n to=50n
+    echo "detpoint $ib $a $&swing $&level $&early $&err_out $&err_ref $&err_gp $&err_grp $&err_bias"
+    destroy all
   end
 end
 .endc

@@ -1,19 +1,20 @@
 .subckt peak_detector vdd vss inp inn out ref idet
 * BIAS
 XRB idet bdiode vss rppd w=0.5u l=38u                   ; 20 kohm, lifts the follower gates 0.2 V above the diode
-XMB bdiode bdiode vss vss sg13_lv_nmos w=2u l=1u        ; 10 uA reference for both sinks
+XMB bdiode bdiode vss vss sg13_lv_nmos w=2u l=1u        ; 10 uA reference for all four sinks
 
 * RECTIFIER
-XCP inp gp cap_cmim w=8.2u l=8.2u                       ; 100 fF, keeps the tank load near 8 fF a side
+XCP inp gp cap_cmim w=8.2u l=8.2u                       ; 100 fF in series with the follower gate
 XCN inn gn cap_cmim w=8.2u l=8.2u
 XRP gp idet vss rppd w=0.5u l=96u                       ; 50 kohm, corner near 30 MHz
 XRN gn idet vss rppd w=0.5u l=96u
-XM1 vdd gp out vss sg13_lv_nmos w=8u l=0.13u            ; follows the higher side, about 12 fF of gate
+XM1 vdd gp out vss sg13_lv_nmos w=8u l=0.13u            ; follows the higher side
 XM2 vdd gn out vss sg13_lv_nmos w=8u l=0.13u
 XMS1 out bdiode vss vss sg13_lv_nmos w=2u l=1u          ; 10 uA sink, droop under 1 mV a cycle into 1.5 pF
 XCH out vss cap_cmim w=18u l=18u                        ; 0.5 pF hold
 
 * REPLICA
+* Three sinks of the rectifier's size: the extra nVt ln 3 tracks the followers' conduction loss over temperature.
 XCRP vss grp cap_cmim w=8.2u l=8.2u                     ; matches the input coupling
 XCRN vss grn cap_cmim w=8.2u l=8.2u
 XRRP grp idet vss rppd w=0.5u l=96u
@@ -21,5 +22,7 @@ XRRN grn idet vss rppd w=0.5u l=96u
 XM3 vdd grp ref vss sg13_lv_nmos w=8u l=0.13u
 XM4 vdd grn ref vss sg13_lv_nmos w=8u l=0.13u
 XMS2 ref bdiode vss vss sg13_lv_nmos w=2u l=1u
+XMS3 ref bdiode vss vss sg13_lv_nmos w=2u l=1u
+XMS4 ref bdiode vss vss sg13_lv_nmos w=2u l=1u
 XCHR ref vss cap_cmim w=18u l=18u
 .ends
