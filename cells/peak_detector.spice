@@ -4,7 +4,7 @@ XRB idet bdiode vss rppd w=0.5u l=38u                   ; 20 kohm, lifts the fol
 XMB bdiode bdiode vss vss sg13_lv_nmos w=2u l=1u        ; 10 uA reference for all four sinks
 
 * RECTIFIER
-XCP inp gp cap_cmim w=8.2u l=8.2u                       ; 100 fF in series with the follower gate
+XCP inp gp cap_cmim w=8.2u l=8.2u                       ; 100 fF, the tank sees 12.9 fF and 42 kohm a side
 XCN inn gn cap_cmim w=8.2u l=8.2u
 XRP gp idet vss rppd w=0.5u l=96u                       ; 50 kohm, corner near 30 MHz
 XRN gn idet vss rppd w=0.5u l=96u

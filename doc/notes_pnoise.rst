@@ -15,9 +15,8 @@ Settle
 
 The oscillator starts from its DC operating point. A triangular current pulse of charge
 ``sqrt(k T C)`` (the rms thermal charge of the start node) kicks it into oscillation, so no
-initial condition is larger than noise. The transient stops at ``settle.time_ns`` and keeps
-its full state as an ngspice snapshot (``snsave``). The state is refused, and no figure is
-printed, when any of these holds:
+initial condition is larger than noise. The transient stops at ``settle.time_ns``. The state
+is refused, and no figure is printed, when any of these holds:
 
 - the cycle amplitude of the differential tank voltage moves by more than
   ``settle.envelope_tolerance`` over the saved window,
@@ -27,25 +26,45 @@ printed, when any of these holds:
 - single periods in the window spread by more than 1e-3 of their mean.
 
 Phase zero is a rising zero crossing of ``v(tkp) - v(tkn)``. The phases are
-``2 pi k / N`` for ``k = 0 .. N-1`` with N = 16.
+``2 pi k / N`` for ``k = 0 .. N-1`` with N = 16. The settle also gives the mean of the
+centre tap over the last cycle, which the small-signal runs below are held at.
 
 Sensitivity
 ~~~~~~~~~~~
 
-Every restart loads the snapshot (``snload``) and resumes the same transient, so it starts
-from exactly the settled state. At each phase three runs are made for every kick node: one
-unkicked and one each with charge ``+q`` and ``-q``. The kick is a triangle of
-``kick.width_periods`` of a period (under T/50) with
+The kicks are applied one after another in one long transient that repeats the settle from
+t = 0 and carries on. Three such runs share every kick time, so their time steps match up to
+the first kick: one unkicked, one with every kick of charge ``+q`` and one with every kick of
+``-q``. Each kick is a triangle of ``kick.width_periods`` of a period (under T/50) with
 
 .. math::
 
    q = f_\mathrm{kick} \, C_\mathrm{node} \, V_\mathrm{peak}
 
 where ``V_peak`` is the node's own peak swing and ``C_node`` is given in the point file or
-measured as ``Im(Y)/omega`` from an AC run at five times the oscillation frequency. The phase
-shift of each kicked run against the unkicked one is the mean shift of all zero crossings in
-a window that opens ``kick.recover_ns`` after the kick and lasts ``kick.measure_periods``
-periods. The sensitivity is
+measured as ``Im(Y)/omega`` from an AC run at five times the oscillation frequency. A kick
+at phase k is placed on the k-th sixteenth of a period after a rising crossing of the settle,
+extrapolated by whole periods, and the estimate is refused when a kick lands more than an
+eighth of a phase step off its phase in the unkicked run.
+
+A tank-node kick moves the phase by about 2e-3 rad, which would put the next kick that far
+off its phase and bend the sign check by about 1%. Each tank-node kick is therefore followed
+by a counter kick of the opposite sign at the same phase, which returns the oscillator to
+within the square of the kick. The centre-tap kicks move the phase by about 1e-5 rad and go
+without. Each node's kicks follow one another, the first tank node first, so that the
+centre-tap readings are not mixed with the much larger tank-node tails.
+
+The phase of each kicked run against the unkicked one is read at every zero crossing. After
+a kick it settles as
+
+.. math::
+
+   \phi(t) = A + C \, e^{-t/\tau}
+
+where tau is the recovery of the varactor gates (5 kohm against about 0.76 pF, so 3 to
+4 ns), and the tails of all earlier kicks fold into C. A and C are fitted over the stretch
+from ``kick.recover_ns`` after each kick up to the next kick, tau is fitted once to both
+kicked runs, and the kick's own response is the step of A across it. The sensitivity is
 
 .. math::
 
@@ -53,10 +72,16 @@ periods. The sensitivity is
 
 Subtracting the unkicked run cancels the error common to both signs, which matters because
 the DC term of ``h`` alone sets the 1/f\ :sup:`3` region and is near zero in a balanced
-tank. The estimate is refused when ``|dphi+ + dphi-|`` at any phase exceeds
-``kick.sign_tolerance`` (1%) of the node's largest response ``|dphi+ - dphi-|/2``. The
-largest response is the reference because at the zero crossings of ``h`` both responses
-vanish, and their ratio would only measure numerical noise there.
+tank. The estimate is refused when
+
+- ``|dphi+ + dphi-|`` at any phase exceeds ``kick.sign_tolerance`` (1%) of the node's largest
+  response ``|dphi+ - dphi-|/2``, which shows that the kick is linear,
+- the DC term of ``h`` fitted over the first half of each stretch differs from the one fitted
+  over the whole stretch by more than ``kick.window_tolerance`` of the rms of ``h``, which
+  shows that the reading holds with a window twice as long,
+- the swing of the unkicked run between any two kicks, or of a kicked run before its first
+  kick or after its last, is more than ``kick.restart_tolerance`` (0.2%) off the settled
+  swing.
 
 We kick the first tank node and the centre tap. The second tank node follows from symmetry,
 ``h_tkn(theta) = h_tkp(theta + pi)``, which assumes a symmetric core. A differential source
@@ -71,9 +96,14 @@ transient shows at each phase. Its drain current noise is read through a 0 V sou
 current-controlled voltage source, at 100 kHz, 1 MHz and the white frequency (the
 oscillation frequency unless ``noise.white_hz`` is given).
 
-Stationary sources come from one ``.noise`` of the whole fragment at its operating point.
-The estimator adds a short, held at the operating-point voltage so that the bias does not
-move, across the sensed port, and reads the Norton current through it.
+Stationary sources come from one ``.noise`` of the whole fragment for each sensed port, at
+the settled mean bias. The centre tap falls by about 80 mV once the core oscillates (band 4,
+tt), so a noiseless DC current into it, found by regula falsi on operating points, puts it at
+its settled mean in every small-signal run. That current starves the pair, which is counted
+from its own runs above, while the tail, the enable switch and the loads see their running
+bias. Each run writes its operating point, and the estimate is refused when the centre tap
+sits more than 1 mV from its settled mean. The estimator adds a short, held at the settled
+mean, across the sensed port and reads the Norton current through it.
 
 - ``sense = "diff"`` shorts the two tank nodes. Tank losses (coil, band bank, varactors)
   enter with their white part only. At low offsets the short carries a series loss as
@@ -83,9 +113,12 @@ move, across the sensed port, and reads the Norton current through it.
 
 ngspice lists the contribution of every device, OSDI devices included, when ``.noise`` is
 given a summary interval (``pts_per_summary = 1``). Each contribution vector
-``onoise_<device>`` is assigned to the named source whose instance patterns match it. A
-pattern that matches no noisy device is an error, so a renamed instance can't silently drop
-a source.
+``onoise_<device>`` is assigned to the named source whose instance patterns match it. Every
+device with a non-zero contribution in any stationary run must be claimed exactly once: by a
+source of a stationary group, by the ``instance`` of a device counted at the phases, or by an
+``[[ignore]]`` entry that gives its reason. An unclaimed noisy device, a device claimed
+twice and a pattern that matches no noisy device each end the run with an error. An ignored
+entry is left out of the sum, and its share is printed as ``ignored_<name>_<offset>_pct``.
 
 Combination
 ~~~~~~~~~~~
@@ -162,7 +195,7 @@ Point file
 A point file is TOML and describes one tuning point. ``tests/cases/pnoise_standin.toml`` is
 a complete example. Node names are lower case and use ngspice's flattened form
 (``xcore.tgate``). Every source in the fragment must be DC, because every run starts again
-from t = 0 or from the snapshot.
+from t = 0.
 
 =====================================  =========================================================
 key                                    meaning
@@ -185,20 +218,26 @@ key                                    meaning
 ``kick.phases``                        number of phases, even (16)
 ``kick.fraction``                      kick charge over ``C V_peak`` (1e-2)
 ``kick.width_periods``                 kick width in periods, under 0.02 (0.015)
-``kick.wait_ns``                       time from the settled instant to the breakpoint anchor
-                                       (0.1)
-``kick.recover_ns``                    time from the kick to the phase window (2.0)
-``kick.measure_periods``               length of the phase window (10)
+``kick.wait_ns``                       extra time from the settled instant to the first kick (0.1)
+``kick.recover_ns``                    time from a kick to the start of its fitted stretch (2.0)
+``kick.measure_periods``               sets the kick spacing, ``2 (recover + measure)`` plus the
+                                       kick and a quarter period (10)
 ``kick.sign_tolerance``                allowed disagreement of the two signs (0.01)
-``kick.restart_tolerance``             allowed swing change of the resumed probe (2e-3)
-``[[kick.node]]``                      ``name``, optional ``capacitance_ff``; the first is the first
+``kick.window_tolerance``              allowed change of the DC term between half and whole
+                                       stretches, over the rms of ``h`` (0.05)
+``kick.restart_tolerance``             allowed swing change in the kick runs (2e-3)
+``[[kick.node]]``                      ``name``, optional ``capacitance_ff``, ``fraction`` (the
+                                       kick's) and ``counter`` (true); the first is the first
                                        tank node, then for example the centre tap
-``[[device]]``                         ``name``, ``model``, ``w``, ``l``, ``ng``, terminals ``d``,
-                                       ``g``, ``s``, ``b`` and ``isf`` (a kicked node, the second
-                                       tank node or ``diff``)
+``[[device]]``                         ``name``, ``instance`` (its pattern in the stationary runs),
+                                       ``model``, ``w``, ``l``, ``ng``, terminals ``d``, ``g``,
+                                       ``s``, ``b`` and ``isf`` (a kicked node, the second tank
+                                       node or ``diff``)
 ``[[stationary]]``                     ``sense`` (``diff`` or a kicked node), ``tail_path``, and
                                        ``sources``, a table of source name to instance patterns
                                        (``xcore.xu*``)
+``[[ignore]]``                         ``name``, ``sense``, ``instances`` and ``reason``: noisy
+                                       devices left out of the sum, whose share is printed
 ``[[fm]]``                             ``name``, ``nodes`` (one or two), ``step_mv`` (10) and an
                                        optional ``source`` to move instead of a DC current
 ``noise.white_hz``                     frequency of the white densities (the oscillation
@@ -242,23 +281,24 @@ Failures met
   internal nodes (``#gp`` behind the gate resistance, ``#si``, ``#noi``) that take no
   initial condition and start at 0 V. In the first femtoseconds the reference diode's gate
   charge came out of its own node, the supply carried 27 A, and the filtered tail gate moved
-  by 9 mV with a time constant of microseconds. The resumed swing was 11% off. We now
-  restart from an ngspice snapshot (``snsave`` at the settled instant, ``snload`` and
-  ``resume`` in pipe mode), which keeps every internal node and the integration history.
+  by 9 mV with a time constant of microseconds. The resumed swing was 11% off.
+- Restarts from an ngspice snapshot (``snsave`` at the settled instant, ``snload`` and
+  ``resume``) held the state at 27 C only. After ``snload`` the kit's OSDI devices are
+  evaluated at 27 C whatever ``.temp`` says, so pnoise_top at slow came back with its swing
+  5.3% off and pnoise_bottom 3.0% off, and typical models at -20 C 1.8% off. We now repeat
+  the settle from t = 0 in each of three kick runs and apply the kicks one after another in
+  that run, which costs two settles more and holds the state at every temperature.
 - After ``snload`` the kick corners were not time steps, and the two signs disagreed by
-  12%. A snapshot keeps the breakpoint table of the settle, and a PWL source only sets its
-  next breakpoint when the time lands on one of its corners. Every kick source now has a
-  corner at an anchor time just after the settled instant, which the settle already holds
-  as a breakpoint, so the resumed run steps onto every kick corner.
-- A cell file was edited between the settle and the restarts, and the resumed probe came
-  back with a swing 5% off. A snapshot restores state by position, so it silently runs
-  another circuit. Fragment includes are now inlined, and the listed cells are copied into
-  the run folder when the estimate starts. The probe check stays as the guard.
+  12%. The kick runs now share every PWL corner from t = 0, so their steps match up to the
+  first kick.
+- A cell file edited while an estimate runs could reach only some of its runs. Fragment
+  includes are inlined, and the listed cells are copied into the run folder when the
+  estimate starts.
 - ``SIGNOFF_HEADER`` holds the path of a header file, not its text, and ``SIGNOFF_SEED`` can
   be empty. The header is read from the file, and the seed falls back to 1 when the header
   sets none.
 - ``stop when`` makes ngspice print "tran simulation interrupted", which the log filter
-  took as a failure. The filter now looks for "interrupted due to error".
+  took as a failure. The filter looks for "interrupted due to error".
 - The differential short of the stationary run made the matrix singular with ideal
   inductors, since a voltage source closed a loop of inductors. A 1 mohm resistor in series
   with the short removes the loop, and its own noise is never assigned to a source.

@@ -30,13 +30,17 @@ def estimate(point, simulator, fragment):
     frequencies = [offset for offset, _ in combine.OFFSETS] + [white]
     white_index = len(frequencies) - 1
 
-    # NOISE AND CAPACITANCE RUNS
+    # NOISE AND CAPACITANCE RUNS AT THE SETTLED MEAN BIAS
+    centre_mean = settled.means[point.centre_tap]
+    hold = density.hold_current(point, simulator, fragment, centre_mean)
+    note(f"centre tap held at its settled mean {centre_mean:.4f} V by {hold * 1e3:.4f} mA")
     jobs = [density.device_job(point, simulator, device, settled, frequencies)
             for device in point.devices]
-    senses = sorted({group.sense for group in point.stationary})
-    jobs += [density.stationary_job(point, simulator, fragment, sense,
-                                    settled.operating_point, frequencies) for sense in senses]
-    jobs += [density.modulation_job(point, simulator, fragment, modulation, frequencies)
+    senses = sorted({group.sense for group in point.stationary}
+                    | {item.sense for item in point.ignored})
+    jobs += [density.stationary_job(point, simulator, fragment, sense, settled.means, hold,
+                                    frequencies) for sense in senses]
+    jobs += [density.modulation_job(point, simulator, fragment, modulation, hold, frequencies)
              for modulation in point.modulation]
     measured = [node.name for node in point.kick_nodes if node.capacitance_f is None]
     jobs += [density.capacitance_job(simulator, fragment, node, 5 * frequency)
@@ -47,6 +51,15 @@ def estimate(point, simulator, fragment):
         capacitances[node] = density.capacitance(results[f"capacitance_{node}"], node,
                                                  5 * frequency)
         note(f"capacitance at {node} measured as {capacitances[node] * 1e15:.1f} fF")
+    plots = {}
+    for sense in senses:
+        result = results[f"stationary_{sense}"]
+        if sense != point.centre_tap:
+            density.check_hold(point, result, centre_mean)
+        plots[sense] = density.noise_plots(result, frequencies)
+    for modulation in point.modulation:
+        density.check_hold(point, results[f"fm_noise_{modulation.name}"], centre_mean)
+    density.account(point, plots)
 
     # SENSITIVITY AND MODULATION
     levels = {modulation.name: fm.knob_level(simulator, fragment, modulation)
@@ -54,15 +67,21 @@ def estimate(point, simulator, fragment):
     tasks = {modulation.name: fm.jobs(point, simulator, fragment, modulation,
                                       levels[modulation.name])
              for modulation in point.modulation}
-    restarter = isf.Restarter(point, simulator, fragment, settled)
-    sensitivities, restart_error, late = isf.measure(
-        point, simulator, restarter, capacitances,
-        [task for pair in tasks.values() for task, _ in pair])
-    note(f"restart holds the swing within {restart_error:.1e}")
+    train = isf.Train(point, simulator, fragment, settled)
+    note(f"kick train of {len(train.events)} kicks to {train.stop * 1e9:.2f} ns")
+    readings, late = isf.measure(point, simulator, train, capacitances,
+                                 [task for pair in tasks.values() for task, _ in pair])
+    sensitivities = readings.sensitivities
+    note(f"the kick runs hold the settled swing within {readings.hold_error:.1e}, the kicks "
+         f"land within {readings.phase_error_rad:.1e} rad of their phases, and the phase "
+         f"settles with {readings.time_constant_s * 1e9:.2f} ns (fit residual "
+         f"{readings.residual_rad:.1e} rad)")
     for node, item in sensitivities.items():
         h = item.h
+        early = readings.early[node].h
         note(f"kick {item.charge_c:.3e} C at {node}: rms {np.sqrt(np.mean(h ** 2)):.4e} rad/C, "
-             f"mean {np.mean(h):.4e} rad/C, sign asymmetry {item.asymmetry:.1e}")
+             f"mean {np.mean(h):.4e} rad/C (half intervals {np.mean(early):.4e}), "
+             f"sign asymmetry {item.asymmetry:.1e}")
 
     # SOURCES
     terms = {}
@@ -72,18 +91,25 @@ def estimate(point, simulator, fragment):
         h = isf.isf_of(device.isf, point, sensitivities)
         terms[device.name] = [combine.hajimiri_lee(h, values, offset, white_index, index)
                               for index, (offset, _) in enumerate(combine.OFFSETS)]
+
+    # A differential short carries a series loss as v/(jwL) at low offsets, which is no
+    # tank current there, so tank-loss groups add their white part alone.
+    def stationary_terms(sense, row):
+        h = isf.isf_of(sense, point, sensitivities)
+        return [combine.hajimiri_lee(h, row, offset, white_index, index, sense != "diff")
+                for index, (offset, _) in enumerate(combine.OFFSETS)]
+
     for group in point.stationary:
-        values, _ = density.stationary_density(group, results[f"stationary_{group.sense}"],
-                                               frequencies)
-        h = isf.isf_of(group.sense, point, sensitivities)
-        # A differential short carries a series loss as v/(jwL) at low offsets, which
-        # is no tank current there, so tank-loss groups add their white part alone.
-        flicker = group.sense != "diff"
-        for name, row in values.items():
-            terms[name] = [combine.hajimiri_lee(h, row, offset, white_index, index, flicker)
-                           for index, (offset, _) in enumerate(combine.OFFSETS)]
+        for name, row in density.stationary_density(group, results[f"stationary_{group.sense}"],
+                                                    frequencies).items():
+            terms[name] = stationary_terms(group.sense, row)
             if group.tail_path:
                 tail_path.append(name)
+    ignored = {}
+    for item in point.ignored:
+        row = density.group_density(item.patterns, f"ignored {item.name}", plots[item.sense],
+                                    results[f"stationary_{item.sense}"].folder)
+        ignored[item.name] = stationary_terms(item.sense, row)
     for modulation in point.modulation:
         values = density.modulation_density(results[f"fm_noise_{modulation.name}"], frequencies)
         gain = fm.gain(point, modulation, tasks[modulation.name], late)
@@ -94,26 +120,31 @@ def estimate(point, simulator, fragment):
 
     # FIGURES
     figures = {}
+    totals = []
     for index, (_, label) in enumerate(combine.OFFSETS):
         total = sum(values[index] for values in terms.values())
         if not total > 0:
             raise PnoiseError("the sources add up to no phase noise")
+        totals.append(total)
         figures[f"pn_{label}_dbc"] = combine.dbc(total)
     figures["freq_ghz"] = frequency / 1e9
     figures["swing_vpk_diff"] = settled.swing_v
     for index, (_, label) in enumerate(combine.OFFSETS):
-        total = sum(values[index] for values in terms.values())
         for name, values in terms.items():
-            figures[f"share_{name}_{label}_pct"] = 100 * values[index] / total
+            figures[f"share_{name}_{label}_pct"] = 100 * values[index] / totals[index]
         if tail_path:
             figures[f"share_tail_path_{label}_pct"] = 100 * sum(
-                terms[name][index] for name in tail_path) / total
+                terms[name][index] for name in tail_path) / totals[index]
+        for name, values in ignored.items():
+            figures[f"ignored_{name}_{label}_pct"] = 100 * values[index] / totals[index]
     if not tail_path:
         note("no stationary group is marked tail_path, so its share is not printed")
     for name, values in terms.items():
         note(f"source {name}: " + ", ".join(
             f"{combine.dbc(value):.1f} dBc/Hz at {label}" if value > 0 else f"none at {label}"
             for value, (_, label) in zip(values, combine.OFFSETS)))
+    for item in point.ignored:
+        note(f"left out {item.name} ({item.reason})")
     return figures
 
 

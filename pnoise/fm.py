@@ -61,8 +61,8 @@ def gain(point, modulation, tasks, results):
     """Frequency against the nodes' common mode from the two settles."""
     frequencies = []
     levels = []
-    for (task, context) in tasks:
-        settled = settle.finish(point, results[task[0]], context)
+    for (task, start_line) in tasks:
+        settled = settle.finish(point, results[task[0]], start_line)
         frequencies.append(settled.frequency_hz)
         levels.append(_common(settled.means, modulation.nodes))
     moved = levels[0] - levels[1]

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -6,7 +7,9 @@ from . import waveform
 from .errors import PnoiseError
 from .rawfile import read_single
 from .settle import body as settle_body
-from .settle import anchor_time, differential
+from .settle import differential
+
+RUNS = (("ref", 0), ("plus", 1), ("minus", -1))
 
 
 @dataclass
@@ -29,8 +32,31 @@ class Sensitivity:
         return float(np.max(np.abs(self.plus_rad + self.minus_rad)) / largest)
 
 
-class Restarter:
-    """Short transients resumed from the settled snapshot, each in its own ngspice."""
+@dataclass
+class Event:
+    node: str
+    phase: int
+    sign: int
+    centre_s: float
+
+
+def window_drift(early, late):
+    """Change of the DC term between two reading windows, against the rms of the later one."""
+    rms = float(np.sqrt(np.mean(late.h ** 2)))
+    if rms == 0:
+        return np.inf
+    return float(abs(np.mean(late.h) - np.mean(early.h)) / rms)
+
+
+class Train:
+    """Kicks applied one after another in one transient that first repeats the settle.
+
+    Three runs share every kick time, so their time steps match: one unkicked, one with
+    each kick positive and one with each kick negative. A node with a counter kick gets the
+    same charge of the opposite sign at the same phase once its interval is over, which puts
+    the oscillator back within the square of the kick, so the next kick lands on its phase.
+    Each node's kicks follow one another, the first tank node first.
+    """
 
     def __init__(self, point, simulator, fragment, settled):
         self.point = point
@@ -39,86 +65,66 @@ class Restarter:
         self.settled = settled
         self.period = settled.period_s
         self.width = point.kick_width_periods * self.period
+        self.measure = point.measure_periods * self.period
+        self.spacing = 2 * (point.recover_s + self.measure) + self.width + self.period / 4
+        self.events = self._schedule()
+        self.stop = self.events[-1].centre_s + self.spacing + self.period
 
-    def job(self, name, title, stop, charges=None, centre=None, save=()):
-        if stop >= self.settled.horizon_s:
-            raise PnoiseError(f"run {name} would pass the settle horizon at "
-                              f"{self.settled.horizon_s:.4e} s")
-        # The circuit is the settle circuit with only the kick amplitudes and times changed,
-        # since a snapshot restores state by position and needs the same devices.
-        circuit = self.simulator.circuit(
-            title, settle_body(self.point, self.fragment, self.settled.start_line, charges,
-                               centre, self.width))
-        vectors = sorted(set(self.point.tank_nodes) | set(save))
-        commands = "\n".join([
-            f"snload deck.sp {self.settled.snapshot}",
-            f"stop when time > {stop:.9e}",
-            "resume",
-            f"write tran.raw {' '.join(vectors)}",
+    def _schedule(self):
+        point, period = self.point, self.period
+        earliest = (self.settled.end_s + point.wait_s + self.measure + self.width / 2
+                    + period / 4)
+        events = []
+        for node in point.kick_nodes:
+            for phase in range(point.phases):
+                for sign in ((1, -1) if node.counter else (1,)):
+                    base = self.settled.phase_zero_s + phase * period / point.phases
+                    cycles = math.ceil((earliest - base) / period)
+                    events.append(Event(node.name, phase, sign, base + cycles * period))
+                    earliest = events[-1].centre_s + self.spacing
+        return events
+
+    def interval(self, index):
+        """Stretch after a kick, from its recovery to the next kick, over which it is fitted."""
+        start = self.events[index].centre_s + self.width / 2 + self.point.recover_s
+        if index + 1 < len(self.events):
+            stop = self.events[index + 1].centre_s - self.width / 2 - self.period / 4
+        else:
+            stop = self.stop - self.period
+        return start, stop
+
+    def before(self):
+        first = self.events[0].centre_s - self.width / 2 - self.period / 4
+        return first - self.measure, first
+
+    def job(self, label, run_sign, charges):
+        trains = {node.name: [] for node in self.point.kick_nodes}
+        for event in sorted(self.events, key=lambda item: item.centre_s):
+            trains[event.node].append(
+                (event.centre_s, run_sign * event.sign * charges[event.node]))
+        circuit = settle_body(self.point, self.fragment, self.settled.start_line, trains,
+                              self.width)
+        start = self.settled.end_s - self.point.settle_window_s
+        control = "\n".join([
+            f"tran {self.point.settle_step_s:.4e} {self.stop:.9e} {start:.9e} "
+            f"{self.point.settle_step_s:.4e}",
+            f"write train.raw {' '.join(self.point.tank_nodes)}",
         ])
-        return (name, circuit, ("tran.raw",), commands)
+        deck = self.simulator.deck(f"pnoise kick train {label}", circuit, control)
+        return (f"train_{label}", deck, ("train.raw",))
 
-    def read(self, result, stop):
-        plot = read_single(result.folder / "tran.raw", "transient")
+    def read(self, result):
+        plot = read_single(result.folder / "train.raw", "transient")
         time = plot["time"]
-        step = 2 * self.point.settle_step_s
-        if not (self.settled.end_s <= time[0] <= self.settled.end_s + step
-                and stop <= time[-1] <= stop + step):
-            raise PnoiseError(
-                f"run {result.name} spans {time[0]:.4e} to {time[-1]:.4e} s instead of "
-                f"{self.settled.end_s:.4e} to {stop:.4e} s")
-        return plot
+        if not (time[0] <= self.settled.end_s and self.stop <= time[-1] + 1e-15):
+            raise PnoiseError(f"run {result.name} spans {time[0]:.4e} to {time[-1]:.4e} s "
+                              f"instead of {self.settled.end_s:.4e} to {self.stop:.4e} s")
+        return time, differential(plot, self.point.tank_nodes)
 
-    # PROBE
-    def probe(self):
-        """First rising crossing after the restart, which sets phase zero of every kick."""
-        start = anchor_time(self.point) + self.width
-        stop = start + 4 * self.period
-        result = self.simulator.run(*self.job("probe", "pnoise restart probe", stop))
-        plot = self.read(result, stop)
-        time = plot["time"]
-        vdiff = differential(plot, self.point.tank_nodes)
-        rising, _ = waveform.crossings(time, vdiff, start, edge="rising")
-        if len(rising) < 3:
-            raise PnoiseError("restart probe shows fewer than three cycles")
-        amplitude = float(np.mean(waveform.cycle_amplitudes(time, vdiff, rising[0], time[-1])))
-        error = amplitude / self.settled.swing_v - 1
-        if abs(error) > self.point.restart_tolerance:
-            raise PnoiseError(
-                f"restarted swing differs from the settled one by {error:.2e} "
-                f"(limit {self.point.restart_tolerance:.1e}), so the snapshot does not hold "
-                "the state (did the circuit change after the settle?)")
-        return float(rising[0]), error
 
-    # KICKS
-    def window(self, centre):
-        start = centre + self.width / 2 + self.point.recover_s
-        stop = start + self.point.measure_periods * self.period
-        return start, stop, stop + self.period
-
-    def phase_jobs(self, phase_zero, charges):
-        jobs = []
-        for phase in range(self.point.phases):
-            centre = phase_zero + phase * self.period / self.point.phases
-            _, _, stop = self.window(centre)
-            variants = [("ref", {})]
-            for node, charge in charges.items():
-                variants += [(f"{node}_plus", {node: charge}), (f"{node}_minus", {node: -charge})]
-            for label, kicks in variants:
-                name = f"phase{phase:02d}_{label}"
-                jobs.append(self.job(name, f"pnoise kick {label} at phase {phase}", stop,
-                                     kicks, centre))
-        return jobs
-
-    def shift(self, results_by_name, phase, label, phase_zero):
-        centre = phase_zero + phase * self.period / self.point.phases
-        start, stop, end = self.window(centre)
-        reference = self.read(results_by_name[f"phase{phase:02d}_ref"], end)
-        kicked = self.read(results_by_name[f"phase{phase:02d}_{label}"], end)
-        return waveform.phase_shift(
-            reference["time"], differential(reference, self.point.tank_nodes),
-            kicked["time"], differential(kicked, self.point.tank_nodes),
-            start, stop, self.period)
+def _slice(time, value, start, stop, period):
+    keep = (time >= start - period) & (time <= stop + period)
+    return time[keep], value[keep]
 
 
 def kick_charges(point, settled, capacitances):
@@ -127,32 +133,142 @@ def kick_charges(point, settled, capacitances):
         peak = settled.node_peaks[node.name]
         if peak <= 0:
             raise PnoiseError(f"kick node {node.name} does not swing")
-        charges[node.name] = point.kick_fraction * capacitances[node.name] * peak
+        charges[node.name] = node.fraction * capacitances[node.name] * peak
     return charges
 
 
-def measure(point, simulator, restarter, capacitances, extra_jobs=()):
-    """Sensitivity at every kick node, with other jobs sharing the pool."""
-    phase_zero, restart_error = restarter.probe()
-    charges = kick_charges(point, restarter.settled, capacitances)
-    jobs = restarter.phase_jobs(phase_zero, charges)
-    results = {result.name: result for result in simulator.map(list(jobs) + list(extra_jobs))}
+@dataclass
+class Readings:
+    sensitivities: dict
+    early: dict
+    hold_error: float
+    phase_error_rad: float
+    time_constant_s: float
+    residual_rad: float
 
-    sensitivities = {}
+
+def fit_levels(train, times, phases, time_constant, share=1.0):
+    """Final phase after each kick, and the rms residual, for one run.
+
+    The phase settles after a kick as A + C exp(-t / tau), where tau is the varactor gates'
+    recovery and the tails of all earlier kicks fold into C. A is the phase once every tail
+    has died, so the kick's own share is the step of A across it.
+    """
+    levels, squares, count = [], 0.0, 0
+    for index, event in enumerate(train.events):
+        start, stop = train.interval(index)
+        stop = start + share * (stop - start)
+        inside = (times >= start) & (times <= stop)
+        if np.count_nonzero(inside) < 8:
+            raise PnoiseError(f"fewer than 8 crossings after the kick at {event.centre_s:.4e} s")
+        tail = np.exp(-(times[inside] - event.centre_s) / time_constant)
+        matrix = np.stack([np.ones(len(tail)), tail], axis=1)
+        coefficients, *_ = np.linalg.lstsq(matrix, phases[inside], rcond=None)
+        squares += float(np.sum((matrix @ coefficients - phases[inside]) ** 2))
+        count += int(np.count_nonzero(inside))
+        levels.append(float(coefficients[0]))
+    return np.array(levels), math.sqrt(squares / count)
+
+
+def time_constant(train, tracks):
+    """Recovery time constant that fits both kicked runs best, by golden-section search."""
+    def residual(logarithm):
+        return sum(fit_levels(train, *tracks[label], math.exp(logarithm))[1] ** 2
+                   for label in tracks)
+
+    low, high = math.log(0.05 * train.period), math.log(100e-9)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if residual(first) < residual(second):
+            high = second
+        else:
+            low = first
+    return math.exp((low + high) / 2)
+
+
+def measure(point, simulator, train, capacitances, extra_jobs=()):
+    """Sensitivity at every kick node, with other jobs sharing the pool."""
+    charges = kick_charges(point, train.settled, capacitances)
+    jobs = [train.job(label, sign, charges) for label, sign in RUNS]
+    results = {result.name: result for result in simulator.map(jobs + list(extra_jobs))}
+    waves = {label: train.read(results[f"train_{label}"]) for label, _ in RUNS}
+    period = train.period
+    ref_time, ref_value = waves["ref"]
+
+    # HOLD OF THE SETTLED STATE
+    # Every run repeats the settle and must hold its swing before the first kick and after
+    # the last, and the unkicked run between every two kicks.
+    last = train.interval(len(train.events) - 1)
+    checks = [(label, window) for label, _ in RUNS for window in (train.before(), last)]
+    checks += [("ref", train.interval(index)) for index in range(len(train.events))]
+    hold = 0.0
+    for label, (start, stop) in checks:
+        time, value = _slice(*waves[label], start, stop, period)
+        amplitude = float(np.mean(waveform.cycle_amplitudes(time, value, start, stop)))
+        error = amplitude / train.settled.swing_v - 1
+        if abs(error) > point.restart_tolerance:
+            raise PnoiseError(
+                f"run {label} swings {error:+.2e} off the settled state between {start:.4e} and "
+                f"{stop:.4e} s (limit {point.restart_tolerance:.1e}), so the restart does not "
+                "hold the settled state")
+        hold = max(hold, abs(error))
+
+    # KICK PHASES AGAINST THE UNKICKED RUN
+    rising, _ = waveform.crossings(ref_time, ref_value, train.before()[0], train.stop,
+                                   edge="rising")
+    phase_error = 0.0
+    for event in train.events:
+        previous = rising[rising <= event.centre_s]
+        if len(previous) == 0:
+            raise PnoiseError(f"no rising crossing before the kick at {event.centre_s:.4e} s")
+        actual = 2 * np.pi * (event.centre_s - previous[-1]) / period
+        nominal = 2 * np.pi * event.phase / point.phases
+        phase_error = max(phase_error, abs((actual - nominal + np.pi) % (2 * np.pi) - np.pi))
+    if phase_error > np.pi / point.phases / 4:
+        raise PnoiseError(f"kicks land up to {phase_error:.3f} rad off their phase, more than "
+                          "an eighth of the phase step")
+
+    # FINAL PHASE AFTER EVERY KICK
+    tracks = {label: waveform.phase_track(ref_time, ref_value, *waves[label], period)
+              for label, _ in RUNS[1:]}
+    tau = time_constant(train, tracks)
+    responses, residual = {}, 0.0
+    for label in tracks:
+        times, phases = tracks[label]
+        start, stop = train.before()
+        inside = (times >= start) & (times <= stop)
+        before = float(np.mean(phases[inside]))
+        for share in (1.0, 0.5):
+            levels, error = fit_levels(train, times, phases, tau, share)
+            responses[label, share] = np.diff(np.concatenate([[before], levels]))
+            if share == 1.0:
+                residual = max(residual, error)
+
+    sensitivities, early = {}, {}
     for node, charge in charges.items():
-        plus = np.array([restarter.shift(results, phase, f"{node}_plus", phase_zero)
-                         for phase in range(point.phases)])
-        minus = np.array([restarter.shift(results, phase, f"{node}_minus", phase_zero)
-                          for phase in range(point.phases)])
-        sensitivity = Sensitivity(node, charge, plus, minus)
+        indices = [index for index, event in enumerate(train.events)
+                   if event.node == node and event.sign == 1]
+        if [train.events[index].phase for index in indices] != list(range(point.phases)):
+            raise PnoiseError(f"kick train has no kick at every phase of {node}")
+        for share, store in ((1.0, sensitivities), (0.5, early)):
+            store[node] = Sensitivity(node, charge, responses["plus", share][indices],
+                                      responses["minus", share][indices])
+        sensitivity = sensitivities[node]
         if sensitivity.asymmetry > point.sign_tolerance:
+            plus, minus = sensitivity.plus_rad, sensitivity.minus_rad
             worst = int(np.argmax(np.abs(plus + minus)))
             raise PnoiseError(
                 f"kicks of both signs at {node} disagree by {sensitivity.asymmetry:.2e} of the "
                 f"largest response (limit {point.sign_tolerance:.1e}, worst at phase {worst}: "
                 f"{plus[worst]:.4e} and {minus[worst]:.4e} rad), so the kick is not linear")
-        sensitivities[node] = sensitivity
-    return sensitivities, restart_error, results
+        drift = window_drift(early[node], sensitivity)
+        if drift > point.window_tolerance:
+            raise PnoiseError(
+                f"the DC term of the sensitivity at {node} moves by {drift:.2e} of its rms "
+                f"between half of each interval and the whole (limit "
+                f"{point.window_tolerance:.1e}), so the kick has not settled")
+    return Readings(sensitivities, early, hold, phase_error, tau, residual), results
 
 
 def isf_of(name, point, sensitivities):

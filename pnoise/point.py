@@ -9,6 +9,8 @@ from .errors import PnoiseError
 class KickNode:
     name: str
     capacitance_f: float | None
+    fraction: float = 1e-2
+    counter: bool = True
 
 
 @dataclass
@@ -18,6 +20,15 @@ class Device:
     parameters: dict
     terminals: dict
     isf: str
+    instance: str
+
+
+@dataclass
+class Ignored:
+    name: str
+    sense: str
+    patterns: list
+    reason: str
 
 
 @dataclass
@@ -58,12 +69,14 @@ class Point:
     measure_periods: int
     sign_tolerance: float
     restart_tolerance: float
+    window_tolerance: float
     kick_nodes: list
     white_hz: float | None
     options: str
     devices: list = field(default_factory=list)
     stationary: list = field(default_factory=list)
     modulation: list = field(default_factory=list)
+    ignored: list = field(default_factory=list)
 
 
 class _Table:
@@ -155,13 +168,17 @@ def load(path):
     measure = kick.get("measure_periods", int, 10)
     sign_tolerance = kick.positive("sign_tolerance", 0.01)
     restart_tolerance = kick.positive("restart_tolerance", 2e-3)
+    window_tolerance = kick.positive("window_tolerance", 0.05)
     kick_nodes = []
     for index, item in enumerate(kick.get("node", list)):
         table = _Table(item, f"kick.node[{index}]")
         name = table.get("name", str).lower()
         capacitance = table.positive("capacitance_ff", required=False)
+        node_fraction = table.positive("fraction", fraction)
+        counter = table.get("counter", bool, default=True, required=False)
         table.done()
-        kick_nodes.append(KickNode(name, None if capacitance is None else capacitance * 1e-15))
+        kick_nodes.append(KickNode(name, None if capacitance is None else capacitance * 1e-15,
+                                   node_fraction, counter))
     kick.done()
     if phases < 4 or phases % 2:
         raise PnoiseError("kick.phases must be even and at least 4")
@@ -190,7 +207,8 @@ def load(path):
     point = Point(path, fragment, cells, tank_nodes, centre_tap, tail_gate, settle_s, window,
                   envelope_tolerance, tail_gate_tolerance, settle_step, start_node,
                   start_capacitance, phases, fraction, width, wait, recover, measure,
-                  sign_tolerance, restart_tolerance, kick_nodes, white, options)
+                  sign_tolerance, restart_tolerance, window_tolerance, kick_nodes, white,
+                  options)
 
     # CYCLOSTATIONARY DEVICES
     source_names = set()
@@ -207,13 +225,14 @@ def load(path):
             parameters[key] = _spice_value(item[key], f"{where}.{key}")
         terminals = {key: table.get(key, str).lower() for key in ("d", "g", "s", "b")}
         isf = table.get("isf", str).lower()
+        instance = table.get("instance", str).lower()
         table.done()
         if isf not in known_isf:
             raise PnoiseError(f"{where}.isf is '{isf}', expected one of {sorted(known_isf)}")
         if name in source_names:
             raise PnoiseError(f"source name {name} is used twice")
         source_names.add(name)
-        point.devices.append(Device(name, model, parameters, terminals, isf))
+        point.devices.append(Device(name, model, parameters, terminals, isf, instance))
 
     # STATIONARY SOURCES
     for index, item in enumerate(top.get("stationary", list, default=[])):
@@ -256,6 +275,26 @@ def load(path):
             raise PnoiseError(f"source name {name} is used twice")
         source_names.add(name)
         point.modulation.append(Modulation(name, nodes, step, source and source.lower()))
+
+    # DEVICES LEFT OUT
+    for index, item in enumerate(top.get("ignore", list, default=[])):
+        where = f"ignore[{index}]"
+        table = _Table(item, where)
+        name = table.get("name", str).lower()
+        sense = table.get("sense", str).lower()
+        patterns = table.names("instances")
+        reason = table.get("reason", str).strip()
+        table.done()
+        if sense not in known_isf:
+            raise PnoiseError(f"{where}.sense is '{sense}', expected one of {sorted(known_isf)}")
+        if not patterns:
+            raise PnoiseError(f"{where}.instances is empty")
+        if len(reason.split()) < 3:
+            raise PnoiseError(f"{where} gives no reason for leaving {name} out")
+        if name in source_names:
+            raise PnoiseError(f"source name {name} is used twice")
+        source_names.add(name)
+        point.ignored.append(Ignored(name, sense, patterns, reason))
 
     top.done()
     if not (point.devices or point.stationary):

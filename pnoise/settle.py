@@ -24,14 +24,15 @@ class Settled:
     phase_times: np.ndarray
     sample_voltages: dict
     bias_errors: dict
-
-    snapshot: object = None
-    horizon_s: float = 0.0
     start_line: str = ""
 
     @property
     def frequency_hz(self):
         return 1.0 / self.period_s
+
+    @property
+    def phase_zero_s(self):
+        return float(self.phase_times[0])
 
 
 def voltage(plot, node):
@@ -44,87 +45,78 @@ def differential(plot, nodes):
     return voltage(plot, nodes[0]) - voltage(plot, nodes[1])
 
 
-def pwl_triangle(name, node, centre, width, charge, anchor=None):
-    peak = 2.0 * charge / width
-    corners = "0 0"
-    if anchor is not None:
-        if anchor >= centre - width / 2:
-            raise PnoiseError(f"kick at {centre:.4e} s starts before the anchor at {anchor:.4e} s")
-        corners += f" {anchor:.9e} 0"
-    return (f"{name} 0 {node} pwl({corners} {centre - width / 2:.9e} 0 {centre:.9e} "
-            f"{peak:.9e} {centre + width / 2:.9e} 0)")
+def pwl_train(name, node, kicks, width):
+    """Current source with one triangle of the given charge at each (centre, charge)."""
+    corners = ["0 0"]
+    last = 0.0
+    for centre, charge in kicks:
+        if centre - width / 2 <= last:
+            raise PnoiseError(f"kick at {centre:.4e} s overlaps the one before it")
+        peak = 2.0 * charge / width
+        corners += [f"{centre - width / 2:.12e} 0", f"{centre:.12e} {peak:.9e}",
+                    f"{centre + width / 2:.12e} 0"]
+        last = centre + width / 2
+    return f"{name} 0 {node} pwl({' '.join(corners)})"
 
 
-def anchor_time(point):
-    return point.settle_s + point.wait_s
-
-
-def kick_lines(point, charges, centre, width):
-    """One current source a kick node, all present in every run so that the snapshot fits.
-
-    A resumed snapshot keeps the breakpoint table of the settle, and a PWL source only
-    sets its next breakpoint when time lands on one of its corners. Every kick source
-    therefore has a corner at the same anchor time after the settled instant, which
-    the settle left as a breakpoint, so that the resumed run steps onto each kick corner.
-    """
-    return [pwl_triangle(f"Ipnkick{index}", node.name, centre, width,
-                         charges.get(node.name, 0.0), anchor_time(point))
-            for index, node in enumerate(point.kick_nodes)]
-
-
-def body(point, fragment, start_line, charges=None, centre=None, width=None, extra=()):
-    if charges is None:
-        charges, centre, width = {}, anchor_time(point) + 1e-9, 1e-12
-    lines = [fragment, *extra, start_line, *kick_lines(point, charges, centre, width),
-             f".option {point.options}"]
+def body(point, fragment, start_line, trains=None, width=None, extra=()):
+    """The settle circuit, with a kick source at every kick node."""
+    trains = trains or {}
+    lines = [fragment, *extra, start_line]
+    for index, node in enumerate(point.kick_nodes):
+        lines.append(pwl_train(f"Ipnkick{index}", node.name, trains.get(node.name, ()), width))
+    lines.append(f".option {point.options}")
     return "\n".join(lines)
 
 
-def job(point, simulator, fragment, name="settle", extra=(), pre=()):
-    """Transient from the operating point to the settled state, kept as an ngspice snapshot."""
+def start_kick(point, simulator):
     temperature_k = simulator.temperature_c + 273.15
     start_charge = math.sqrt(BOLTZMANN * temperature_k * point.start_capacitance_f)
-    start_line = pwl_triangle("Ipnstart", point.start_node, 30e-12, 10e-12, start_charge)
+    return pwl_triangle("Ipnstart", point.start_node, 30e-12, 10e-12, start_charge)
+
+
+def pwl_triangle(name, node, centre, width, charge):
+    peak = 2.0 * charge / width
+    return (f"{name} 0 {node} pwl(0 0 {centre - width / 2:.9e} 0 {centre:.9e} "
+            f"{peak:.9e} {centre + width / 2:.9e} 0)")
+
+
+def job(point, simulator, fragment, name="settle", extra=(), pre=()):
+    """Transient from the operating point to the settled instant."""
+    start_line = start_kick(point, simulator)
     window_start = point.settle_s - point.settle_window_s
     if window_start <= 0:
         raise PnoiseError("settle.window_ns must be shorter than settle.time_ns")
-
-    # The stop ends the run at the settled instant, and the later restarts resume the
-    # same analysis up to their own stops, so its end time only needs to lie beyond them.
-    horizon = 2 * point.settle_s + 20e-9
     control = "\n".join([
         *pre,
         "save all",
         "op",
         "write op.raw all",
-        f"stop when time > {point.settle_s:.6e}",
-        f"tran {point.settle_step_s:.4e} {horizon:.6e} {window_start:.6e} "
+        f"tran {point.settle_step_s:.4e} {point.settle_s:.6e} {window_start:.6e} "
         f"{point.settle_step_s:.4e}",
-        "snsave state.snap",
         "write tran.raw all",
     ])
     deck = simulator.deck("pnoise settle from the operating point",
                           body(point, fragment, start_line, extra=extra), control)
-    return (name, deck, ("op.raw", "tran.raw", "state.snap")), (start_line, horizon)
+    return (name, deck, ("op.raw", "tran.raw")), start_line
 
 
-def finish(point, result, context):
+def finish(point, result, start_line):
     operating = read_single(result.folder / "op.raw", "operating point")
     plot = read_single(result.folder / "tran.raw", "transient")
     settled = analyse(point, operating, plot)
-    settled.snapshot = result.folder / "state.snap"
-    settled.start_line, settled.horizon_s = context
+    settled.start_line = start_line
     return settled
 
 
 def run(point, simulator, fragment, name="settle", extra=(), pre=()):
-    task, context = job(point, simulator, fragment, name, extra, pre)
-    return finish(point, simulator.run(*task), context)
+    task, start_line = job(point, simulator, fragment, name, extra, pre)
+    return finish(point, simulator.run(*task), start_line)
 
 
 def analyse(point, operating, plot):
     time = plot["time"]
-    if not point.settle_s <= time[-1] <= point.settle_s + 2 * point.settle_step_s:
+    if not point.settle_s - 1e-15 <= time[-1] <= point.settle_s + 2 * point.settle_step_s:
         raise PnoiseError(
             f"settle transient stops at {time[-1]:.4e} s instead of {point.settle_s:.4e} s")
     vdiff = differential(plot, point.tank_nodes)
@@ -151,8 +143,9 @@ def analyse(point, operating, plot):
     last_cycle = (time >= rising[-2]) & (time <= rising[-1])
     errors = {}
     means = {}
-    bias_nodes = [point.tail_gate] + [node for item in point.modulation for node in item.nodes]
-    for node in bias_nodes:
+    bias_nodes = [point.tail_gate, point.centre_tap] + [
+        node for item in point.modulation for node in item.nodes]
+    for node in dict.fromkeys(bias_nodes):
         if node not in operating:
             raise PnoiseError(f"bias node {node} has no operating-point value")
         means[node] = float(np.trapezoid(voltage(plot, node)[last_cycle], time[last_cycle])
@@ -164,6 +157,9 @@ def analyse(point, operating, plot):
             f"operating point (limit {point.tail_gate_tolerance_v * 1e3:.2f} mV), so the "
             "state is refused")
     tail_error = errors[point.tail_gate]
+    for node in point.tank_nodes:
+        means[node] = float(np.trapezoid(voltage(plot, node)[last_cycle], time[last_cycle])
+                            / (time[last_cycle][-1] - time[last_cycle][0]))
 
     op_values = {name: float(values[0]) for name, values in operating.vectors.items()}
     peaks = {}

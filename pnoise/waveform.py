@@ -125,3 +125,28 @@ def phase_shift(reference_time, reference, time, value, start, stop, nominal_per
         differences.append(nearest - moment)
     differences = np.array(differences)
     return float(-2 * np.pi * np.mean(differences) / nominal_period)
+
+
+def phase_track(reference_time, reference, time, value, nominal_period):
+    """Phase lead in rad of a waveform at every zero crossing of the reference.
+
+    Each reference crossing is matched with the nearest crossing of the same edge in the
+    other waveform. Returns the reference crossing times and the phase at each.
+    """
+    ref_times, ref_edges = crossings(reference_time, reference)
+    times, edges = crossings(time, value)
+    phases = np.empty(len(ref_times))
+    for edge in (1, -1):
+        wanted = ref_edges == edge
+        candidates = times[edges == edge]
+        if len(candidates) < 2:
+            raise PnoiseError("waveform has too few crossings to follow its phase")
+        index = np.clip(np.searchsorted(candidates, ref_times[wanted]), 1, len(candidates) - 1)
+        pair = np.stack([candidates[index - 1], candidates[index]])
+        nearest = pair[np.argmin(np.abs(pair - ref_times[wanted]), axis=0),
+                       np.arange(np.count_nonzero(wanted))]
+        difference = nearest - ref_times[wanted]
+        if np.any(np.abs(difference) > 0.25 * nominal_period):
+            raise PnoiseError("a crossing lies more than a quarter period from the reference")
+        phases[wanted] = -2 * np.pi * difference / nominal_period
+    return ref_times, phases

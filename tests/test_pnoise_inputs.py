@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pnoise import PnoiseError, point as point_file
-from pnoise.density import _device_totals, _matches
+from pnoise.density import _device_totals, _matches, account
 from pnoise.ngspice import Simulator, load_fragment
 from pnoise.rawfile import Plot, read_raw, read_single
 
@@ -82,6 +82,12 @@ def test_point_file_errors(tmp_path):
                       "shorter than T/50"),
         "bad isf": (text.replace('isf = "tkn"', 'isf = "xyz"'), "isf is 'xyz'"),
         "garbled": (text.replace("[tank]", "[tank"), "not valid TOML"),
+        "no instance": (text.replace('instance = "xm1"\n', ""), "no 'instance'"),
+        "ignore without reason": (text + '\n[[ignore]]\nname = "spare"\nsense = "diff"\n'
+                                  'instances = ["rspare"]\nreason = "unused"\n', "gives no reason"),
+        "ignore with bad sense": (text + '\n[[ignore]]\nname = "spare"\nsense = "vdd"\n'
+                                  'instances = ["rspare"]\nreason = "not on the tank at all"\n',
+                                  "sense is 'vdd'"),
     }
     for name, (content, message) in cases.items():
         path = tmp_path / f"{name.replace(' ', '_')}.toml"
@@ -186,3 +192,22 @@ def test_command_bench_environment(tmp_path, monkeypatch):
 def test_log_filter(line, fatal):
     from pnoise.ngspice import FATAL
     assert bool(FATAL.search(f"Note: fine\n{line}\nmore\n")) == fatal
+
+
+def noise_plot(**devices):
+    vectors = {"onoise_spectrum": np.ones(1)}
+    vectors.update({f"onoise_{name}": np.array([value]) for name, value in devices.items()})
+    return Plot("t", "noise", vectors)
+
+
+def test_every_noisy_device_is_claimed():
+    point = point_file.load(CASES / "linear_tank.toml")
+    account(point, {"diff": [noise_plot(rtank=1e-12, rcm=1e-20, rpnsense=1e-15)]})
+    account(point, {"diff": [noise_plot(rtank=1e-12, rcm=1e-20, rspare=0.0)]})
+    with pytest.raises(PnoiseError, match="claims in the run into diff: rspare"):
+        account(point, {"diff": [noise_plot(rtank=1e-12, rcm=1e-20, rspare=1e-30)]})
+    with pytest.raises(PnoiseError, match="'rtank' matches no noisy device"):
+        account(point, {"diff": [noise_plot(rcm=1e-20)]})
+    point.stationary[0].sources["copy"] = ["rt*"]
+    with pytest.raises(PnoiseError, match="claimed by source tank_loss and source copy"):
+        account(point, {"diff": [noise_plot(rtank=1e-12, rcm=1e-20)]})

@@ -8,10 +8,9 @@ import numpy as np
 import pytest
 
 from pnoise import point as point_file, settle
-from pnoise.isf import Restarter
+from pnoise import isf
 from pnoise.ngspice import Simulator, load_fragment
 from pnoise.point import KickNode
-from pnoise.waveform import phase_shift
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -54,66 +53,50 @@ def test_linear_tank_against_leeson(figures):
 
 def test_linear_tank_frequency_and_shares(figures):
     resonance = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * CAPACITANCE)) / 1e9
-    assert figures["freq_ghz"] == pytest.approx(resonance, rel=0.02)
-    assert figures["share_tank_loss_1mhz_pct"] == pytest.approx(100.0)
+    assert figures["freq_ghz"] == pytest.approx(resonance, rel=0.02, abs=0)
+    assert figures["share_tank_loss_1mhz_pct"] == pytest.approx(100.0, rel=1e-9, abs=0)
     assert "share_tail_path_1mhz_pct" not in figures
     assert set(figures) == {"pn_1mhz_dbc", "pn_100khz_dbc", "freq_ghz", "swing_vpk_diff",
-                            "share_tank_loss_1mhz_pct", "share_tank_loss_100khz_pct"}
+                            "share_tank_loss_1mhz_pct", "share_tank_loss_100khz_pct",
+                            "ignored_common_mode_1mhz_pct", "ignored_common_mode_100khz_pct"}
+    assert figures["ignored_common_mode_1mhz_pct"] < 1e-6
 
 
 @pytest.fixture(scope="module")
-def restarter(tmp_path_factory):
+def readings(tmp_path_factory):
     point = point_file.load(CASES / "linear_tank.toml")
     point.kick_nodes.append(KickNode("tkn", point.kick_nodes[0].capacitance_f))
-    simulator = Simulator(ROOT, folder=tmp_path_factory.mktemp("restarts"))
+    simulator = Simulator(ROOT, folder=tmp_path_factory.mktemp("trains"))
     fragment = load_fragment(point.fragment, ROOT)
     settled = settle.run(point, simulator, fragment)
-    restarter = Restarter(point, simulator, fragment, settled)
-    restarter.phase_zero, _ = restarter.probe()
-    return restarter
+    train = isf.Train(point, simulator, fragment, settled)
+    capacitances = {node.name: node.capacitance_f for node in point.kick_nodes}
+    result, _ = isf.measure(point, simulator, train, capacitances)
+    return settled, result
 
 
-def kicked(restarter, label, phase, charges, reference_phase=None):
-    """Phase shift of a kick at `phase` against an unkicked run timed for `reference_phase`."""
-    period = restarter.period
-    centre = restarter.phase_zero + phase * period / restarter.point.phases
-    start, stop, end = restarter.window(centre)
-    reference_centre = centre
-    if reference_phase is not None:
-        reference_centre = restarter.phase_zero + reference_phase * period / restarter.point.phases
-        end = max(end, restarter.window(reference_centre)[2])
-    jobs = [restarter.job(f"{label}_ref", "reference", end, {}, reference_centre),
-            restarter.job(label, "kick", end, charges, centre)]
-    reference, run = (restarter.read(result, end) for result in restarter.simulator.map(jobs))
-    nodes = restarter.point.tank_nodes
-    return phase_shift(reference["time"], settle.differential(reference, nodes),
-                       run["time"], settle.differential(run, nodes), start, stop, period)
+def test_kicks_follow_the_linear_tank_isf(readings):
+    # A charge q into one node steps the differential voltage by q / (2 C), and a step at
+    # phase theta of V sin(theta) advances the phase by cos(theta) times the step over V.
+    settled, result = readings
+    theta = 2 * np.pi * np.arange(16) / 16
+    expected = np.cos(theta) / (2 * CAPACITANCE * settled.swing_v)
+    measured = result.sensitivities["tkp"].h
+    assert np.max(np.abs(measured - expected)) < 0.03 * np.max(expected)
 
 
-def test_zero_kick_reads_under_1e4_rad(restarter):
-    # The unkicked run has its breakpoints at another phase, so only numerical error is left.
-    shift = kicked(restarter, "zero", 7, {"tkp": 0.0}, reference_phase=2)
-    assert abs(shift) < 1e-4
+def test_sign_swapped_kick_gives_same_sensitivity(readings):
+    _, result = readings
+    first, second = result.sensitivities["tkp"], result.sensitivities["tkn"]
+    assert first.asymmetry < 0.01
+    assert second.asymmetry < 0.01
+    mirrored = np.roll(first.h, -8)
+    assert np.max(np.abs(second.h - mirrored)) < 0.01 * np.max(np.abs(first.h))
 
 
-def test_sign_swapped_kick_gives_same_sensitivity(restarter):
-    charge = 2e-15
-    plus = kicked(restarter, "tkp_plus", 2, {"tkp": charge})
-    minus = kicked(restarter, "tkp_minus", 2, {"tkp": -charge})
-    swapped_plus = kicked(restarter, "tkn_minus", 2, {"tkn": -charge})
-    swapped_minus = kicked(restarter, "tkn_plus", 2, {"tkn": charge})
-    h = (plus - minus) / (2 * charge)
-    swapped = (swapped_plus - swapped_minus) / (2 * charge)
-    assert abs(plus) > 1e-3
-    assert swapped == pytest.approx(h, rel=0.01)
-    assert -minus == pytest.approx(plus, rel=0.01)
-
-
-def test_second_node_repeats_half_a_period_later(restarter):
-    charge = 2e-15
-    late = (kicked(restarter, "tkp_late_plus", 10, {"tkp": charge})
-            - kicked(restarter, "tkp_late_minus", 10, {"tkp": -charge})) / (2 * charge)
-    second = (kicked(restarter, "tkn_early_plus", 2, {"tkn": charge})
-              - kicked(restarter, "tkn_early_minus", 2, {"tkn": -charge})) / (2 * charge)
-    assert second == pytest.approx(late, rel=0.01)
-    assert np.sign(late) != np.sign(kicked(restarter, "tkp_early", 2, {"tkp": charge}))
+def test_kick_train_holds_the_settled_state(readings):
+    _, result = readings
+    assert result.hold_error < 2e-3
+    assert result.phase_error_rad < 0.02
+    for node, item in result.sensitivities.items():
+        assert isf.window_drift(result.early[node], item) < 0.01

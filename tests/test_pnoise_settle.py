@@ -24,17 +24,21 @@ def plots(point, swing=0.3, growth=0.0, gate=0.5):
         "tkp": envelope * np.sin(phase),
         "tkn": -envelope * np.sin(phase),
         "tg": np.full_like(time, gate),
+        "ct": 0.4 + 0.01 * np.cos(2 * phase),
     })
-    operating = Plot("synthetic", "Operating Point", {"tg": np.array([0.5]), "tkp": np.zeros(1)})
+    operating = Plot("synthetic", "Operating Point", {"tg": np.array([0.5]), "tkp": np.zeros(1),
+                                                      "ct": np.array([0.48])})
     return operating, transient
 
 
 def test_settled_state_is_read(point):
     settled = settle.analyse(point, *plots(point))
-    assert settled.period_s == pytest.approx(PERIOD, rel=1e-6)
-    assert settled.swing_v == pytest.approx(0.3, rel=1e-4)
-    assert settled.node_peaks["tkp"] == pytest.approx(0.15, rel=1e-3)
+    assert settled.period_s == pytest.approx(PERIOD, rel=1e-6, abs=0)
+    assert settled.swing_v == pytest.approx(0.3, rel=1e-4, abs=0)
+    assert settled.node_peaks["tkp"] == pytest.approx(0.15, rel=1e-3, abs=0)
     assert len(settled.phase_times) == 16
+    assert settled.means["ct"] == pytest.approx(0.4, abs=2e-4)
+    assert settled.bias_errors["ct"] == pytest.approx(-0.08, abs=2e-4)
 
 
 @pytest.mark.parametrize("swing", [0.14, 0.149])

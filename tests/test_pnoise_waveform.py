@@ -26,7 +26,7 @@ def test_step_on_other_time_grid():
     time = np.sort(np.concatenate([np.arange(0, 6e-9, 1.3e-12), [2.0004e-9]]))
     value = 0.4 * np.sin(OMEGA * time + 0.005 * (time > 2e-9))
     shift = waveform.phase_shift(reference_time, reference, time, value, 3e-9, 5e-9, PERIOD)
-    assert shift == pytest.approx(0.005, rel=2e-3)
+    assert shift == pytest.approx(0.005, rel=2e-3, abs=0)
 
 
 def test_zero_step_reads_under_1e4_rad():
@@ -61,10 +61,10 @@ def test_flat_waveform_fails():
 def test_period_and_amplitude():
     time, value = sine(amplitude=0.3)
     period, spread = waveform.period(time, value + 0.01)
-    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert period == pytest.approx(PERIOD, rel=1e-6, abs=0)
     assert spread < 1e-4
     amplitudes = waveform.cycle_amplitudes(time, value + 0.2, 1e-9, 3e-9)
-    assert amplitudes == pytest.approx(0.3, rel=1e-4)
+    assert amplitudes == pytest.approx(0.3, rel=1e-4, abs=0)
 
 
 def test_coarse_steps_fail():

@@ -25,3 +25,9 @@ capacitance_ff = 622
 [[stationary]]
 sense = "diff"
 sources = { tank_loss = ["rtank"] }
+
+[[ignore]]
+name = "common_mode"
+sense = "diff"
+instances = ["rcm"]
+reason = "damps the common mode only, so it drives no differential current"

@@ -23,9 +23,11 @@ name = "tkp"
 
 [[kick.node]]
 name = "ct"
+counter = false
 
 [[device]]
 name = "pair_p"
+instance = "xm1"
 model = "sg13_lv_nmos"
 w = "30u"
 l = "0.13u"
@@ -38,6 +40,7 @@ isf = "tkp"
 
 [[device]]
 name = "pair_n"
+instance = "xm2"
 model = "sg13_lv_nmos"
 w = "30u"
 l = "0.13u"
@@ -50,7 +53,7 @@ isf = "tkn"
 
 [[stationary]]
 sense = "diff"
-sources = { tank_loss = ["rtank"] }
+sources = { tank_loss = ["rtank"], varactors = ["xvp", "xvn", "rvgp", "rvgn"] }
 
 [[stationary]]
 sense = "ct"
