@@ -66,7 +66,7 @@ class Train:
         self.period = settled.period_s
         self.width = point.kick_width_periods * self.period
         self.measure = point.measure_periods * self.period
-        self.spacing = 2 * (point.recover_s + self.measure) + self.width + self.period / 4
+        self.spacing = point.recover_s + self.measure + self.width + self.period / 4
         self.events = self._schedule()
         self.stop = self.events[-1].centre_s + self.spacing + self.period
 
@@ -74,14 +74,17 @@ class Train:
         point, period = self.point, self.period
         earliest = (self.settled.end_s + point.wait_s + self.measure + self.width / 2
                     + period / 4)
+        # The first kick of a run moved the phase about 1% more than the same kick later on
+        # (linear tank, phase 0), so a kick and its counter at phase -1 lead in unread.
+        order = [(point.kick_nodes[0], -1)]
+        order += [(node, phase) for node in point.kick_nodes for phase in range(point.phases)]
         events = []
-        for node in point.kick_nodes:
-            for phase in range(point.phases):
-                for sign in ((1, -1) if node.counter else (1,)):
-                    base = self.settled.phase_zero_s + phase * period / point.phases
-                    cycles = math.ceil((earliest - base) / period)
-                    events.append(Event(node.name, phase, sign, base + cycles * period))
-                    earliest = events[-1].centre_s + self.spacing
+        for node, phase in order:
+            for sign in ((1, -1) if node.counter or phase < 0 else (1,)):
+                base = self.settled.phase_zero_s + phase * period / point.phases
+                cycles = math.ceil((earliest - base) / period)
+                events.append(Event(node.name, phase, sign, base + cycles * period))
+                earliest = events[-1].centre_s + self.spacing
         return events
 
     def interval(self, index):
@@ -170,13 +173,33 @@ def fit_levels(train, times, phases, time_constant, share=1.0):
     return np.array(levels), math.sqrt(squares / count)
 
 
+def resample(values, phases):
+    """Values at the phases, moved to the nominal phases 2 pi k / N by trigonometric interpolation."""
+    count = len(values)
+    harmonics = np.arange(1, count // 2)
+
+    def basis(theta):
+        columns = [np.ones_like(theta)]
+        columns += [np.cos(order * theta) for order in harmonics]
+        columns += [np.sin(order * theta) for order in harmonics]
+        columns.append(np.cos(count // 2 * theta))
+        return np.stack(columns, axis=1)
+
+    coefficients = np.linalg.solve(basis(np.asarray(phases, dtype=float)), values)
+    return basis(2 * np.pi * np.arange(count) / count) @ coefficients
+
+
 def time_constant(train, tracks):
-    """Recovery time constant that fits both kicked runs best, by golden-section search."""
+    """Recovery time constant that fits both kicked runs best, by golden-section search.
+
+    The search stops at 10 ns. The varactor gates recover in about 3.5 ns, and a longer
+    constant only turns the fit into a straight line drawn far past the stretch.
+    """
     def residual(logarithm):
         return sum(fit_levels(train, *tracks[label], math.exp(logarithm))[1] ** 2
                    for label in tracks)
 
-    low, high = math.log(0.05 * train.period), math.log(100e-9)
+    low, high = math.log(0.05 * train.period), math.log(10e-9)
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(60):
         first, second = high - ratio * (high - low), low + ratio * (high - low)
@@ -217,17 +240,20 @@ def measure(point, simulator, train, capacitances, extra_jobs=()):
     # KICK PHASES AGAINST THE UNKICKED RUN
     rising, _ = waveform.crossings(ref_time, ref_value, train.before()[0], train.stop,
                                    edge="rising")
-    phase_error = 0.0
+    landed = []
     for event in train.events:
         previous = rising[rising <= event.centre_s]
         if len(previous) == 0:
             raise PnoiseError(f"no rising crossing before the kick at {event.centre_s:.4e} s")
         actual = 2 * np.pi * (event.centre_s - previous[-1]) / period
         nominal = 2 * np.pi * event.phase / point.phases
-        phase_error = max(phase_error, abs((actual - nominal + np.pi) % (2 * np.pi) - np.pi))
-    if phase_error > np.pi / point.phases / 4:
+        landed.append(nominal + (actual - nominal + np.pi) % (2 * np.pi) - np.pi)
+    landed = np.array(landed)
+    nominal = 2 * np.pi * np.array([event.phase for event in train.events]) / point.phases
+    phase_error = float(np.max(np.abs(landed - nominal)))
+    if phase_error > np.pi / point.phases / 2:
         raise PnoiseError(f"kicks land up to {phase_error:.3f} rad off their phase, more than "
-                          "an eighth of the phase step")
+                          "a quarter of the phase step")
 
     # FINAL PHASE AFTER EVERY KICK
     tracks = {label: waveform.phase_track(ref_time, ref_value, *waves[label], period)
@@ -248,12 +274,15 @@ def measure(point, simulator, train, capacitances, extra_jobs=()):
     sensitivities, early = {}, {}
     for node, charge in charges.items():
         indices = [index for index, event in enumerate(train.events)
-                   if event.node == node and event.sign == 1]
+                   if event.node == node and event.sign == 1 and event.phase >= 0]
         if [train.events[index].phase for index in indices] != list(range(point.phases)):
             raise PnoiseError(f"kick train has no kick at every phase of {node}")
+        # The oscillator drifts by a few parts per million over the train, so each response
+        # is taken back from where its kick landed to the nominal phase.
         for share, store in ((1.0, sensitivities), (0.5, early)):
-            store[node] = Sensitivity(node, charge, responses["plus", share][indices],
-                                      responses["minus", share][indices])
+            store[node] = Sensitivity(
+                node, charge, resample(responses["plus", share][indices], landed[indices]),
+                resample(responses["minus", share][indices], landed[indices]))
         sensitivity = sensitivities[node]
         if sensitivity.asymmetry > point.sign_tolerance:
             plus, minus = sensitivity.plus_rad, sensitivity.minus_rad

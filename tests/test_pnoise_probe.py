@@ -65,7 +65,7 @@ def probe_densities(run, drains, gates, frequencies):
         lines += [f"alter vdrain dc = {drain:.9e}", f"alter vgate dc = {gate:.9e}"]
         for column, frequency in enumerate(frequencies):
             lines += [f"noise v(out) vref lin 1 {frequency:.6e} {frequency:.6e} 1",
-                      "setplot previous", "let density = onoise_spectrum[0] * onoise_spectrum[0]",
+                      "let density = onoise_spectrum * onoise_spectrum",
                       f'echo "probe {phase} {column} $&density"']
     lines += ["quit", ".endc", ".end", ""]
     (run / "deck.sp").write_text("\n".join(lines))
@@ -101,7 +101,9 @@ def test_probe_term_against_one_worked_out_here(probe, offset, label):
     excess = np.clip(density[:, 0] - density[:, 1], 0, None)
     expected = (np.mean(h ** 2 * density[:, 1]) + np.mean(h * np.sqrt(excess)) ** 2) / (2 * omega ** 2)
     estimated = values[f"share_probe_{label}_pct"] / 100 * 10 ** (values[f"pn_{label}_dbc"] / 10)
-    assert 10 * math.log10(estimated / expected) == pytest.approx(0.0, abs=0.3)
+    difference_db = 10 * math.log10(estimated / expected)
+    print(f"probe term at {label}: {difference_db:+.3f} dB against the one worked out here")
+    assert difference_db == pytest.approx(0.0, abs=0.3)
 
 
 # SPLIT TANK LOSS

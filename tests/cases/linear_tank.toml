@@ -16,7 +16,7 @@ phases = 16
 fraction = 1e-2
 wait_ns = 0.1
 recover_ns = 1.5
-measure_periods = 8
+measure_periods = 12
 
 [[kick.node]]
 name = "tkp"

@@ -1,0 +1,92 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from pnoise import PnoiseError, isf, point as point_file
+from pnoise.point import KickNode
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 100e-12
+TAU = 3e-9
+
+
+@pytest.fixture
+def train():
+    point = point_file.load(CASES / "linear_tank.toml")
+    point.kick_nodes.append(KickNode("ct", 1e-12, 0.1, False))
+    settled = SimpleNamespace(period_s=PERIOD, end_s=30e-9, phase_zero_s=29.95e-9)
+    return isf.Train(point, None, "", settled)
+
+
+def trajectory(train, fast, slow, tau=TAU):
+    """Phase at every half period: each kick steps by `fast` and then creeps by `slow`."""
+    times = np.arange(train.before()[0], train.stop, PERIOD / 2)
+    phases = np.zeros_like(times)
+    for event, step, creep in zip(train.events, fast, slow):
+        after = times >= event.centre_s
+        phases[after] += step + creep * (1 - np.exp(-(times[after] - event.centre_s) / tau))
+    return times, phases
+
+
+def test_schedule_puts_every_kick_on_its_phase(train):
+    assert len(train.events) == 2 + 16 * 2 + 16
+    assert [event.node for event in train.events[:34]] == ["tkp"] * 34
+    assert [event.phase for event in train.events[:4]] == [-1, -1, 0, 0]
+    assert [event.sign for event in train.events[:4]] == [1, -1, 1, -1]
+    for event in train.events:
+        cycles = (event.centre_s - 29.95e-9) / PERIOD - event.phase / 16
+        assert abs(cycles - round(cycles)) < 1e-6
+    starts = [train.interval(index)[0] for index in range(len(train.events))]
+    assert all(start > event.centre_s for start, event in zip(starts, train.events))
+
+
+def test_fitted_levels_give_each_kick_its_final_step(train):
+    rng = np.random.default_rng(3)
+    fast = rng.uniform(-2e-3, 2e-3, len(train.events))
+    slow = rng.uniform(-5e-4, 5e-4, len(train.events))
+    times, phases = trajectory(train, fast, slow)
+    levels, residual = isf.fit_levels(train, times, phases, TAU)
+    steps = np.diff(np.concatenate([[0.0], levels]))
+    assert np.max(np.abs(steps - (fast + slow))) < 1e-9
+    assert residual < 1e-12
+    half, _ = isf.fit_levels(train, times, phases, TAU, share=0.5)
+    assert np.max(np.abs(half - levels)) < 1e-9
+    wrong, _ = isf.fit_levels(train, times, phases, TAU / 2)
+    assert np.max(np.abs(wrong - levels)) > 1e-5
+
+
+def test_time_constant_is_found_from_both_runs(train):
+    rng = np.random.default_rng(5)
+    fast = rng.uniform(-2e-3, 2e-3, len(train.events))
+    slow = rng.uniform(-5e-4, 5e-4, len(train.events))
+    tracks = {"plus": trajectory(train, fast, slow, 2.2e-9),
+              "minus": trajectory(train, -fast, -slow, 2.2e-9)}
+    assert isf.time_constant(train, tracks) == pytest.approx(2.2e-9, rel=1e-3, abs=0)
+
+
+def test_window_drift_against_rms_in_both_orders():
+    late = isf.Sensitivity("ct", 1.0, np.array([3.0, 1.0]), np.array([-3.0, -1.0]))
+    early = isf.Sensitivity("ct", 1.0, np.array([2.0, 1.0]), np.array([-2.0, -1.0]))
+    rms = np.sqrt((3.0 ** 2 + 1.0) / 2)
+    assert isf.window_drift(early, late) == pytest.approx(0.5 / rms, rel=1e-12, abs=0)
+    assert isf.window_drift(late, early) == pytest.approx(0.5 / np.sqrt(2.5), rel=1e-12, abs=0)
+
+
+def test_short_stretch_fails(train):
+    times = np.arange(train.before()[0], train.stop, 5 * PERIOD)
+    with pytest.raises(PnoiseError, match="fewer than 8 crossings"):
+        isf.fit_levels(train, times, np.zeros_like(times), TAU)
+
+
+def test_resample_moves_a_smooth_isf_to_the_nominal_phases():
+    nominal = 2 * np.pi * np.arange(16) / 16
+    landed = nominal + 0.05 * np.sin(nominal + 0.3)
+
+    def isf_at(theta):
+        return np.cos(theta) - 0.3 * np.sin(2 * theta) + 0.1
+
+    assert np.max(np.abs(isf.resample(isf_at(landed), landed) - isf_at(nominal))) < 1e-12
+    assert np.max(np.abs(isf.resample(isf_at(nominal), nominal) - isf_at(nominal))) < 1e-12
+    assert np.max(np.abs(isf_at(landed) - isf_at(nominal))) > 0.03
