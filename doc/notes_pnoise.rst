@@ -3,9 +3,9 @@ Phase-noise estimator
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The
 ``pnoise`` package therefore estimates phase noise from two separate kinds of run and
-prints the result as an estimate. Impulse sensitivity comes from charge kicks applied to the
-settled oscillator in short transients. Noise densities come from ``.noise`` at the bias
-that each source sees. The two are combined by the Hajimiri-Lee formulas.
+prints the result as an estimate. Impulse sensitivity comes from charge kicks applied one
+after another to the settled oscillator in a long transient. Noise densities come from
+``.noise`` at the bias that each source sees. The two are combined by the Hajimiri-Lee formulas.
 
 Method
 ------
@@ -182,6 +182,8 @@ figure                             meaning
 ``share_<source>_100khz_pct``      share of each source at 100 kHz, %
 ``share_tail_path_1mhz_pct``       sum of the tail-path sources at 1 MHz, %
 ``share_tail_path_100khz_pct``     sum of the tail-path sources at 100 kHz, %
+``ignored_<name>_1mhz_pct``        share that an ignored entry would add, %
+``ignored_<name>_100khz_pct``      the same at 100 kHz, %
 =================================  ===========================================
 
 The tail-path shares are printed only when a group is marked ``tail_path``, so a point file
@@ -248,31 +250,43 @@ key                                    meaning
 The values in brackets are the defaults. Source names become the names of the share
 figures, so they must be single words (``tail``, ``filter``, ``coil``).
 
+Tests
+-----
+
+The tests run the linear tank of ``tests/cases/linear_tank.spice`` (ideal L, C and R, a
+noiseless tanh conductance, noise from R alone) through the whole path, and check the kicked
+sensitivity against ``cos(theta) / (2 C V)``, the closed form for that tank. At tt it gives
+-108.81 dBc/Hz at 1 MHz against -108.76 from Leeson's form with F = 1, in 12 s of CPU.
+
+``tests/cases/probe_device.spice`` adds a 1 um sg13_lv_nmos across the same tank whose noise
+peaks at one phase. The test samples the settled waveform with its own crossings, runs
+``.noise`` on the device at those 16 biases in its own deck, weights the densities with the
+closed-form sensitivity and compares the estimator's term for that device in dB. They agree
+within 0.02 dB at 1 MHz and 100 kHz, against a limit of 0.3 dB.
+``tests/cases/split_tank.spice`` splits the tank loss over two resistors. With one of them
+listed the estimate stops with an unclaimed device, and with both it matches the single
+resistor within 0.05 dB.
+
+Each of these changes was made once on a copy of the estimator, and the tests were run:
+
+================================================  =============================================
+change                                            result
+================================================  =============================================
+device density doubled                            probe term +3.03 dB at 1 MHz and 100 kHz,
+                                                  2 tests fail
+bias sampled a quarter period late                bias-sample test fails, and the probe case
+                                                  stops with kicks 1.58 rad off their phase
+FM gain halved where it is measured               FM gain test fails in both signs
+FM gain halved in the modulation term             modulation term test fails (2e-12 against
+                                                  8e-12)
+cyclostationary weighting replaced by             weighting test fails
+``mean(h^2) mean(S)``
+================================================  =============================================
+
 Results
 -------
 
-The tests run the linear tank of ``tests/cases/linear_tank.spice`` (ideal L, C and R, a
-noiseless tanh conductance, noise from R alone) through the whole path. The stand-in of
-``tests/cases/pnoise_standin.spice`` is a test rig with the kit's MOS devices, an ideal
-L-C-R tank and an ideal reference current. Both were run at tt by hand.
-
-================  ==================  ===================  ===========  ===========
-case              ``pn_1mhz_dbc``     Leeson, F = 1        swing (V)    CPU (s)
-================  ==================  ===================  ===========  ===========
-linear tank       -108.72             -108.76              0.232        14
-stand-in          -106.9              -110.0 (tank alone)  0.414        75
-================  ==================  ===================  ===========  ===========
-
-On the stand-in the coil loss and the pair each take about half. The stand-in's settle of
-25 ns takes about 3 s of CPU, and each restart about 0.5 s. Run as a command bench through
-``signoff sim`` at tt, the stand-in (with its varactors at vtune 0.3 V) gave -106.6 dBc/Hz
-at 1 MHz in 71 s of CPU.
-
-A draft of the core with the coil and the bias block (band 4, vtune 0.6 V, 60 ns settle,
-kicks at the tank node and the centre tap) took 341 s of CPU in 92 runs at tt. Each of the
-three settles took about 39 s and each restart 2.5 to 5 s, which leaves room within
-20 CPU minutes for a settle of about 150 ns. The core changed after that run, so its
-figures describe no released circuit.
+RESULTS_PLACEHOLDER
 
 Failures met
 ------------
@@ -315,3 +329,42 @@ Failures met
   filter slowly (tens of nanoseconds to microseconds). The offset of each gate node from its
   operating point is reported on stderr but does not refuse the state. The FM gain uses the
   gate levels measured in its two settles.
+- Read over fixed windows, the phase after a centre-tap kick kept moving: the DC term of its
+  sensitivity grew by 33% between windows ending 2.1 and 4.2 ns after the kick (pnoise_mid,
+  tt). Part of that was the varactor gates, which take back the common-mode step through
+  5 kohm in 3.2 ns, and part was the tail of the tank-node kick just before, whose common-mode
+  half reaches the gates too. We now fit the settling of the phase over the stretch after
+  each kick, with the tails of earlier kicks folded in, run each node's kicks together, and
+  check the result against a fit over half of each stretch. At that point the DC term moves
+  by 0.2% of the rms between the two.
+- The two kick signs at the centre tap disagreed by 1.2% on band 4 at tt. The centre tap
+  swings about 8 mV, so a kick of 1e-2 of its own charge moved the phase by only 1.7e-5 rad,
+  and the tank-node tails were mixed into its readings. With the fit and a kick of 5e-2 of
+  its charge (1.1e-15 C at tt, under the tank node's 1.4e-15 C) the signs agree within the
+  1%, see the results above.
+- At slow on band 0 the envelope rings for about 2 ns after a kick, and a fit that began at
+  1.2 ns drew its time constant out to the 100 ns limit, which made it a straight line
+  extrapolated far past the data. The DC term then moved by 31% of the rms between half and
+  whole stretches. The fit now begins 2 ns after the kick and its time constant stops at
+  10 ns.
+- At slow on band 0 the second-order part of the response, which the sign check reads, was
+  0.93% at the tank node and 1.3% at the centre tap with kicks of 1e-2 and 1e-1 of the node's
+  charge. It scales with the charge, so the kicks are now half as large.
+- The first kick of a run moved the phase 1.1% more than the same kick later on (linear tank,
+  phase 0, 2.229e-3 against 2.204e-3 rad). Every run now leads in with a kick and its counter
+  at phase -1, which are not read.
+- The oscillator drifts by 2 to 5 parts per million over a train, so the last kicks landed
+  up to 0.05 rad off their phase (pnoise_top, slow). Each response is now moved back to its
+  nominal phase by trigonometric interpolation over the 16 kicks, and a kick more than a
+  quarter of a phase step off refuses the estimate.
+- The stationary sources and the FM noise were read at the operating point before
+  oscillation, while the centre tap runs 79 mV lower (pnoise_mid, tt) and 123 mV lower
+  (pnoise_top, slow). They are now read with the centre tap held at its settled mean.
+  Secant steps on the holding current overshot, because the pair's current falls
+  exponentially with the centre tap, so the current is bracketed and found by regula falsi.
+- A tank loss split over two resistors, with one listed, printed an estimate 3 dB low and
+  exited 0, and the benches listed no group for the steering dummy, its resistor, the
+  inverters, the series resistance of every cap_cmim or the bias branches. Every noisy
+  device of the stationary runs must now be claimed, and the point files list them.
+- ``pytest.approx`` keeps an absolute tolerance of 1e-12, so comparisons of densities near
+  1e-12 passed whatever they held. Densities are compared in dB or with ``abs=0``.
