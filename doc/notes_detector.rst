@@ -47,7 +47,7 @@ figure                                  tt        slow      fast      10 samples
 line error, 0.3 to 0.8 V (%)            0.95      2.77      2.05      6.3 at worst
 reading with no swing (mV, highest)     39.4      34.3      45.9      45.6 at worst
 reading at 0.15 V (mV, lowest)          58.1      55.5      61.9      54.9 at worst
-CPU time of one corner (s)              about 130 135       135
+CPU time of one corner (s)              125       135       135       125 each
 ======================================  ========  ========  ========  =====================
 
 The reading settles within the window. Read at 150 ns instead of 50 ns at tt, the level at

@@ -51,8 +51,10 @@ A tank-node kick moves the phase by about 2e-3 rad, which would put the next kic
 off its phase and bend the sign check by about 1%. Each tank-node kick is therefore followed
 by a counter kick of the opposite sign at the same phase, which returns the oscillator to
 within the square of the kick. The centre-tap kicks move the phase by about 1e-5 rad and go
-without. Each node's kicks follow one another, the first tank node first, so that the
-centre-tap readings are not mixed with the much larger tank-node tails.
+without. Each node's kicks follow one another, so that the centre-tap readings are not
+mixed with the much larger tank-node tails. The kicked runs part from the unkicked one a
+little more with every kick, so the small centre-tap responses are read first, after one
+tank-node kick and its counter that lead in unread, and the tank node comes last.
 
 The phase of each kicked run against the unkicked one is read at every zero crossing. After
 a kick it settles as
@@ -353,6 +355,10 @@ Failures met
 - The first kick of a run moved the phase 1.1% more than the same kick later on (linear tank,
   phase 0, 2.229e-3 against 2.204e-3 rad). Every run now leads in with a kick and its counter
   at phase -1, which are not read.
+- With the kicks halved, the two signs at the centre tap disagreed by 1.4% on band 4 at tt.
+  Their even part, which is noise there, grew from about 3e-8 to 9e-7 rad along the
+  centre-tap kicks, which then came after the 32 tank-node kicks, while the largest
+  centre-tap response is 1.3e-4 rad. The centre-tap kicks now come first.
 - The oscillator drifts by 2 to 5 parts per million over a train, so the last kicks landed
   up to 0.05 rad off their phase (pnoise_top, slow). Each response is now moved back to its
   nominal phase by trigonometric interpolation over the 16 kicks, and a kick more than a

@@ -55,7 +55,7 @@ class Train:
     each kick positive and one with each kick negative. A node with a counter kick gets the
     same charge of the opposite sign at the same phase once its interval is over, which puts
     the oscillator back within the square of the kick, so the next kick lands on its phase.
-    Each node's kicks follow one another, the first tank node first.
+    Each node's kicks follow one another, the first tank node last.
     """
 
     def __init__(self, point, simulator, fragment, settled):
@@ -76,8 +76,12 @@ class Train:
                     + period / 4)
         # The first kick of a run moved the phase about 1% more than the same kick later on
         # (linear tank, phase 0), so a kick and its counter at phase -1 lead in unread.
-        order = [(point.kick_nodes[0], -1)]
-        order += [(node, phase) for node in point.kick_nodes for phase in range(point.phases)]
+        # The kicked runs part from the unkicked one a little more with every kick, so the
+        # small centre-tap responses are read first and the tank node, with its counter
+        # kicks, last.
+        first, *others = point.kick_nodes
+        order = [(first, -1)]
+        order += [(node, phase) for node in others + [first] for phase in range(point.phases)]
         events = []
         for node, phase in order:
             for sign in ((1, -1) if node.counter or phase < 0 else (1,)):

@@ -31,10 +31,11 @@ def trajectory(train, fast, slow, tau=TAU):
 
 
 def test_schedule_puts_every_kick_on_its_phase(train):
-    assert len(train.events) == 2 + 16 * 2 + 16
-    assert [event.node for event in train.events[:34]] == ["tkp"] * 34
-    assert [event.phase for event in train.events[:4]] == [-1, -1, 0, 0]
-    assert [event.sign for event in train.events[:4]] == [1, -1, 1, -1]
+    assert len(train.events) == 2 + 16 + 16 * 2
+    assert [event.node for event in train.events[:18]] == ["tkp"] * 2 + ["ct"] * 16
+    assert [event.phase for event in train.events[:3]] == [-1, -1, 0]
+    assert [event.node for event in train.events[18:]] == ["tkp"] * 32
+    assert [event.sign for event in train.events[18:22]] == [1, -1, 1, -1]
     for event in train.events:
         cycles = (event.centre_s - 29.95e-9) / PERIOD - event.phase / 16
         assert abs(cycles - round(cycles)) < 1e-6
