@@ -3,9 +3,9 @@ Phase-noise estimator
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The
 ``pnoise`` package therefore estimates phase noise from two separate kinds of run and
-prints the result as an estimate. Impulse sensitivity comes from charge kicks applied to the
-settled oscillator in short transients. Noise densities come from ``.noise`` at the bias
-that each source sees. The two are combined by the Hajimiri-Lee formulas.
+prints the result as an estimate. Impulse sensitivity comes from charge kicks applied one
+after another to the settled oscillator in a long transient. Noise densities come from
+``.noise`` at the bias that each source sees. The two are combined by the Hajimiri-Lee formulas.
 
 Method
 ------
@@ -15,9 +15,8 @@ Settle
 
 The oscillator starts from its DC operating point. A triangular current pulse of charge
 ``sqrt(k T C)`` (the rms thermal charge of the start node) kicks it into oscillation, so no
-initial condition is larger than noise. The transient stops at ``settle.time_ns`` and keeps
-its full state as an ngspice snapshot (``snsave``). The state is refused, and no figure is
-printed, when any of these holds:
+initial condition is larger than noise. The transient stops at ``settle.time_ns``. The state
+is refused, and no figure is printed, when any of these holds:
 
 - the cycle amplitude of the differential tank voltage moves by more than
   ``settle.envelope_tolerance`` over the saved window,
@@ -27,25 +26,47 @@ printed, when any of these holds:
 - single periods in the window spread by more than 1e-3 of their mean.
 
 Phase zero is a rising zero crossing of ``v(tkp) - v(tkn)``. The phases are
-``2 pi k / N`` for ``k = 0 .. N-1`` with N = 16.
+``2 pi k / N`` for ``k = 0 .. N-1`` with N = 16. The settle also gives the mean of the
+centre tap over the last cycle, which the small-signal runs below are held at.
 
 Sensitivity
 ~~~~~~~~~~~
 
-Every restart loads the snapshot (``snload``) and resumes the same transient, so it starts
-from exactly the settled state. At each phase three runs are made for every kick node: one
-unkicked and one each with charge ``+q`` and ``-q``. The kick is a triangle of
-``kick.width_periods`` of a period (under T/50) with
+The kicks are applied one after another in one long transient that repeats the settle from
+t = 0 and carries on. Three such runs share every kick time, so their time steps match up to
+the first kick: one unkicked, one with every kick of charge ``+q`` and one with every kick of
+``-q``. Each kick is a triangle of ``kick.width_periods`` of a period (under T/50) with
 
 .. math::
 
    q = f_\mathrm{kick} \, C_\mathrm{node} \, V_\mathrm{peak}
 
 where ``V_peak`` is the node's own peak swing and ``C_node`` is given in the point file or
-measured as ``Im(Y)/omega`` from an AC run at five times the oscillation frequency. The phase
-shift of each kicked run against the unkicked one is the mean shift of all zero crossings in
-a window that opens ``kick.recover_ns`` after the kick and lasts ``kick.measure_periods``
-periods. The sensitivity is
+measured as ``Im(Y)/omega`` from an AC run at five times the oscillation frequency. A kick
+at phase k is placed on the k-th sixteenth of a period after a rising crossing of the settle,
+extrapolated by whole periods, and the estimate is refused when a kick lands more than an
+eighth of a phase step off its phase in the unkicked run.
+
+A tank-node kick moves the phase by about 2e-3 rad, which would put the next kick that far
+off its phase and bend the sign check by about 1%. Each tank-node kick is therefore followed
+by a counter kick of the opposite sign at the same phase, which returns the oscillator to
+within the square of the kick. The centre-tap kicks move the phase by about 1e-5 rad and go
+without. Each node's kicks follow one another, so that the centre-tap readings are not
+mixed with the much larger tank-node tails. The kicked runs part from the unkicked one a
+little more with every kick, so the small centre-tap responses are read first, after one
+tank-node kick and its counter that lead in unread, and the tank node comes last.
+
+The phase of each kicked run against the unkicked one is read at every zero crossing. After
+a kick it settles as
+
+.. math::
+
+   \phi(t) = A + C \, e^{-t/\tau}
+
+where tau is the recovery of the varactor gates (5 kohm against about 0.76 pF, so 3 to
+4 ns), and the tails of all earlier kicks fold into C. A and C are fitted over the stretch
+from ``kick.recover_ns`` after each kick up to the next kick, tau is fitted once to both
+kicked runs, and the kick's own response is the step of A across it. The sensitivity is
 
 .. math::
 
@@ -53,10 +74,16 @@ periods. The sensitivity is
 
 Subtracting the unkicked run cancels the error common to both signs, which matters because
 the DC term of ``h`` alone sets the 1/f\ :sup:`3` region and is near zero in a balanced
-tank. The estimate is refused when ``|dphi+ + dphi-|`` at any phase exceeds
-``kick.sign_tolerance`` (1%) of the node's largest response ``|dphi+ - dphi-|/2``. The
-largest response is the reference because at the zero crossings of ``h`` both responses
-vanish, and their ratio would only measure numerical noise there.
+tank. The estimate is refused when
+
+- ``|dphi+ + dphi-|`` at any phase exceeds ``kick.sign_tolerance`` (1%) of the node's largest
+  response ``|dphi+ - dphi-|/2``, which shows that the kick is linear,
+- the DC term of ``h`` fitted over the first half of each stretch differs from the one fitted
+  over the whole stretch by more than ``kick.window_tolerance`` of the rms of ``h``, which
+  shows that the reading holds with a window twice as long,
+- the swing of the unkicked run between any two kicks, or of a kicked run before its first
+  kick or after its last, is more than ``kick.restart_tolerance`` (0.2%) off the settled
+  swing.
 
 We kick the first tank node and the centre tap. The second tank node follows from symmetry,
 ``h_tkn(theta) = h_tkp(theta + pi)``, which assumes a symmetric core. A differential source
@@ -71,9 +98,14 @@ transient shows at each phase. Its drain current noise is read through a 0 V sou
 current-controlled voltage source, at 100 kHz, 1 MHz and the white frequency (the
 oscillation frequency unless ``noise.white_hz`` is given).
 
-Stationary sources come from one ``.noise`` of the whole fragment at its operating point.
-The estimator adds a short, held at the operating-point voltage so that the bias does not
-move, across the sensed port, and reads the Norton current through it.
+Stationary sources come from one ``.noise`` of the whole fragment for each sensed port, at
+the settled mean bias. The centre tap falls by about 80 mV once the core oscillates (band 4,
+tt), so a noiseless DC current into it, found by regula falsi on operating points, puts it at
+its settled mean in every small-signal run. That current starves the pair, which is counted
+from its own runs above, while the tail, the enable switch and the loads see their running
+bias. Each run writes its operating point, and the estimate is refused when the centre tap
+sits more than 1 mV from its settled mean. The estimator adds a short, held at the settled
+mean, across the sensed port and reads the Norton current through it.
 
 - ``sense = "diff"`` shorts the two tank nodes. Tank losses (coil, band bank, varactors)
   enter with their white part only. At low offsets the short carries a series loss as
@@ -83,9 +115,12 @@ move, across the sensed port, and reads the Norton current through it.
 
 ngspice lists the contribution of every device, OSDI devices included, when ``.noise`` is
 given a summary interval (``pts_per_summary = 1``). Each contribution vector
-``onoise_<device>`` is assigned to the named source whose instance patterns match it. A
-pattern that matches no noisy device is an error, so a renamed instance can't silently drop
-a source.
+``onoise_<device>`` is assigned to the named source whose instance patterns match it. Every
+device with a non-zero contribution in any stationary run must be claimed exactly once: by a
+source of a stationary group, by the ``instance`` of a device counted at the phases, or by an
+``[[ignore]]`` entry that gives its reason. An unclaimed noisy device, a device claimed
+twice and a pattern that matches no noisy device each end the run with an error. An ignored
+entry is left out of the sum, and its share is printed as ``ignored_<name>_<offset>_pct``.
 
 Combination
 ~~~~~~~~~~~
@@ -149,6 +184,8 @@ figure                             meaning
 ``share_<source>_100khz_pct``      share of each source at 100 kHz, %
 ``share_tail_path_1mhz_pct``       sum of the tail-path sources at 1 MHz, %
 ``share_tail_path_100khz_pct``     sum of the tail-path sources at 100 kHz, %
+``ignored_<name>_1mhz_pct``        share that an ignored entry would add, %
+``ignored_<name>_100khz_pct``      the same at 100 kHz, %
 =================================  ===========================================
 
 The tail-path shares are printed only when a group is marked ``tail_path``, so a point file
@@ -162,7 +199,7 @@ Point file
 A point file is TOML and describes one tuning point. ``tests/cases/pnoise_standin.toml`` is
 a complete example. Node names are lower case and use ngspice's flattened form
 (``xcore.tgate``). Every source in the fragment must be DC, because every run starts again
-from t = 0 or from the snapshot.
+from t = 0.
 
 =====================================  =========================================================
 key                                    meaning
@@ -185,20 +222,26 @@ key                                    meaning
 ``kick.phases``                        number of phases, even (16)
 ``kick.fraction``                      kick charge over ``C V_peak`` (1e-2)
 ``kick.width_periods``                 kick width in periods, under 0.02 (0.015)
-``kick.wait_ns``                       time from the settled instant to the breakpoint anchor
-                                       (0.1)
-``kick.recover_ns``                    time from the kick to the phase window (2.0)
-``kick.measure_periods``               length of the phase window (10)
+``kick.wait_ns``                       extra time from the settled instant to the first kick (0.1)
+``kick.recover_ns``                    time from a kick to the start of its fitted stretch (2.0)
+``kick.measure_periods``               sets the kick spacing, ``2 (recover + measure)`` plus the
+                                       kick and a quarter period (10)
 ``kick.sign_tolerance``                allowed disagreement of the two signs (0.01)
-``kick.restart_tolerance``             allowed swing change of the resumed probe (2e-3)
-``[[kick.node]]``                      ``name``, optional ``capacitance_ff``; the first is the first
+``kick.window_tolerance``              allowed change of the DC term between half and whole
+                                       stretches, over the rms of ``h`` (0.05)
+``kick.restart_tolerance``             allowed swing change in the kick runs (2e-3)
+``[[kick.node]]``                      ``name``, optional ``capacitance_ff``, ``fraction`` (the
+                                       kick's) and ``counter`` (true); the first is the first
                                        tank node, then for example the centre tap
-``[[device]]``                         ``name``, ``model``, ``w``, ``l``, ``ng``, terminals ``d``,
-                                       ``g``, ``s``, ``b`` and ``isf`` (a kicked node, the second
-                                       tank node or ``diff``)
+``[[device]]``                         ``name``, ``instance`` (its pattern in the stationary runs),
+                                       ``model``, ``w``, ``l``, ``ng``, terminals ``d``, ``g``,
+                                       ``s``, ``b`` and ``isf`` (a kicked node, the second tank
+                                       node or ``diff``)
 ``[[stationary]]``                     ``sense`` (``diff`` or a kicked node), ``tail_path``, and
                                        ``sources``, a table of source name to instance patterns
                                        (``xcore.xu*``)
+``[[ignore]]``                         ``name``, ``sense``, ``instances`` and ``reason``: noisy
+                                       devices left out of the sum, whose share is printed
 ``[[fm]]``                             ``name``, ``nodes`` (one or two), ``step_mv`` (10) and an
                                        optional ``source`` to move instead of a DC current
 ``noise.white_hz``                     frequency of the white densities (the oscillation
@@ -209,31 +252,43 @@ key                                    meaning
 The values in brackets are the defaults. Source names become the names of the share
 figures, so they must be single words (``tail``, ``filter``, ``coil``).
 
+Tests
+-----
+
+The tests run the linear tank of ``tests/cases/linear_tank.spice`` (ideal L, C and R, a
+noiseless tanh conductance, noise from R alone) through the whole path, and check the kicked
+sensitivity against ``cos(theta) / (2 C V)``, the closed form for that tank. At tt it gives
+-108.81 dBc/Hz at 1 MHz against -108.76 from Leeson's form with F = 1, in 12 s of CPU.
+
+``tests/cases/probe_device.spice`` adds a 1 um sg13_lv_nmos across the same tank whose noise
+peaks at one phase. The test samples the settled waveform with its own crossings, runs
+``.noise`` on the device at those 16 biases in its own deck, weights the densities with the
+closed-form sensitivity and compares the estimator's term for that device in dB. They agree
+within 0.02 dB at 1 MHz and 100 kHz, against a limit of 0.3 dB.
+``tests/cases/split_tank.spice`` splits the tank loss over two resistors. With one of them
+listed the estimate stops with an unclaimed device, and with both it matches the single
+resistor within 0.05 dB.
+
+Each of these changes was made once on a copy of the estimator, and the tests were run:
+
+================================================  =============================================
+change                                            result
+================================================  =============================================
+device density doubled                            probe term +3.03 dB at 1 MHz and 100 kHz,
+                                                  2 tests fail
+bias sampled a quarter period late                bias-sample test fails, and the probe case
+                                                  stops with kicks 1.58 rad off their phase
+FM gain halved where it is measured               FM gain test fails in both signs
+FM gain halved in the modulation term             modulation term test fails (2e-12 against
+                                                  8e-12)
+cyclostationary weighting replaced by             weighting test fails
+``mean(h^2) mean(S)``
+================================================  =============================================
+
 Results
 -------
 
-The tests run the linear tank of ``tests/cases/linear_tank.spice`` (ideal L, C and R, a
-noiseless tanh conductance, noise from R alone) through the whole path. The stand-in of
-``tests/cases/pnoise_standin.spice`` is a test rig with the kit's MOS devices, an ideal
-L-C-R tank and an ideal reference current. Both were run at tt by hand.
-
-================  ==================  ===================  ===========  ===========
-case              ``pn_1mhz_dbc``     Leeson, F = 1        swing (V)    CPU (s)
-================  ==================  ===================  ===========  ===========
-linear tank       -108.72             -108.76              0.232        14
-stand-in          -106.9              -110.0 (tank alone)  0.414        75
-================  ==================  ===================  ===========  ===========
-
-On the stand-in the coil loss and the pair each take about half. The stand-in's settle of
-25 ns takes about 3 s of CPU, and each restart about 0.5 s. Run as a command bench through
-``signoff sim`` at tt, the stand-in (with its varactors at vtune 0.3 V) gave -106.6 dBc/Hz
-at 1 MHz in 71 s of CPU.
-
-A draft of the core with the coil and the bias block (band 4, vtune 0.6 V, 60 ns settle,
-kicks at the tank node and the centre tap) took 341 s of CPU in 92 runs at tt. Each of the
-three settles took about 39 s and each restart 2.5 to 5 s, which leaves room within
-20 CPU minutes for a settle of about 150 ns. The core changed after that run, so its
-figures describe no released circuit.
+RESULTS_PLACEHOLDER
 
 Failures met
 ------------
@@ -242,23 +297,24 @@ Failures met
   internal nodes (``#gp`` behind the gate resistance, ``#si``, ``#noi``) that take no
   initial condition and start at 0 V. In the first femtoseconds the reference diode's gate
   charge came out of its own node, the supply carried 27 A, and the filtered tail gate moved
-  by 9 mV with a time constant of microseconds. The resumed swing was 11% off. We now
-  restart from an ngspice snapshot (``snsave`` at the settled instant, ``snload`` and
-  ``resume`` in pipe mode), which keeps every internal node and the integration history.
+  by 9 mV with a time constant of microseconds. The resumed swing was 11% off.
+- Restarts from an ngspice snapshot (``snsave`` at the settled instant, ``snload`` and
+  ``resume``) held the state at 27 C only. After ``snload`` the kit's OSDI devices are
+  evaluated at 27 C whatever ``.temp`` says, so pnoise_top at slow came back with its swing
+  5.3% off and pnoise_bottom 3.0% off, and typical models at -20 C 1.8% off. We now repeat
+  the settle from t = 0 in each of three kick runs and apply the kicks one after another in
+  that run, which costs two settles more and holds the state at every temperature.
 - After ``snload`` the kick corners were not time steps, and the two signs disagreed by
-  12%. A snapshot keeps the breakpoint table of the settle, and a PWL source only sets its
-  next breakpoint when the time lands on one of its corners. Every kick source now has a
-  corner at an anchor time just after the settled instant, which the settle already holds
-  as a breakpoint, so the resumed run steps onto every kick corner.
-- A cell file was edited between the settle and the restarts, and the resumed probe came
-  back with a swing 5% off. A snapshot restores state by position, so it silently runs
-  another circuit. Fragment includes are now inlined, and the listed cells are copied into
-  the run folder when the estimate starts. The probe check stays as the guard.
+  12%. The kick runs now share every PWL corner from t = 0, so their steps match up to the
+  first kick.
+- A cell file edited while an estimate runs could reach only some of its runs. Fragment
+  includes are inlined, and the listed cells are copied into the run folder when the
+  estimate starts.
 - ``SIGNOFF_HEADER`` holds the path of a header file, not its text, and ``SIGNOFF_SEED`` can
   be empty. The header is read from the file, and the seed falls back to 1 when the header
   sets none.
 - ``stop when`` makes ngspice print "tran simulation interrupted", which the log filter
-  took as a failure. The filter now looks for "interrupted due to error".
+  took as a failure. The filter looks for "interrupted due to error".
 - The differential short of the stationary run made the matrix singular with ideal
   inductors, since a voltage source closed a loop of inductors. A 1 mohm resistor in series
   with the short removes the loop, and its own noise is never assigned to a source.
@@ -275,3 +331,46 @@ Failures met
   filter slowly (tens of nanoseconds to microseconds). The offset of each gate node from its
   operating point is reported on stderr but does not refuse the state. The FM gain uses the
   gate levels measured in its two settles.
+- Read over fixed windows, the phase after a centre-tap kick kept moving: the DC term of its
+  sensitivity grew by 33% between windows ending 2.1 and 4.2 ns after the kick (pnoise_mid,
+  tt). Part of that was the varactor gates, which take back the common-mode step through
+  5 kohm in 3.2 ns, and part was the tail of the tank-node kick just before, whose common-mode
+  half reaches the gates too. We now fit the settling of the phase over the stretch after
+  each kick, with the tails of earlier kicks folded in, run each node's kicks together, and
+  check the result against a fit over half of each stretch. At that point the DC term moves
+  by 0.2% of the rms between the two.
+- The two kick signs at the centre tap disagreed by 1.2% on band 4 at tt. The centre tap
+  swings about 8 mV, so a kick of 1e-2 of its own charge moved the phase by only 1.7e-5 rad,
+  and the tank-node tails were mixed into its readings. With the fit and a kick of 5e-2 of
+  its charge (1.1e-15 C at tt, under the tank node's 1.4e-15 C) the signs agree within the
+  1%, see the results above.
+- At slow on band 0 the envelope rings for about 2 ns after a kick, and a fit that began at
+  1.2 ns drew its time constant out to the 100 ns limit, which made it a straight line
+  extrapolated far past the data. The DC term then moved by 31% of the rms between half and
+  whole stretches. The fit now begins 2 ns after the kick and its time constant stops at
+  10 ns.
+- At slow on band 0 the second-order part of the response, which the sign check reads, was
+  0.93% at the tank node and 1.3% at the centre tap with kicks of 1e-2 and 1e-1 of the node's
+  charge. It scales with the charge, so the kicks are now half as large.
+- The first kick of a run moved the phase 1.1% more than the same kick later on (linear tank,
+  phase 0, 2.229e-3 against 2.204e-3 rad). Every run now leads in with a kick and its counter
+  at phase -1, which are not read.
+- With the kicks halved, the two signs at the centre tap disagreed by 1.4% on band 4 at tt.
+  Their even part, which is noise there, grew from about 3e-8 to 9e-7 rad along the
+  centre-tap kicks, which then came after the 32 tank-node kicks, while the largest
+  centre-tap response is 1.3e-4 rad. The centre-tap kicks now come first.
+- The oscillator drifts by 2 to 5 parts per million over a train, so the last kicks landed
+  up to 0.05 rad off their phase (pnoise_top, slow). Each response is now moved back to its
+  nominal phase by trigonometric interpolation over the 16 kicks, and a kick more than a
+  quarter of a phase step off refuses the estimate.
+- The stationary sources and the FM noise were read at the operating point before
+  oscillation, while the centre tap runs 79 mV lower (pnoise_mid, tt) and 123 mV lower
+  (pnoise_top, slow). They are now read with the centre tap held at its settled mean.
+  Secant steps on the holding current overshot, because the pair's current falls
+  exponentially with the centre tap, so the current is bracketed and found by regula falsi.
+- A tank loss split over two resistors, with one listed, printed an estimate 3 dB low and
+  exited 0, and the benches listed no group for the steering dummy, its resistor, the
+  inverters, the series resistance of every cap_cmim or the bias branches. Every noisy
+  device of the stationary runs must now be claimed, and the point files list them.
+- ``pytest.approx`` keeps an absolute tolerance of 1e-12, so comparisons of densities near
+  1e-12 passed whatever they held. Densities are compared in dB or with ``abs=0``.
