@@ -300,6 +300,12 @@ def resistor(canvas, params, x, y, mirror_x=False, longest=10.0):
     return first, last, outline
 
 
+def below(params, y, longest=10.0):
+    """The origin that puts a resistor's outline, heads included, 1 um under y."""
+    _, segment, _ = resistor_shape(params, longest)
+    return y - 1.0 - 0.61 - snap(segment)
+
+
 def capacitor(canvas, params, x, y):
     """A cmim with its lower left MIM corner at (x, y). Returns the MIM box."""
     width = value(params["w"]) * 1e6
@@ -945,15 +951,17 @@ def build(schematic, output):
 
     # FILTER AND DEGENERATION RESISTORS
     y -= 2.0
-    first_head, last_head, outline = resistor(core, sizes["XRDEG"][2], edge + 12.0, y - 3.0)
+    first_head, last_head, outline = resistor(core, sizes["XRDEG"][2], edge + 12.0, below(sizes["XRDEG"][2], y))
     head_stub(core, channel, "stail", first_head)
     head_stub(core, channel, "vdd", last_head, level=2)
     y = outline[1] - 1.5
-    first_head, last_head, outline = resistor(core, sizes["XRREF"][2], edge + 12.0, y - 9.0)
+    # One segment up to 15 um, so its heads sit at opposite ends and their stubs never cross.
+    first_head, last_head, outline = resistor(core, sizes["XRREF"][2], edge + 12.0,
+                                              below(sizes["XRREF"][2], y, 15.0), longest=15.0)
     head_stub(core, channel, "sref", first_head)
     head_stub(core, channel, "vdd", last_head, level=2)
     y = outline[1] - 1.5
-    first_head, last_head, outline = resistor(core, sizes["XRF"][2], edge + 12.0, y - 21.0, longest=20.0)
+    first_head, last_head, outline = resistor(core, sizes["XRF"][2], edge + 12.0, below(sizes["XRF"][2], y, 20.0), longest=20.0)
     head_stub(core, channel, "iref", first_head)
     core.stack(1, 2, last_head[0], last_head[1] - 0.15, last_head[2], last_head[3] + 0.15)
     core.metal(2, last_head[0], last_head[1] - 2.5, last_head[2], last_head[3] + 0.15)
@@ -962,7 +970,7 @@ def build(schematic, output):
 
     # SLICE SWITCH AND ITS DEGENERATION
     if "XMSW" in sizes:
-        first_head, last_head, outline = resistor(core, sizes["XRDS"][2], edge + 12.0, y - 3.0)
+        first_head, last_head, outline = resistor(core, sizes["XRDS"][2], edge + 12.0, below(sizes["XRDS"][2], y))
         head_stub(core, channel, "sslice", first_head)
         head_stub(core, channel, "rslice", last_head, level=2)
         y = outline[1] - 2.0
