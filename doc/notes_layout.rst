@@ -73,6 +73,16 @@ The 15 ns run is not settled, so its swing only compares the netlists. The joine
 spends its time on 891 couplings under 0.1 fF. The whole bench at tt took 591 CPU s on the
 extracted core against 488 s on the schematic (both runs on a shared machine).
 
+Magic's extraction of this kit gives no n-well junction. The enable switch and its steering
+twin share an n-well of 2361 um2 (277 um of edge) on the tail drain, and its junction to the
+substrate is in neither the schematic, where an ideal capacitor would break LVS, nor the
+extracted core. It loads the tail drain, which already carries the drain junctions of the
+1400 um tail and the 440 um slice, and no bench has measured its effect.
+
+The extraction also ties each internal node of a serial rppd to ground through 1e15 ohm
+(``Rfloat``). These resistors are noisy devices to ``.noise``, so the phase-noise point files
+leave them out by name, with their reason, and print their share (below 1e-12 %).
+
 The schematic's transistors carry the kit's pre-layout estimates of their own wiring, which the
 extraction replaces with drawn wiring (``pre_layout=0``). The extracted core therefore runs
 about 2.3% faster at band 4 (whole bench at tt, 10.11 GHz against 9.88 GHz on the first
@@ -94,3 +104,9 @@ Failures met
   tank node. With 3 um spines it gives 88 fF, of which 62 fF is to vss, most of it inside the
   pair between drain and source fingers, and 17 fF is between tkp and tkn. The fixed trim is
   sized on the extracted core.
+- **Resistor heads under the block above.** The resistors stood at fixed offsets below the
+  tail block, which held while they were short. With 63 ohm of degeneration (3.09 um) the
+  head of XRDEG reached into the tail block, and the two heads of the 880 ohm reference
+  resistor, drawn as two segments, put its vdd stub across its own sref head: LVS found sref,
+  stail and sslice on vdd. Each resistor now stands below the block above by its own length,
+  and the reference resistor is one segment, so its heads sit at opposite ends.
