@@ -46,7 +46,7 @@ bench: rtl extract
 # CROSSINGS OF THE RANGES, ONCE OUTSIDE CI
 # Each block's shortest bench at slow and cold, fast and hot at 1.08 V, and each extreme corner
 # with its passives flipped; every run's output is kept in build/crossings.
-CROSSING_BENCHES ?= loopgain bias div_range cml2cmos_duty detector
+CROSSING_BENCHES ?= loopgain headroom bias stage1_margin buffer_band cml2cmos_duty detector
 CROSSING_CORNERS ?= slow fast_low slow_bcs fast_wcs
 crossings: rtl extract
 	mkdir -p build/crossings

@@ -324,8 +324,6 @@ def top_plate(canvas, params):
 # TANK
 LEFT_TRUNKS = ["vss", "vtune", "vgf", "band0", "band1", "band2", "bn0", "bn1", "bn2"]
 RIGHT_TRUNKS = ["vss", "vtune", "vgf", "bn0", "bn1", "bn2"]
-BAND_NETS = ["band0", "band1", "band1", "band2", "band2", "band2", "band2"]
-OFF_NETS = ["bn0", "bn1", "bn1", "bn2", "bn2", "bn2", "bn2"]
 
 
 class Tank:
@@ -441,9 +439,9 @@ class Tank:
             self.to_trunk(side, "vtune", outer_end - side * 0.25, source[1], source[3])
         return bottom
 
-    def band_strip(self, index, y_top):
-        """Band unit `index`: caps in both columns, the switch on the axis, its bias resistors
-        on either side."""
+    def band_strip(self, name, on, off, y_top):
+        """Band unit `name` switched by `on` and biased by `off`: caps in both columns, the
+        switch on the axis, its bias resistors on either side."""
         cap_width = value(self.units["XCA"][2]["w"]) * 1e6
         height = max(cap_width + 1.2 + 1.4, self.bias_height + 1.4, self.switch_finger + 3.0) + 1.0
         bottom = y_top - height
@@ -470,8 +468,8 @@ class Tank:
         self.link(1, right_plate, half + 1.6, source[1] - 0.15, source[3] + 0.15, 1)
 
         # The unit's own nets are labelled, so that the extraction names them as the schematic does.
-        self.canvas.label(1, f"xu{index}_a", (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
-        self.canvas.label(1, f"xu{index}_b", (source[0] + source[2]) / 2, (source[1] + source[3]) / 2)
+        self.canvas.label(1, f"{name.lower()}_a", (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
+        self.canvas.label(1, f"{name.lower()}_b", (source[0] + source[2]) / 2, (source[1] + source[3]) / 2)
 
         # SUBSTRATE TIES BESIDE THE SWITCH
         for side in (-1, 1):
@@ -482,10 +480,10 @@ class Tank:
 
         # GATE AND OFF LEVEL
         self.canvas.vias(1, gate[0], gate[1], gate[0] + 0.4, gate[3])
-        self.to_trunk(-1, BAND_NETS[index], gate[0] + 0.2, gate[1] - 0.02, gate[3] + 0.02)
+        self.to_trunk(-1, on, gate[0] + 0.2, gate[1] - 0.02, gate[3] + 0.02)
         for side, last in ((-1, last_a), (1, last_b)):
             self.canvas.vias(1, last[0] - 0.05, last[1], last[2] + 0.05, last[3])
-            self.to_trunk(side, OFF_NETS[index], (last[0] + last[2]) / 2, last[1] - 0.05, last[3] + 0.05)
+            self.to_trunk(side, off, (last[0] + last[2]) / 2, last[1] - 0.05, last[3] + 0.05)
         return bottom
 
     def finish(self, bottom, strips_top, strips_bottom):
@@ -854,8 +852,10 @@ def build(schematic, output):
         core.metal(1, min(inner, x1), strips_top - 1.0, max(inner, x2), strips_top)
     y = tank.trim(y)
     y = tank.varactors(y)
-    for index in range(7):
-        y = tank.band_strip(index, y)
+    # One strip a band unit, in the schematic's order.
+    for name, (nodes, model, _) in sizes.items():
+        if model == "band_unit":
+            y = tank.band_strip(name, nodes[2], nodes[3], y)
 
     # CHANNEL, LEFT OF EVERYTHING BELOW THE TANK
     filter_caps = sorted(name for name in sizes if re.fullmatch(r"XCF\d+", name))
