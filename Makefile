@@ -27,7 +27,7 @@ extract: build/extracted/vco_core_merged.spice
 
 build/extracted/vco_core_merged.spice: build/gds/vco_core.gds cells/vco_core.spice layout/merge_fingers.py
 	signoff extract signoff/vco_core.toml vco_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@ --schematic cells/vco_core.spice --lump 0.3
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@ --schematic cells/vco_core.spice --lump 0.3 --join-resistors
 
 layout-png: build/gds/vco_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -rd props=$(KLAYOUT_PATH)/tech/sg13g2.lyp \

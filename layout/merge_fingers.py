@@ -217,6 +217,67 @@ def rename(lines, schematic):
     return result, left
 
 
+def join_resistors(lines):
+    """Segments NAME_S1, NAME_S2, ... of one serial rppd joined into one device NAME.
+
+    The lengths add up. Each node between two segments goes to the nearer end of the chain,
+    so its wiring capacitance splits between the two ends, and a capacitor left with both
+    ends on one node is dropped. The kit's rppd model then solves one device, not one a
+    segment."""
+    chains = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        match = re.fullmatch(r"(X\S+)_S(\d+)", words[0]) if words else None
+        if match and "rppd" in words:
+            chains.setdefault(match.group(1), []).append((int(match.group(2)), index, words))
+    moved, dropped, joined = {}, set(), {}
+    for base, segments in chains.items():
+        segments.sort()
+        if [k for k, _, _ in segments] != list(range(1, len(segments) + 1)):
+            raise NetlistError(f"segments of {base} are not numbered 1 to {len(segments)}")
+        count = {}
+        for _, _, words in segments:
+            for node in words[1:3]:
+                count[node] = count.get(node, 0) + 1
+        first = segments[0][2]
+        node = first[1] if count[first[1]] == 1 else first[2]
+        if count[node] != 1:
+            raise NetlistError(f"segments of {base} do not form a chain")
+        order = [node]
+        for _, _, words in segments:
+            if node not in words[1:3]:
+                raise NetlistError(f"segments of {base} do not follow one another")
+            node = words[2] if words[1] == node else words[1]
+            order.append(node)
+        start, end = order[0], order[-1]
+        inner = order[1:-1]
+        for position, name in enumerate(inner):
+            moved[name] = start if position < len(inner) / 2 else end
+        length = sum(number(dict(w.split("=", 1) for w in words if "=" in w)["l"])
+                     for _, _, words in segments)
+        settings = [w for w in first[5:] if not w.startswith("l=")]
+        joined[segments[0][1]] = " ".join([base, start, end] + first[3:5] + [f"l={length * 1e6:.6g}u"]
+                                          + settings)
+        dropped.update(index for _, index, _ in segments[1:])
+    result = []
+    for index, line in enumerate(lines):
+        if index in joined:
+            result.append(joined[index])
+            continue
+        if index in dropped:
+            continue
+        words = line.split()
+        if words and words[0][0] in "CcRr" and len(words) == 4 and (set(words[1:3]) & moved.keys()):
+            ends = [moved.get(node, node) for node in words[1:3]]
+            if ends[0] == ends[1]:
+                continue
+            line = " ".join([words[0]] + ends + words[3:])
+        elif words and any(node in moved for node in words[1:]):
+            raise NetlistError(f"{words[0]} connects to a node inside a resistor: {line}")
+        result.append(line)
+    return result
+
+
 def lump(lines, below, ground):
     """Coupling capacitors under `below` farads moved to ground at both of their ends.
 
@@ -247,6 +308,8 @@ def main(argv=None):
     parser.add_argument("--cell", default="vco_core")
     parser.add_argument("--lump", type=float, default=0.0, help="coupling below this many fF goes to ground")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--join-resistors", action="store_true",
+                        help="join the named segments of each serial rppd into one device")
     arguments = parser.parse_args(argv)
     try:
         lines = open(arguments.source).read().splitlines()
@@ -263,6 +326,8 @@ def main(argv=None):
             merged, left = rename(merged, schematic)
             if left:
                 raise NetlistError("schematic devices with no extracted match: " + " ".join(left))
+            if arguments.join_resistors:
+                merged = join_resistors(merged)
         if arguments.lump > 0:
             merged = lump(merged, arguments.lump * 1e-15, arguments.ground)
     except (NetlistError, OSError) as error:

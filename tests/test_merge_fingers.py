@@ -133,3 +133,25 @@ def test_small_couplings_go_to_ground():
     assert lumped[-1] == ".ends"
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.lump(["Cw0 a b 1e-16"], 0.3e-15, "vss")
+
+
+def test_resistor_segments_join_into_one_device():
+    schematic = merge_fingers.read_cell(SCHEMATIC.splitlines(), "core")
+    named, _ = merge_fingers.rename(merge_fingers.merge(EXTRACTED.splitlines()), schematic)
+    named.insert(-1, "Cw1 n1 r 2e-16")
+    joined = merge_fingers.join_resistors(named)
+    resistors = [line for line in joined if "rppd" in line]
+    assert resistors == ["XR1 r s b rppd l=20u w=0.5u"]
+    # n1 is the chain's only inner node; it goes to the nearer end, and a cap left on one node goes
+    assert "Cw0 r b 1e-15" in joined
+    assert not any(line.startswith("Cw1") for line in joined)
+
+
+def test_a_broken_resistor_chain_fails():
+    lines = [".subckt core a b vss", "XR_S1 a n1 vss rppd w=1u l=2u", "XR_S3 n2 b vss rppd w=1u l=2u", ".ends"]
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.join_resistors(lines)
+    lines = [".subckt core a b vss", "XR_S1 a n1 vss rppd w=1u l=2u", "XR_S2 n1 b vss rppd w=1u l=2u",
+             "XM n1 a vss vss sg13_lv_nmos w=1u l=0.13u", ".ends"]
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.join_resistors(lines)
