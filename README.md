@@ -10,8 +10,9 @@ A CML buffer drives the PLL. A test mode gives a production tester a frequency c
 (prescaler of four CML dividers, CML-to-CMOS converter, counter) and an amplitude reading
 (peak detector with a matched replica).
 
-This is a first cut at the typical corner. No block is drawn yet, and every figure below
-comes from the schematic with estimated wire loads.
+The core (pair, tank capacitors, band bank, varactors, tail, filter and enable steering) is
+drawn and extracted, and every bench simulates the extracted core; the other blocks run from
+their schematics. The coil is a lumped model outside the drawn core.
 
 ## Block diagram
 
@@ -50,56 +51,84 @@ falling edges, so seven falling edges give the count MSB first.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, read from `signoff run
-signoff/oditankvco.toml` (the run CI makes), at the corner named. Phase noise is an
-estimate. The specification's limit is in the second column, and open rows stand in
-signoff/pending.
+The figures are from `signoff run signoff/oditankvco.toml` (the run CI makes) at tt, slow and
+fast, on the extracted core with every other block from its schematic, except where a row
+says schematic or RTL. Phase noise is an estimate. The specification's limit is in the second
+column, and open rows stand in signoff/pending. The design notes give each figure's run.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.88 | 9.76 | 10.02 | whole |
-| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.02 to 11.06 | 8.86 to 11.00 | 9.20 to 11.08 | tuning |
-| share of 9.6 to 10.4 GHz covered (%) | 100 | 93.3 | 92.9 | 93.9 | tuning |
-| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -108.7 / -107.3 / not measured | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
-| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -80.2 / -85.5 / not measured | not measured | not measured | pnoise_top, pnoise_bottom, pnoise_mid |
-| tail path's share at 1 MHz / 100 kHz, band 0 (%) | 25 | 30.5 / 84.7 | not measured | not measured | pnoise_top |
-| start-up, enable to 90% of the swing (ns) | 20 at slow | 4.5 | 4.6 | 4.1 | whole |
-| swing (V peak differential) | | 0.40 | 0.35 | 0.42 | whole |
-| divide ratio | 15.98 to 16.02 | 16.00 | no pclk | 11.66 | whole |
-| count error (counts) | 1 | 0.53 | 39 | 4.9 | whole |
-| supply power of the transistor blocks (mW) | 24 at tt | 14.6 | 10.2 | 18.9 | whole |
-| detector line error (%) | 10 | 5.8 | 18.2 | 18.1 | detector |
-| tail gate settling from power-up (us) | 100 | 46.8 | 60.0 | 36.1 | bias |
-| counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (Icarus) |
+| frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.83 | | | whole |
+| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.24 to 10.72 | 9.03 to 10.57 | 9.45 to 10.84 | tuning |
+| share of 9.6 to 10.4 GHz covered (%) | 100 | 100 | 100 | 100 | tuning |
+| smallest band overlap (MHz) | above 0 | 73.3 | 55.4 | 67.1 | tuning |
+| smallest band step (MHz) | 100 | 151.7 | 161.5 | 142.7 | band_plan |
+| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -110.1 / -111.1 / -108.5 | -110.7 / -110.7 / -109.3 | -107.4 / -109.2 / -106.7 | pnoise_top, pnoise_bottom, pnoise_mid |
+| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -87.5 / -89.9 / -84.1 | -89.2 / -89.6 / -87.0 | -83.4 / -86.4 / -81.5 | pnoise_top, pnoise_bottom, pnoise_mid |
+| tail path's share at 100 kHz, band 0 / band 7 / band 4 (%) | 25 | 39.4 / 8.5 / 21.0 | 1.4 / 1.3 / 7.0 | 65.8 / 47.0 / 36.2 | pnoise_* |
+| tail path's share at 1 MHz, band 0 / band 7 / band 4 (%) | 25 | 11.7 / 2.4 / 7.3 | 1.0 / 1.1 / 2.3 | 23.6 / 10.6 / 13.4 | pnoise_* |
+| start-up, enable to 90% of the swing (ns) | 20 at slow | | 3.1 | | whole |
+| swing at band 4 (V peak differential) | 0.15 | 0.565 | 0.499 | 0.563 | whole |
+| loop gain on band 7 | 2 at slow, 1.5 at fast | | 2.05 | 2.14 | loopgain |
+| tail headroom on band 7 (mV) | 100 | 294 | 115 | 481 | headroom |
+| tail gate step after enable (mV) | 1 | 1.26 | 0.92 | 1.82 | whole |
+| divide ratio | 15.98 to 16.02 | 16.00 | 16.00 | 16.00 | whole |
+| count error (counts) | 1 | 0.33 | 0.30 | 0.01 | whole |
+| count with the core disabled | 0 | 0 | 0 | 0 | whole |
+| supply power of the transistor blocks (mW) | 24 at tt | 14.6 | | | whole |
+| detector line error (%) | 10 | 0.95 | 2.77 | 2.05 | detector |
+| detector line error over 10 mismatch samples (%) | 10 | 6.8 at most | | | detector |
+| detector reading of a dead / the smallest live tank (mV) | 50 at most / 50 at least | 39.4 / 58.1 | 34.3 / 55.5 | 45.9 / 61.9 | detector |
+| tail gate settling from power-up (us) | 100 | 66.2 | 86.4 | 50.4 | bias |
+| stage 1 margin at 8.5 / 11.5 GHz | 2 | 3.08 / 2.27 | 1.31 / 1.31 | 3.10 / 1.55 | div_range |
+| stages 2, 3, 4 margin at 11.5 GHz | 2 | 1.28, 1.54, 1.70 | 0.44, 1.24, 1.34 | 1.42, 2.99, 2.29 | div_range |
+| disabled prescaler current (uA) | 20 | 0.77 | 0.67 | 1.55 | prescaler_off |
+| buffer load on the tank (fF) | 20 | 19.2 | 19.0 | 18.6 | buffer_band |
+| pclk duty (%) | 45 to 55 | 52.4 | 53.5 | 51.1 | cml2cmos_duty |
+| counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (RTL in Icarus) |
 | counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
+| DRC errors, LVS, extraction of the core | 0, match | 0, match, C only | | | signoff/vco_core.toml |
 
-The power row leaves out the counter, which is RTL here; the flow's vectorless estimate
-for it is 0.6 to 1.0 mW. At band 4 the estimator stops at tt because its two kick signs at the centre tap disagree
-by 1.2% (limit 1%). The slow and fast phase-noise runs stop because the tank does not hold one amplitude state
-there, and the prescaler does not divide at slow. The design notes give the causes.
+The power row leaves out the counter, which is RTL here; the flow's vectorless estimate for
+it is 0.6 to 1.0 mW. At slow the prescaler gives no pclk at 11.5 GHz, the top of the range
+that its stages must divide, so div_range stops there and the prescaler rows at slow have no
+figure. The tank itself stays between 9.03 and 10.84 GHz at every corner, where the prescaler
+divides by 16 (whole bench).
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure combines an impulse sensitivity from charge kicks at
 16 phases with .noise densities at each device's bias at those phases, plus the frequency
 modulation from the varactor gate bias.
 
+The drawn core is below (`make layout-png`). The pair sits under the coil's pins at the top,
+the band bank and varactors between the two TopMetal1 spines, the enable steering and the
+tail's common-centroid block below them, and the 79 pF gate filter and the varactor bias
+filter at the bottom.
+
+![drawn core](doc/vco_core_layout.png)
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole circuit at typical, from enable, with the counter in d_cosim, and prints its figures |
+| `make sim` | the whole circuit at typical, from enable, with the counter in d_cosim, and prints its figures; it ends with make's error while a row of the whole bench is missed (tail_gate_step now) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=tuning CORNER=slow` | one bench at one corner |
+| `make layout` | draws the core into build/gds/vco_core.gds with layout/vco_core.py (KLayout) |
+| `make extract` | extracts the drawn core (signoff's Magic extraction, C only) and joins its fingers and resistor segments into build/extracted/vco_core_merged.spice, which every bench simulates |
+| `make layout-png` | draws doc/vco_core_layout.png from the GDS |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, once outside CI; the results are in the design notes |
+| `make detector-fit` | refits the detector's line at tt |
 | `make pending` | the open items |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 21 minutes on 8 cores
-and 83 CPU minutes, so it also fits a 2-core machine's 120-minute limit.
+The last whole CI run is recorded in the design notes (Runs behind these figures), with its
+wall and CPU time.
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, Icarus
 Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending, and that file lists what is not met yet. The Python measurements need
-numpy, scipy and pytest (requirements.txt), which `.ci/run` installs into a virtual
+numpy, scipy, pytest and the klayout package (requirements.txt), which `.ci/run` installs into a virtual
 environment under build/.
 
 ## Layout of the repository
@@ -110,6 +139,7 @@ environment under build/.
 | circuit/ | the assembly with wire loads, and the lumped coil |
 | benches/ | ngspice decks, their post scripts and the phase-noise point files |
 | pnoise/ | the phase-noise estimator |
+| layout/ | the core's layout script, its own rule measures, the extraction's finger and resistor join, the plot |
 | rtl/, tb/, flow/ | the test-mode counter, its testbenches and the OpenROAD flow script |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
 | tests/ | pytest, planted faults in faults/, test inputs in cases/ |
@@ -117,8 +147,17 @@ environment under build/.
 
 ## What is not checked yet
 
-The core layout, its DRC, LVS and extraction, the Verilog-A model and the datasheet are not
-built, so every row judged on the extracted core is held to the schematic for now. The
-kit's latch-up tie rule (LU.b) and its wide-line spacing rules will be measured by the kit's
-KLayout deck inside signoff's DRC once the core is drawn. The corners and mismatch are run
-by CI, and their misses stand in signoff/pending.
+- The Verilog-A model, its bench and the datasheet are not built (signoff/pending).
+- signoff's DRC of the core runs the kit's KLayout deck, which passes an N+ area when any part
+  of it is within 20 um of a tie (LU.b asks every part) and skips the wide-line spacing
+  rules. layout/rules.py measures both on the drawn core (rows tie_reach and wide_space of
+  signoff/vco_core.toml), and the planted fault pair_tie_missing, which removes the pair's
+  tie row, is caught by tie_reach, not by DRC. signoff/pending keeps a 'tool:' row for it.
+- Magic's extraction of this kit gives no n-well junction, so the 2361 um2 n-well of the
+  enable switches on the tail drain is in neither the schematic nor the extracted core.
+- Only the core is drawn. The buffer, detector, prescaler, converter and bias block run from
+  their schematics with estimated wire loads, and the coil is a lumped model.
+- The crossings of the ranges (make crossings) are run once outside CI; two misses there
+  (stage 1's margin, the buffer's tank load at ff with wcs passives) are listed in the
+  design notes.
+- Mismatch is run at tt only: the detector over 10 samples, stage 1 over 6.
