@@ -92,12 +92,18 @@ def test_start_within_tolerance_passes(tmp_path):
     tuning_cover.read_points(tmp_path / "tuning.log")
 
 
+def edited_ladder(tmp_path, old, new):
+    """A settled ladder's log with one line changed."""
+    log = tmp_path / "tuning.log"
+    write_log(log, ladder())
+    log.write_text(log.read_text().replace(old, new))
+    return log
+
+
 def test_missing_start_check_fails(tmp_path):
-    write_log(tmp_path / "tuning.log", ladder())
-    text = (tmp_path / "tuning.log").read_text().replace("startpoint 5 vgf", "startpoint 5 other")
-    (tmp_path / "tuning.log").write_text(text)
+    log = edited_ladder(tmp_path, "startpoint 5 vgf", "startpoint 5 other")
     with pytest.raises(SystemExit, match="code 5 has no start check of vgf"):
-        tuning_cover.read_points(tmp_path / "tuning.log")
+        tuning_cover.read_points(log)
 
 
 def test_drifting_frequency_fails(tmp_path):
@@ -107,12 +113,10 @@ def test_drifting_frequency_fails(tmp_path):
 
 
 def test_drifting_swing_fails(tmp_path):
-    write_log(tmp_path / "tuning.log", ladder())
-    text = (tmp_path / "tuning.log").read_text().replace("tunepoint 2 0.6 10.325 10.325 0.4 0.4",
-                                                        "tunepoint 2 0.6 10.325 10.325 0.38 0.4")
-    (tmp_path / "tuning.log").write_text(text)
+    log = edited_ladder(tmp_path, "tunepoint 2 0.6 10.325 10.325 0.4 0.4",
+                        "tunepoint 2 0.6 10.325 10.325 0.38 0.4")
     with pytest.raises(SystemExit, match="code 2 at vtune 0.6 has not settled: swing"):
-        tuning_cover.read_points(tmp_path / "tuning.log")
+        tuning_cover.read_points(log)
 
 
 def test_stale_measure_fails(tmp_path):
