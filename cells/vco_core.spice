@@ -86,6 +86,10 @@ XMN out in vss vss sg13_lv_nmos w=1u l=0.13u
 .ends
 
 .subckt inv_drive in out vdd vss
-XMP out in vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; drives 1120 um of switch gate
-XMN out in vss vss sg13_lv_nmos w=20u l=0.13u ng=2
+* The switch gates swing rail to rail while the switches' sources sit near 0.45 V, so a switch
+* turns on late in a falling gate edge and off early in a rising one. A weak pull-up puts the
+* switching point low: en_b rises only once en_n is low, and the enable switch is on before
+* its twin turns off (tail gate kick at enable 1.8 to 0.6 mV at fast).
+XMP out in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2      ; weak pull-up, low switching point
+XMN out in vss vss sg13_lv_nmos w=40u l=0.13u ng=4      ; strong pull-down, the enable switch turns on first
 .ends
