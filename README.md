@@ -71,7 +71,7 @@ column, and open rows stand in signoff/pending. The design notes give each figur
 | swing at band 4 (V peak differential) | 0.15 | 0.565 | 0.499 | 0.563 | whole |
 | loop gain on band 7 | 2 at slow, 1.5 at fast | | 2.05 | 2.14 | loopgain |
 | tail headroom on band 7 (mV) | 100 | 294 | 115 | 481 | headroom |
-| tail gate step after enable (mV) | 1 | 1.26 | 0.92 | 1.82 | whole |
+| tail gate step after enable (mV) | 1 | 0.54 | 0.54 | 0.62 | whole |
 | divide ratio | 15.98 to 16.02 | 16.00 | 16.00 | 16.00 | whole |
 | count error (counts) | 1 | 0.33 | 0.30 | 0.01 | whole |
 | count with the core disabled | 0 | 0 | 0 | 0 | whole |
@@ -111,7 +111,7 @@ filter at the bottom.
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole circuit at typical, from enable, with the counter in d_cosim, and prints its figures; it ends with make's error while a row of the whole bench is missed (tail_gate_step now) |
+| `make sim` | the whole circuit at typical, from enable, with the counter in d_cosim, and prints its figures; it ends with make's error if a row of the whole bench is missed |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=tuning CORNER=slow` | one bench at one corner |
 | `make layout` | draws the core into build/gds/vco_core.gds with layout/vco_core.py (KLayout) |
