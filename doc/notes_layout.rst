@@ -25,7 +25,8 @@ Floorplan
   on the tail drain, the steering dummy, the centre-tap cap, and the tail block: eight tail
   units around the reference in three rows of three, with the band-2 slice below them.
 - A channel of Metal4 lines on the left joins the lower blocks and carries the ports to the
-  bottom edge. The resistors and the two 40 pF filter banks are at the bottom.
+  bottom edge. The resistors, the 79 pF gate filter (ten cmims) and the varactor bias filter
+  (five) are at the bottom.
 
 Checks
 ------
@@ -91,8 +92,9 @@ cut's sizes), and the band plan is set on the extracted core.
 Failures met
 ------------
 
-- **A 40 pF cmim breaks MIM.g.** The kit allows 5625 um2 per MIM device, so each 40 pF filter
-  cap is five 73 um cmims in the schematic and in the layout.
+- **A 40 pF cmim breaks MIM.g.** The kit allows 5625 um2 per MIM device, so the filter caps are
+  split into cmims of 72.7 um (gate filter, ten) and 72.9 um (varactor bias filter, five) in
+  the schematic and in the layout.
 - **A serpentine rppd of the wrong length.** The rppd PCell's l is the length of one segment,
   not of the whole resistor. The script divides the schematic's l by the segment count.
 - **vdd shorted to vss.** The substrate tie strip beside each cap column ran down past the bank
