@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extract layout-png crossings sim test pytest signoff pending bench detector-fit clean
+.PHONY: all rtl layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit clean
 
 all: rtl extract
 
@@ -56,6 +56,12 @@ crossings: rtl extract
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
 	  grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# BAND 4 PHASE NOISE AT TT AND SLOW, ONCE OUTSIDE CI (CI runs it at fast, its worst corner)
+pnoise-mid: rtl extract
+	@for corner in tt slow; do \
+	  signoff sim signoff/oditankvco.toml pnoise_mid --corner $$corner || exit 1; \
+	done
 
 # DETECTOR LINE FIT AT TYPICAL
 detector-fit:

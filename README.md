@@ -51,35 +51,36 @@ falling edges, so seven falling edges give the count MSB first.
 
 ## Results
 
-The figures are from `signoff run signoff/oditankvco.toml` (the run CI makes) at tt, slow and
-fast, on the extracted core with every other block from its schematic, except where a row
+The figures are from `signoff run signoff/oditankvco.toml` in `.ci/run` on a clean clone (run 2
+in the design notes), at tt, slow and fast, on the extracted core with every other block from its schematic, except where a row
 says schematic or RTL. Phase noise is an estimate. The specification's limit is in the second
-column, and open rows stand in signoff/pending. The design notes give each figure's run.
+column, and open rows stand in signoff/pending. Band 4's phase noise at tt and slow comes from the same run; CI now runs
+band 4 at fast only, its worst corner, and `make pnoise-mid` gives tt and slow.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.83 | | | whole |
-| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.24 to 10.72 | 9.03 to 10.57 | 9.45 to 10.84 | tuning |
+| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.24 to 10.70 | 9.03 to 10.55 | 9.45 to 10.82 | tuning |
 | share of 9.6 to 10.4 GHz covered (%) | 100 | 100 | 100 | 100 | tuning |
-| smallest band overlap (MHz) | above 0 | 73.3 | 55.4 | 67.1 | tuning |
+| smallest band overlap (MHz) | above 0 | 74.7 | 56.7 | 68.7 | tuning |
 | smallest band step (MHz) | 100 | 151.7 | 161.5 | 142.7 | band_plan |
-| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -110.1 / -111.1 / -108.5 | -110.7 / -110.7 / -109.3 | -107.4 / -109.2 / -106.7 | pnoise_top, pnoise_bottom, pnoise_mid |
-| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -87.5 / -89.9 / -84.1 | -89.2 / -89.6 / -87.0 | -83.4 / -86.4 / -81.5 | pnoise_top, pnoise_bottom, pnoise_mid |
-| tail path's share at 100 kHz, band 0 / band 7 / band 4 (%) | 25 | 39.4 / 8.5 / 21.0 | 1.4 / 1.3 / 7.0 | 65.8 / 47.0 / 36.2 | pnoise_* |
-| tail path's share at 1 MHz, band 0 / band 7 / band 4 (%) | 25 | 11.7 / 2.4 / 7.3 | 1.0 / 1.1 / 2.3 | 23.6 / 10.6 / 13.4 | pnoise_* |
-| start-up, enable to 90% of the swing (ns) | 20 at slow | | 3.1 | | whole |
-| swing at band 4 (V peak differential) | 0.15 | 0.565 | 0.499 | 0.563 | whole |
+| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -110.2 / -111.1 / -108.5 | -110.9 / -110.7 / -109.3 | -107.4 / -109.2 / -106.7 | pnoise_top, pnoise_bottom, pnoise_mid |
+| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -87.4 / -89.9 / -84.1 | -89.3 / -89.7 / -87.1 | -83.3 / -86.4 / -81.4 | pnoise_top, pnoise_bottom, pnoise_mid |
+| tail path's share at 100 kHz, band 0 / band 7 / band 4 (%) | 25 | 43.0 / 8.8 / 21.9 | 1.7 / 1.4 / 7.5 | 67.1 / 47.5 / 36.6 | pnoise_* |
+| tail path's share at 1 MHz, band 0 / band 7 / band 4 (%) | 25 | 13.7 / 2.6 / 7.9 | 1.2 / 1.2 / 2.6 | 25.3 / 11.1 / 14.1 | pnoise_* |
+| start-up, enable to 90% of the swing (ns) | 20 at slow | | 3.0 | | whole |
+| swing at band 4 (V peak differential) | 0.15 | 0.567 | 0.500 | 0.564 | whole |
 | loop gain on band 7 | 2 at slow, 1.5 at fast | | 2.05 | 2.14 | loopgain |
-| tail headroom on band 7 (mV) | 100 | 294 | 115 | 481 | headroom |
+| tail headroom on band 7 (mV) | 100 | 295 | 115 | 481 | headroom |
 | tail gate step after enable (mV) | 1 | 0.54 | 0.54 | 0.62 | whole |
 | divide ratio | 15.98 to 16.02 | 16.00 | 16.00 | 16.00 | whole |
-| count error (counts) | 1 | 0.33 | 0.30 | 0.01 | whole |
+| count error (counts) | 1 | 0.30 | 0.32 | 0.03 | whole |
 | count with the core disabled | 0 | 0 | 0 | 0 | whole |
 | supply power of the transistor blocks (mW) | 24 at tt | 14.6 | | | whole |
 | detector line error (%) | 10 | 0.95 | 2.77 | 2.05 | detector |
 | detector line error over 10 mismatch samples (%) | 10 | 6.8 at most | | | detector |
 | detector reading of a dead / the smallest live tank (mV) | 50 at most / 50 at least | 39.4 / 58.1 | 34.3 / 55.5 | 45.9 / 61.9 | detector |
-| tail gate settling from power-up (us) | 100 | 66.2 | 86.4 | 50.4 | bias |
+| tail gate settling from power-up (us) | 100 | 65.3 | 85.4 | 49.8 | bias |
 | stage 1 margin at 8.5 / 11.5 GHz | 2 | 3.08 / 2.27 | 1.31 / 1.31 | 3.10 / 1.55 | div_range |
 | stages 2, 3, 4 margin at 11.5 GHz | 2 | 1.28, 1.54, 1.70 | 0.44, 1.24, 1.34 | 1.42, 2.99, 2.29 | div_range |
 | disabled prescaler current (uA) | 20 | 0.77 | 0.67 | 1.55 | prescaler_off |
@@ -117,6 +118,7 @@ filter at the bottom.
 | `make layout` | draws the core into build/gds/vco_core.gds with layout/vco_core.py (KLayout) |
 | `make extract` | extracts the drawn core (signoff's Magic extraction, C only) and joins its fingers and resistor segments into build/extracted/vco_core_merged.spice, which every bench simulates |
 | `make layout-png` | draws doc/vco_core_layout.png from the GDS |
+| `make pnoise-mid` | band 4's phase-noise estimate at tt and slow, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, once outside CI; the results are in the design notes |
 | `make detector-fit` | refits the detector's line at tt |
 | `make pending` | the open items |
