@@ -163,3 +163,5 @@ environment under build/.
   (stage 1's margin, the buffer's tank load at ff with wcs passives) are listed in the
   design notes.
 - Mismatch is run at tt only: the detector over 10 samples, stage 1 over 6.
+- Band 4's phase noise runs in CI at fast only, its worst corner; tt and slow are recorded
+  (`make pnoise-mid`, figures in the design notes), for CI's CPU time.
