@@ -123,8 +123,9 @@ filter at the bottom.
 | `make detector-fit` | refits the detector's line at tt |
 | `make pending` | the open items |
 
-The last whole CI run is recorded in the design notes (Runs behind these figures), with its
-wall and CPU time.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 3 in the design notes) took
+27.5 minutes on 8 cores and 172 CPU minutes, within the 180 CPU minutes that a 2-core
+machine's 120-minute limit allows.
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, Icarus
 Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
