@@ -16,29 +16,11 @@ Vtm tm_en 0 0
 
 * RUNNING AND DISABLED COPIES
 * Both copies share one operating point, so no second analysis has to start from an altered circuit.
-Xon vdd 0 ibias_on en_on vtune band2 band1 band0 outp_on outn_on det_out_on det_ref_on
-+ idiv1_on idiv2_on idiv3_on idiv4_on icnv_on tkp_on tkn_on oditankvco_front
-Xdiv_on vdd 0 outp_on outn_on d1p_on d1n_on idiv1_on tm_en cml_div2_first
-Cpll_p_on outp_on 0 20f
-Cpll_n_on outn_on 0 20f
-Cdet_out_on det_out_on 0 1p
-Cdet_ref_on det_ref_on 0 1p
-Rdiv2_on idiv2_on 0 30k
-Rdiv3_on idiv3_on 0 30k
-Rdiv4_on idiv4_on 0 30k
-Rcnv_on icnv_on 0 30k
-
-Xoff vdd 0 ibias_off en_off vtune band2 band1 band0 outp_off outn_off det_out_off det_ref_off
-+ idiv1_off idiv2_off idiv3_off idiv4_off icnv_off tkp_off tkn_off oditankvco_front
-Xdiv_off vdd 0 outp_off outn_off d1p_off d1n_off idiv1_off tm_en cml_div2_first
-Cpll_p_off outp_off 0 20f
-Cpll_n_off outn_off 0 20f
-Cdet_out_off det_out_off 0 1p
-Cdet_ref_off det_ref_off 0 1p
-Rdiv2_off idiv2_off 0 30k
-Rdiv3_off idiv3_off 0 30k
-Rdiv4_off idiv4_off 0 30k
-Rcnv_off icnv_off 0 30k
+.subckt front_copy vdd ibias en vtune band2 band1 band0 tm_en tkp tkn
+.include $ROOT/benches/front_loads.inc
+.ends
+Xon vdd ibias_on en_on vtune band2 band1 band0 tm_en tkp_on tkn_on front_copy
+Xoff vdd ibias_off en_off vtune band2 band1 band0 tm_en tkp_off tkn_off front_copy
 
 * PROBES
 Iprobe_on tkn_on tkp_on dc 0 ac 1

@@ -6,19 +6,18 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import tuning_cover  # noqa: E402
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import tuning_cover  # noqa: E402
+from pnoise.errors import PnoiseError  # noqa: E402
+from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, kit_models  # noqa: E402
+
 TEMPLATE = ROOT / "benches" / "tuning.sp"
-KIT = "ihp-sg13g2"
 WORKERS = 2
-TIMEOUT_S = 1800
-FATAL = re.compile(
-    r"(?:^|-> )\s*error|interrupted due to error|timestep too small|singular matrix|"
-    r"no simulations run|transient op started|unable to find definition|unknown subckt|"
-    r"\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
-    re.IGNORECASE | re.MULTILINE)
+# The estimator's fatal messages, and a measure that failed or read outside its interval.
+FATAL = re.compile(NGSPICE_FATAL.pattern + r"|\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
+                   re.IGNORECASE | re.MULTILINE)
 KEPT = ("dcpoint", "startpoint", "tunepoint")
 
 
@@ -51,10 +50,10 @@ def run_code(folder, deck):
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(ROOT))
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        kit = pathlib.Path(setting("PDK_ROOT")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-        if not kit.is_file():
-            fail(f"the kit's {kit} is missing")
-        shutil.copy(kit, folder / ".spiceinit")
+        try:
+            shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
+        except PnoiseError as error:
+            fail(str(error))
         environment["PDK"] = KIT
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,

@@ -311,6 +311,10 @@ def main(argv=None):
     parser.add_argument("--join-resistors", action="store_true",
                         help="join the named segments of each serial rppd into one device")
     arguments = parser.parse_args(argv)
+    if arguments.join_resistors and not arguments.schematic:
+        # Segments are found by the _S<k> names that only the schematic's names give.
+        print("merge_fingers: --join-resistors needs --schematic", file=sys.stderr)
+        return 2
     try:
         lines = open(arguments.source).read().splitlines()
     except OSError as error:

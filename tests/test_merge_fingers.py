@@ -155,3 +155,9 @@ def test_a_broken_resistor_chain_fails():
              "XM n1 a vss vss sg13_lv_nmos w=1u l=0.13u", ".ends"]
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.join_resistors(lines)
+
+
+def test_joining_resistors_needs_the_schematic(tmp_path):
+    source = tmp_path / "core.spice"
+    source.write_text(NETLIST)
+    assert merge_fingers.main([str(source), str(tmp_path / "out.spice"), "--join-resistors"]) == 2
