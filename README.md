@@ -123,8 +123,8 @@ filter at the bottom.
 | `make detector-fit` | refits the detector's line at tt |
 | `make pending` | the open items |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 3 in the design notes) took
-27.5 minutes on 8 cores and 172 CPU minutes, within the 180 CPU minutes that a 2-core
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 4 in the design notes) took
+26.5 minutes on 8 cores and 164 CPU minutes, within the 180 CPU minutes that a 2-core
 machine's 120-minute limit allows.
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, Icarus
