@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit clean
+.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit clean
 
-all: rtl extract
+all: rtl model extract
 
 # RTL FOR D_COSIM
 rtl: build/rtl/tm_counter.vvp
@@ -11,6 +11,13 @@ rtl: build/rtl/tm_counter.vvp
 build/rtl/tm_counter.vvp: rtl/tm_counter.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s tm_counter -o $@ $<
+
+# VERILOG-A MODEL
+model: build/model/oditankvco.osdi
+
+build/model/oditankvco.osdi: model/oditankvco.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # DRAWN CORE
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -34,13 +41,13 @@ layout-png: build/gds/vco_core.gds
 	  -rd width=900 -rd height=1000 -r layout/render.py
 
 # WHOLE CIRCUIT AT TYPICAL
-sim: rtl extract
+sim: rtl model extract
 	signoff sim signoff/oditankvco.toml whole --corner tt
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=tuning CORNER=slow
 BENCH ?= whole
 CORNER ?= tt
-bench: rtl extract
+bench: rtl model extract
 	signoff sim signoff/oditankvco.toml $(BENCH) --corner $(CORNER)
 
 # CROSSINGS OF THE RANGES, ONCE OUTSIDE CI
@@ -48,7 +55,7 @@ bench: rtl extract
 # with its passives flipped; every run's output is kept in build/crossings.
 CROSSING_BENCHES ?= loopgain headroom bias stage1_margin buffer_band cml2cmos_duty detector
 CROSSING_CORNERS ?= slow fast_low slow_bcs fast_wcs
-crossings: rtl extract
+crossings: rtl model extract
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo "== $$bench $$corner"; \
@@ -58,7 +65,7 @@ crossings: rtl extract
 	done; done
 
 # BAND 4 PHASE NOISE AT TT AND SLOW, ONCE OUTSIDE CI (CI runs it at fast, its worst corner)
-pnoise-mid: rtl extract
+pnoise-mid: rtl model extract
 	@for corner in tt slow; do \
 	  signoff sim signoff/oditankvco.toml pnoise_mid --corner $$corner || exit 1; \
 	done
@@ -69,12 +76,12 @@ detector-fit:
 	SIGNOFF_DIR=build/signoff/oditankvco.sim.detector/spec/detector/tt $(PYTHON) benches/detector_line.py --fit
 
 # WHAT CI RUNS
-test: rtl extract pytest signoff
+test: rtl model extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl extract
+signoff: rtl model extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
