@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit clean
+.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit plots clean
 
 all: rtl model extract
 
@@ -74,6 +74,16 @@ pnoise-mid: rtl model extract
 detector-fit:
 	signoff sim signoff/oditankvco.toml detector --corner tt --samples 0
 	SIGNOFF_DIR=build/signoff/oditankvco.sim.detector/spec/detector/tt $(PYTHON) benches/detector_line.py --fit
+
+# DATASHEET PLOTS
+# The start-up plot needs a waveform, which no signoff run keeps, so its own short run comes first.
+RUNS ?= build/signoff/oditankvco/spec
+PNOISE_BENCH ?= pnoise_mid
+PNOISE_CORNER ?= fast
+plots: extract
+	signoff sim benches/plot.toml plot_startup --corner slow --samples 0
+	$(PYTHON) doc/plots.py --runs $(RUNS) --pnoise $(PNOISE_BENCH) --pnoise-corner $(PNOISE_CORNER) \
+	  --startup build/signoff/plot.sim.plot_startup/spec/plot_startup/slow --startup-corner slow
 
 # WHAT CI RUNS
 test: rtl model extract pytest signoff
