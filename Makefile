@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit plots clean
+.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots clean
 
 all: rtl model extract
 
@@ -70,10 +70,29 @@ pnoise-mid: rtl model extract
 	  signoff sim signoff/oditankvco.toml pnoise_mid --corner $$corner || exit 1; \
 	done
 
+# MODEL PARAMETERS OF EACH CORNER, WRITTEN BY THE MODEL BENCH
+model-params: rtl model extract
+	@for corner in tt slow fast; do \
+	  rm -f build/signoff/oditankvco.sim.model/spec/model/$$corner/params.toml; \
+	  signoff sim signoff/oditankvco.toml model --corner $$corner; \
+	  cp build/signoff/oditankvco.sim.model/spec/model/$$corner/params.toml model/params/$$corner.toml || exit 1; \
+	done
+
+# FULL TUNING CURVES FROM THE MODEL, ONCE OUTSIDE CI
+model-sweep: model
+	$(PYTHON) model/sweep.py
+
 # DETECTOR LINE FIT AT TYPICAL
 detector-fit:
 	signoff sim signoff/oditankvco.toml detector --corner tt --samples 0
 	SIGNOFF_DIR=build/signoff/oditankvco.sim.detector/spec/detector/tt $(PYTHON) benches/detector_line.py --fit
+
+# POWER OF EACH BLOCK AT ITS OPERATING POINT, FOR THE DATASHEET
+power-split: rtl extract
+	@for corner in tt slow fast; do \
+	  out=$$(signoff sim benches/plot.toml power_split --corner $$corner --samples 0) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | head -1; \
+	done
 
 # DATASHEET PLOTS
 # The start-up plot needs a waveform, which no signoff run keeps, so its own short run comes first.
