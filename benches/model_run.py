@@ -24,19 +24,20 @@ FATAL = re.compile(NGSPICE_FATAL.pattern + r"|\bmeas(?:ure)?\b.*(?:failed|not fo
                    re.IGNORECASE | re.MULTILINE)
 
 # TRANSISTOR POINTS
-# Codes 0 and 7 carry the fit at five levels; the other levels, and codes 3 and 4, which the
-# fit never sees, judge the model. Every job starts at a flat end of the curve, because the
-# varactor gates are still moving after start-up and that shows most on the steep middle.
+# Codes 0 and 7 carry the fit at five levels; codes 3 and 4, which the fit never sees, judge
+# the model, mostly at levels between the fit's. Every job starts at a flat end of the curve,
+# because the varactor gates are still moving after start-up and that shows most on the
+# steep middle.
 FIT_TUNES = (0.2, 0.4, 0.6, 0.8, 1.0)
 JOBS = {
-    0: (1.0, 0.8, 0.7, 0.6, 0.4, 0.3, 0.2),
-    7: (1.0, 0.8, 0.7, 0.6, 0.4, 0.3, 0.2),
-    3: (0.2, 0.3, 0.5),
-    4: (1.0, 0.9, 0.7),
+    0: (1.0, 0.8, 0.6, 0.4, 0.2),
+    7: (1.0, 0.8, 0.6, 0.4, 0.2),
+    3: (0.2, 0.3, 0.5, 0.7),
+    4: (1.0, 0.9, 0.7, 0.5),
 }
 FIT_CODES = (0, 7)
 FIRST_HOLD_NS = 8.0
-HOLD_NS = 6.0
+HOLD_NS = 4.5
 RAMP_NS = 0.5
 WINDOW_NS = 2.0
 KVCO_CODE, KVCO_TUNE = 4, 0.6

@@ -59,8 +59,8 @@ First review
      - A 400 kohm filter resistor dominates the tail noise at 100 kHz through the centre tap
        into the varactor bias.
      - medium
-     - The varactor bias no longer comes from the centre tap. The filter is 200 kohm with
-       40 pF plus the tail gate, and the tail path may take at most a quarter of the
+     - The varactor bias no longer comes from the centre tap. The filter is 150 kohm with
+       79 pF plus the tail gate, and the tail path may take at most a quarter of the
        estimate.
      - project rows ``tail_share_*``
    * - 6
@@ -68,8 +68,9 @@ First review
        which alone sets the 1/f3 region.
      - medium
      - Each phase has an unkicked restart from the same state and kicks of both signs, whose
-       half difference is the sensitivity. Restarts load an ngspice snapshot of the settled
-       state, because ``.ic`` restarts leave the OSDI models' internal nodes at 0 V.
+       half difference is the sensitivity. The kicks are applied one after another in long
+       runs that repeat the settle from t = 0, one unkicked and one for each sign, because snapshot restarts lose the state away from 27 C and ``.ic``
+       restarts leave the OSDI models' internal nodes at 0 V.
      - the estimator's tests (known phase step, linear tank against Leeson, sign-swapped
        kick, zero kick, truncated and garbled input)
    * - 7

@@ -10,7 +10,7 @@ pclk by two flip-flops. The 7-bit count advances on every pclk edge while the
 synchronised window is high, saturates at 127 and holds after the window falls.
 Both window edges pass through the same synchroniser, so a 64 ns window at
 625 MHz reads 40 and the count stays within one of 64 ns over 16 tank periods
-anywhere in the 530 to 720 MHz range of pclk. tm_en is gated into the window
+anywhere in the 530 to 720 MHz range of pclk (8.5 to 11.5 GHz at the tank). tm_en is gated into the window
 ahead of the synchroniser, so with tm_en low nothing counts.
 
 The readout runs on tm_sclk. The first rising tm_sclk edge after the window
@@ -109,19 +109,39 @@ loads, and is included at the top level of a deck. Its comment lines give the
      - ``python3 flow/run_flow.py``
      - route_violations, setup and hold slack at slow and fast
 
-run_counter.py compiles both testbenches with ``iverilog -g2012`` into
+run_counter.py first runs the Verilog-A tank model (model/oditankvco.va) in
+ngspice with the typical parameters of model/params/tt.toml, one job a point:
+every band code at vtune 0.2, 0.6 and 1.0 V, and codes 0 and 7 at 0 and 1.2 V,
+beyond the tuning range. That gives 28 tank frequencies from 9.24 to 10.70 GHz.
+Each must lie within 0.5% of the model's own equation, or it counts as a
+failure and is kept from the counter. The frequencies go to the SystemVerilog
+testbench, which runs pclk at f/16 with a real half period at 1 fs precision.
+It then compiles both testbenches with ``iverilog -g2012`` into
 ``$SIGNOFF_DIR`` (or a temporary folder) and runs them with vvp. Any line it
 cannot parse, a missing summary, a missing case or a tool error ends it with a
 non-zero exit and no figures.
 
-tb/tm_counter_tb.sv drives pclk at seeded phases against the window and checks
-each readout against the pclk edges it drove inside the window. The cases are
+tb/tm_counter_tb.sv checks each readout against the pclk edges it drove inside
+the window and against 64 ns over 16 tank periods, within one count. At each
+model frequency it counts four 64 ns windows at fixed-seed random phases of
+pclk, with tm_rst_n pulsed before each, and one window in which tm_rst_n is
+pulsed while the window is high (the count must lie within one of the edges
+from the release to the window's fall). Windows of 256 ns at the lowest and
+the highest model frequency drive 148 and 171 edges and must read 127, and a
+window with tm_rst_n held low must read 0. The fixed cases stay as they were:
 counts of 40 (with its bit pattern), 41, 1, 0 and 127, saturation at 128 and
-200, tm_en low, and the pclk range at 530, 600, 625, 680 and 720 MHz. Two cases
-stop pclk after a good count, once after the reset and once before it, and
-must read 0. tb/tm_counter_reset_tb.sv pulses the reset at 3 ns and counts every
-unknown on tm_sdo from then on, over readouts of nine edges, a long window, a
-stopped pclk and resets in the middle of a window and of a readout.
+200, tm_en low, and pclk at 530, 600, 625, 680 and 720 MHz. Two cases stop
+pclk after a good count, once after the reset and once before it, and must
+read 0. Every readout takes seven falling tm_sclk edges, MSB first, as the
+datasheet gives them. tb/tm_counter_reset_tb.sv pulses the reset at 3 ns and
+counts every unknown on tm_sdo from then on, over readouts of nine edges, a
+long window, a stopped pclk and resets in the middle of a window and of a
+readout.
+
+The planted fault counter_sync_clear makes the count's clear synchronous. It
+fails one check, count_0_stopped_then_reset (40 instead of 0). The resets in
+a window and the held reset still pass with it, because pclk runs through
+them.
 
 run_flow.py runs the stock OpenROAD flow for ihp-sg13g2 on flow/config.mk in
 ``build/flow`` (or ``$SIGNOFF_DIR``) with NUM_CORES set to 2. The flow repairs
@@ -140,8 +160,8 @@ Results
      - Value
      - Source
    * - counter.failures
-     - 0 of 59 checks
-     - RTL in Icarus
+     - 0 of 317 checks, 28 model points within 0.06% of the equation
+     - RTL in Icarus, pclk from the model
    * - counter.reset_unknowns
      - 0 of 4360 samples
      - RTL in Icarus

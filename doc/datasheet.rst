@@ -1,0 +1,188 @@
+oditankvco datasheet
+====================
+
+oditankvco is a 10 GHz LC voltage-controlled oscillator hard macro on IHP SG13G2 for the
+clock-synthesis PLL of an optical-link transceiver. A cross-coupled NMOS pair drives a tank
+of a centre-tapped coil, AC-coupled MOS varactors and a 3-bit switched capacitor bank, fed
+through the coil's centre tap from a filtered PMOS tail. A CML buffer drives the PLL's
+divider. For production test, a prescaler of four CML dividers and a counter give the
+frequency as a serial count over a 64 ns window, and a peak detector with a matched replica
+gives the tank's amplitude.
+
+Every figure below names its run and its view. The runs are listed in the design notes
+(section "Runs behind these figures"): run 8 is the sign-off run of CI on a clean clone, in
+which the core is the extracted layout and every other block its schematic. Phase noise is
+an estimate: ngspice has no periodic noise analysis, so it combines an impulse sensitivity
+from charge kicks with .noise densities at the sampled bias.
+
+Ports
+-----
+
+=================  =========  ==============================================================
+port               direction  description
+=================  =========  ==============================================================
+vdd, vss           supply     1.2 V nominal
+ibias              input      50 uA sourced into the pin, the macro's only bias reference
+en                 input      CMOS level, high steers the tail current into the tank
+vtune              input      0.2 to 1.0 V from the PLL's loop filter, frequency rises with it
+band[2:0]          input      static CMOS levels, code 0 is the highest band, code 7 the lowest
+outp, outn         output     CML, about 0.4 V peak to peak single-ended, to the PLL's divider
+tm_en              input      high powers the prescaler and converter and releases the counter
+tm_rst_n           input      active-low asynchronous clear of the counter
+tm_window          input      count window from the tester, asynchronous to the tank
+tm_sclk            input      tester's shift clock
+tm_sdo             output     serial count, MSB first
+det_out, det_ref   output     detector and replica, the tester reads their difference
+=================  =========  ==============================================================
+
+Operating conditions
+--------------------
+
+=======================  =============================  ===================================
+condition                range                          note
+=======================  =============================  ===================================
+supply                   1.08 to 1.32 V                 1.2 V nominal
+temperature              -20 to 100 C
+ibias                    50 uA
+vtune                    0.2 to 1.0 V                   tuning gain above 200 MHz/V only
+                                                        from about 0.35 to 0.75 V
+outp, outn load          one CML divider input, 20 fF
+det_out, det_ref load    1 pF each
+=======================  =============================  ===================================
+
+The corners are tt (typical models, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors,
+capacitors and bipolars at their worst case) and fast (ff, 1.32 V, 100 C, best case).
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over tt, slow and fast, and the typical value is tt. Views: X is the
+extracted core with the other blocks from their schematics, S the schematics alone, M the
+Verilog-A model fitted to X at the same corner.
+
+ELECTRICAL_TABLE
+
+Tuning
+------
+
+The tank tunes 9.03 to 10.82 GHz over the corners in eight overlapping bands. Each band
+covers about 300 MHz over vtune 0.2 to 1.0 V, and the curve is an S: the tuning gain peaks
+near 0.5 V and falls to a few tens of MHz/V at 1.0 V (model sweep, run 6, doc/model_sweep.csv).
+
+.. image:: plots/tuning.png
+
+Phase noise
+-----------
+
+The plot gives the estimate against offset at the worst corner (band 4 at fast), with each
+source's share. The pair and the coil set the 1/f\ :sup:`2` region. The tail path (filter
+resistor, reference, tail and enable switch) dominates below about 200 kHz at fast, where it
+exceeds the specification's 25% share.
+
+.. image:: plots/phase_noise.png
+
+Start-up
+--------
+
+After en rises, the centre tap charges in about 1 ns and the oscillation grows from the
+tank's own noise to 90% of its final swing in 3.0 ns at slow (whole bench, run 8, X). The
+core's tail is never switched off, so its filtered gate moves by under 1 mV at enable.
+
+.. image:: plots/startup.png
+
+Test mode
+---------
+
+With en and tm_en high, the prescaler divides the buffer's output by 16 (pclk, about
+625 MHz) and the counter counts pclk edges over the tester's window. The count is
+64 ns x f0 / 16, about 40, so one count is 250 MHz of tank frequency; a longer window gives
+a finer count up to its saturation at 127. A core that is enabled but dead lets the
+prescaler free-run, so the tester also reads the detector.
+
+==  ==========================================================================================
+    tester sequence
+==  ==========================================================================================
+1   Power up with ibias applied and wait 100 us for the tail's filtered gate to settle.
+2   Set band[2:0] and vtune, raise en and tm_en.
+3   Pulse tm_rst_n low for at least 1 ns, with tm_window and tm_sclk low, and release it at
+    least 1 ns before tm_window rises.
+4   Raise tm_window at least 20 ns after en and hold it high for 64 ns.
+5   Keep tm_sclk low until at least 20 ns after tm_window falls.
+6   Give seven tm_sclk pulses and sample tm_sdo on each falling edge, MSB first.
+7   Read det_out - det_ref: under 50 mV is a dead tank, whatever the count.
+==  ==========================================================================================
+
+=================================================  ===========  ==========================
+readout timing                                     value        source
+=================================================  ===========  ==========================
+en rising to tm_window rising                      20 ns min    start-up limit, whole bench
+tm_rst_n low                                       1 ns min     whole bench
+tm_window falling to first tm_sclk rising          20 ns min    counter notes
+tm_sclk period                                     40 ns min    counter's flow constraints
+tm_sdo valid after tm_sclk rising                  10 ns max    counter's flow constraints
+dead-tank threshold on det_out - det_ref           50 mV        detector rows
+=================================================  ===========  ==========================
+
+The first rising tm_sclk edge after the window loads the count and presents its MSB on
+tm_sdo, each later rising edge shifts out the next bit, and zeros follow the LSB. A count of
+40 reads 0101000. tm_rst_n clears the count, the synchroniser and the shift register without
+a clock, so a stopped pclk reads 0. With en or tm_en low the prescaler draws no current and
+the count is 0. The whole bench reads out faster than this table (2 ns tm_sclk periods, 6 ns
+after the window), which the zero-delay counter model in its co-simulation allows.
+
+The detector's output difference is a line in the tank's peak swing. A dead tank reads at
+most 46 mV at any corner and over mismatch, and the smallest live swing at least 55 mV
+(detector bench, run 8, S).
+
+.. image:: plots/detector.png
+
+Power by block
+--------------
+
+Supply power at the operating point with en and tm_en high, band 4 at vtune 0.6 V
+(``make power-split``, run 7, X for the core and S for the rest). The counter is RTL here;
+the flow's vectorless estimate for it is 0.6 to 1.0 mW.
+
+=============================  ========  ========  ========
+block (mW)                     tt        slow      fast
+=============================  ========  ========  ========
+core (tail, slice, reference)  4.62      3.73      5.51
+buffer                         4.16      2.65      5.38
+prescaler and converter        5.14      3.55      6.93
+bias                           0.34      0.29      0.40
+detector                       0.05      0.04      0.06
+total                          14.31     10.25     18.28
+=============================  ========  ========  ========
+
+The whole bench reads 14.6 mW at tt while oscillating (run 8, X), against 24 mW allowed.
+
+Verilog-A model
+---------------
+
+model/oditankvco.va models the tank for PLL-level runs: its capacitance follows the fitted
+tuning curve of each band code, and a limiting negative conductance sets the swing. Its
+parameters for each corner are in model/params, fitted by the model bench to transistor runs
+of the extracted core. Against transistors at vtune points outside the fit it is within
+0.105%, 0.114% and 0.223% at tt, slow and fast (run 8). Its swing is one figure for all
+codes and may be 20% off; use it for frequency only.
+
+Drawn core
+----------
+
+.. image:: vco_core_layout.png
+
+What is not met
+---------------
+
+These rows of signoff/pending stand open at this release (run 8):
+
+- Tail path's share of the phase noise at 100 kHz (bands 0, 7 and 4) and at 1 MHz on band 0
+  at fast: 25% allowed, up to 67% at fast on band 0 (pnoise runs, run 8, X). The phase noise
+  itself meets its limits at every corner.
+- Prescaler margins: stage 1 at 8.5 and 11.5 GHz reaches 1.31 at slow against 2; stages 2 to 4
+  reach 0.44 to 1.70 at 11.5 GHz against 2; one of six mismatch samples of stage 1 reads 1.88.
+  At slow the prescaler gives no pclk at 11.5 GHz, so the divide ratio there has no figure.
+  The tank itself stays between 9.03 and 10.82 GHz, where the prescaler divides by 16 at
+  every corner (div_range, whole bench, run 8, S).
+- signoff's DRC does not measure the latch-up tie reach (LU.b) or the wide-line spacing rules
+  as the kit states them; the project's own measures of both pass on the drawn core.

@@ -12,7 +12,10 @@ A CML buffer drives the PLL. A test mode gives a production tester a frequency c
 
 The core (pair, tank capacitors, band bank, varactors, tail, filter and enable steering) is
 drawn and extracted, and every bench simulates the extracted core; the other blocks run from
-their schematics. The coil is a lumped model outside the drawn core.
+their schematics. The coil is a lumped model outside the drawn core. A Verilog-A model of the
+tank, fitted at each corner to transistor runs of the extracted core, carries the sweeps that
+CI can't afford on transistors and the counter's testbench. The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -86,7 +89,9 @@ band 4 at fast only, its worst corner, and `make pnoise-mid` gives tt and slow.
 | disabled prescaler current (uA) | 20 | 0.77 | 0.67 | 1.55 | prescaler_off |
 | buffer load on the tank (fF) | 20 | 19.2 | 19.0 | 18.6 | buffer_band |
 | pclk duty (%) | 45 to 55 | 52.4 | 53.5 | 51.1 | cml2cmos_duty |
-| counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (RTL in Icarus) |
+| model against transistors on frequency, points outside the fit (%) | 1 | 0.105 | 0.114 | 0.223 | model |
+| tuning gain at band 4, vtune 0.6 V, from the fitted model (MHz/V) | 350 to 1050 (project) | 687 | 512 | 682 | model |
+| counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (RTL in Icarus, pclk from the model) |
 | counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
 | DRC errors, LVS, extraction of the core | 0, match | 0, match, C only | | | signoff/vco_core.toml |
 
@@ -108,6 +113,27 @@ filter at the bottom.
 
 ![drawn core](doc/vco_core_layout.png)
 
+## Verilog-A model
+
+model/oditankvco.va (ports tkp, tkn, vtune, band2, band1, band0, en, vss) is a differential
+tank whose capacitance follows C = c_fix + code c_unit + (c_var + code c_var_code) /
+(1 + exp((vtune - v_mid) / v_width)), with the coil's inductance, a parallel loss and a
+negative conductance -i_lim tanh(g_neg v / i_lim) that limits the swing. OpenVAF compiles it
+(`make model`). The model bench fits it at each corner and checks it against transistors at
+vtune points that the fit did not use; `make model-params` writes the fitted values to
+model/params/CORNER.toml, which the counter's testbench and `make model-sweep` read. The model
+is meant for frequency: its swing is one figure for every code, up to 20% off the
+transistors'.
+
+| parameter | what it is | where it comes from |
+|---|---|---|
+| l_diff | 0.349 nH, the coil's differential inductance | the coil's schematic (circuit/coil.spice), fixed |
+| c_fix, c_unit, c_var, c_var_code, v_mid, v_width | the tuning curve | fitted at each corner by the model bench to transistor runs of the extracted core, codes 0 and 7 at five vtune levels |
+| i_lim | limit of the pair's current | fitted at each corner to the mean swing of the same runs (extracted core) |
+| r_loss | 300 ohm, the tank's parallel loss | the loop-gain bench's band 0 tank resistance on the extracted core, fixed |
+| g_neg | 2 / r_loss | the loop gain of 2 that the core is sized for, fixed |
+| v_logic, v_edge | threshold of band2..band0 and en | fixed, mid-supply |
+
 ## Commands
 
 | command | what it does |
@@ -121,17 +147,22 @@ filter at the bottom.
 | `make pnoise-mid` | band 4's phase-noise estimate at tt and slow, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, once outside CI; the results are in the design notes |
 | `make detector-fit` | refits the detector's line at tt |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model |
+| `make model-params` | runs the model bench at tt, slow and fast and writes the fitted parameters to model/params |
+| `make model-sweep` | the model's tuning curves at every code and corner, vtune in 25 mV steps, into doc/model_sweep.csv |
+| `make power-split` | each block's supply power at its operating point, at tt, slow and fast |
+| `make plots RUNS=...` | the datasheet's plots in doc/plots from a signoff run's folders (default build/signoff/oditankvco/spec), after a short start-up run of their own |
 | `make pending` | the open items |
 
 A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 4 in the design notes) took
 26.5 minutes on 8 cores and 164 CPU minutes, within the 180 CPU minutes that a 2-core
 machine's 120-minute limit allows.
 
-`make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, Icarus
-Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
+`make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, OpenVAF,
+Icarus Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending, and that file lists what is not met yet. The Python measurements need
-numpy, scipy, pytest and the klayout package (requirements.txt), which `.ci/run` installs into a virtual
+numpy, scipy, pytest, matplotlib and the klayout package (requirements.txt), which `.ci/run` installs into a virtual
 environment under build/.
 
 ## Layout of the repository
@@ -144,13 +175,17 @@ environment under build/.
 | pnoise/ | the phase-noise estimator |
 | layout/ | the core's layout script, its own rule measures, the extraction's finger and resistor join, the plot |
 | rtl/, tb/, flow/ | the test-mode counter, its testbenches and the OpenROAD flow script |
+| model/ | the Verilog-A model, its equations and fit in Python, the fitted parameters, the sweep |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
 | tests/ | pytest, planted faults in faults/, test inputs in cases/ |
-| doc/ | design review, design notes and block notes |
+| doc/ | datasheet and its plots, design review, design notes and block notes, the model sweep's record |
 
 ## What is not checked yet
 
-- The Verilog-A model, its bench and the datasheet are not built (signoff/pending).
+- The model's swing is one figure for every code and is up to 20% off the transistors'; only
+  its frequency is checked (model_agreement).
+- The block power split (`make power-split`), the model sweep and the datasheet's plots are
+  run outside CI; their runs are named in the design notes.
 - signoff's DRC of the core runs the kit's KLayout deck, which passes an N+ area when any part
   of it is within 20 um of a tie (LU.b asks every part) and skips the wide-line spacing
   rules. layout/rules.py measures both on the drawn core (rows tie_reach and wide_space of
