@@ -163,7 +163,7 @@ model/oditankvco.va models the tank for PLL-level runs: its capacitance follows 
 tuning curve of each band code, and a limiting negative conductance sets the swing. Its
 parameters for each corner are in model/params, fitted by the model bench to transistor runs
 of the extracted core. Against transistors at vtune points outside the fit it is within
-0.105%, 0.114% and 0.223% at tt, slow and fast (run 8). Its swing is one figure for all
+0.122%, 0.119% and 0.235% at tt, slow and fast (run 8, M against X). Its swing is one figure for all
 codes and may be 20% off; use it for frequency only.
 
 Drawn core

@@ -89,8 +89,8 @@ band 4 at fast only, its worst corner, and `make pnoise-mid` gives tt and slow.
 | disabled prescaler current (uA) | 20 | 0.77 | 0.67 | 1.55 | prescaler_off |
 | buffer load on the tank (fF) | 20 | 19.2 | 19.0 | 18.6 | buffer_band |
 | pclk duty (%) | 45 to 55 | 52.4 | 53.5 | 51.1 | cml2cmos_duty |
-| model against transistors on frequency, points outside the fit (%) | 1 | 0.105 | 0.114 | 0.223 | model |
-| tuning gain at band 4, vtune 0.6 V, from the fitted model (MHz/V) | 350 to 1050 (project) | 687 | 512 | 682 | model |
+| model against transistors on frequency, points outside the fit (%) | 1 | 0.122 | 0.119 | 0.235 | model |
+| tuning gain at band 4, vtune 0.6 V, from the fitted model (MHz/V) | 350 to 1050 (project) | 681 | 502 | 675 | model |
 | counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (RTL in Icarus, pclk from the model) |
 | counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
 | DRC errors, LVS, extraction of the core | 0, match | 0, match, C only | | | signoff/vco_core.toml |
