@@ -25,9 +25,14 @@ export KLAYOUT_PATH
 
 layout: build/gds/vco_core.gds
 
+# The kit's PCell library writes its preprocessed modules to one fixed name in the temporary
+# folder and removes them after loading, so two drawings at once (two fault builds) can lose
+# each other's file. Each checkout draws with its own temporary folder.
+KLAYOUT_TMP = $(CURDIR)/build/tmp
+
 build/gds/vco_core.gds: layout/vco_core.py cells/vco_core.spice
-	mkdir -p build/gds
-	klayout -zz -rd output=$@ -r layout/vco_core.py
+	mkdir -p build/gds $(KLAYOUT_TMP)
+	TMPDIR=$(KLAYOUT_TMP) klayout -zz -rd output=$@ -r layout/vco_core.py
 
 # Magic's extraction gives one device a finger; the simulated netlist joins them.
 extract: build/extracted/vco_core_merged.spice
@@ -37,7 +42,8 @@ build/extracted/vco_core_merged.spice: build/gds/vco_core.gds cells/vco_core.spi
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@ --schematic cells/vco_core.spice --lump 0.3 --join-resistors
 
 layout-png: build/gds/vco_core.gds
-	klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -rd props=$(KLAYOUT_PATH)/tech/sg13g2.lyp \
+	mkdir -p $(KLAYOUT_TMP)
+	TMPDIR=$(KLAYOUT_TMP) klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -rd props=$(KLAYOUT_PATH)/tech/sg13g2.lyp \
 	  -rd width=900 -rd height=1000 -r layout/render.py
 
 # WHOLE CIRCUIT AT TYPICAL
