@@ -60,7 +60,46 @@ Minimum and maximum are over tt, slow and fast, and the typical value is tt. Vie
 extracted core with the other blocks from their schematics, S the schematics alone, M the
 Verilog-A model fitted to X at the same corner.
 
-ELECTRICAL_TABLE
+=======================================  ======  ======  ======  ======  ======================  ============================
+parameter                                min     typ     max     unit    limit                   bench, run, view
+=======================================  ======  ======  ======  ======  ======================  ============================
+frequency, band 4, vtune 0.6 V, from en  9.669   9.826   9.992   GHz     9.6 to 10.4 at tt       whole, 8, X
+lowest frequency over codes and vtune   9.027   9.243   9.452   GHz     at most 9.6             tuning, 8, X
+highest frequency over codes and vtune   10.550  10.701  10.823  GHz     at least 10.4           tuning, 8, X
+smallest overlap of adjacent bands       56.7    74.7    74.7    MHz     above 0                 tuning, 8, X
+smallest step between bands              142.7   151.7   161.5   MHz     at least 100            band_plan, 8, X
+tuning gain, band 4, vtune 0.6 V         502     681     681     MHz/V   350 to 1050             model, 8, M
+phase noise at 1 MHz, band 0             -110.9  -110.2  -107.4  dBc/Hz  at most -102            pnoise_top, 8, X, est.
+phase noise at 1 MHz, band 7             -111.1  -111.1  -109.2  dBc/Hz  at most -102            pnoise_bottom, 8, X, est.
+phase noise at 1 MHz, band 4             -109.3  -108.5  -106.7  dBc/Hz  at most -102            pnoise_mid, 2 and 8, X, est.
+phase noise at 100 kHz, band 0           -89.3   -87.4   -83.3   dBc/Hz  at most -80             pnoise_top, 8, X, est.
+phase noise at 100 kHz, band 7           -89.9   -89.9   -86.4   dBc/Hz  at most -80             pnoise_bottom, 8, X, est.
+phase noise at 100 kHz, band 4           -87.1   -84.1   -81.4   dBc/Hz  at most -80             pnoise_mid, 2 and 8, X, est.
+start-up, en to 90% of the swing         2.80    2.98    3.02    ns      at most 20 at slow      whole, 8, X
+swing, band 4 (peak differential)        0.500   0.567   0.567   V       at least 0.15           whole, 8, X
+supply power while oscillating           10.49   14.64   18.57   mW      at most 24 at tt        whole, 8, X
+loop gain, band 7                        2.05    \-      2.14            2 at slow, 1.5 at fast  loopgain, 8, X
+tail headroom, band 7                    115     295     481     mV      at least 100            headroom, 8, X
+tail gate step in 30 ns after en         0.535   0.535   0.617   mV      at most 1               whole, 8, X
+tail gate settling from power-up         49.8    65.3    85.4    us      at most 100             bias, 8, S
+tank over pclk frequency                 16.00   16.00   16.00           15.98 to 16.02          whole, 8, X
+count error, 64 ns window                0.03    0.30    0.32    counts  at most 1               whole, 8, X
+count with en low                        0       0       0       counts  0                       whole, 8, X
+detector line error                      0.95    0.95    2.77    %       at most 10              detector, 8, S
+detector, dead tank                      34.3    39.4    45.9    mV      at most 50              detector, 8, S
+detector, smallest live swing            55.5    58.1    61.9    mV      at least 50             detector, 8, S
+pclk duty cycle                          51.1    52.4    53.5    %       45 to 55                cml2cmos_duty, 8, S
+buffer load on the tank                  18.6    19.2    19.2    fF      at most 20              buffer_band, 8, S
+prescaler current with tm_en low         0.67    0.77    1.55    uA      at most 20              prescaler_off, 8, S
+stage 1 margin at 8.5 GHz                1.31    3.08    3.10            at least 2 (not met)    div_range, 8, S
+stage 1 margin at 11.5 GHz               1.31    2.27    2.27            at least 2 (not met)    div_range, 8, S
+model frequency error off the fit        0.119   0.122   0.235   %       at most 1               model, 8, M
+=======================================  ======  ======  ======  ======  ======================  ============================
+
+Phase noise (est.) is an estimate, band 0 at vtune 1.0 V, band 7 at 0.2 V and band 4 at
+0.6 V. CI runs band 4 at fast only; its tt and slow figures come from run 2, which ran it at
+every corner and read every other phase-noise figure as run 8 does. The loop gain is read at slow and fast only, where its limits
+stand. Power is that of the transistor blocks; the counter is RTL here.
 
 Tuning
 ------
