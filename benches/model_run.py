@@ -1,11 +1,8 @@
 import argparse
 import os
 import pathlib
-import re
 import shutil
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,14 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import tank  # noqa: E402
 from pnoise.errors import PnoiseError  # noqa: E402
-from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, kit_models  # noqa: E402
+from benches import ngjob  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "model_core.sp"
 SOURCE = ROOT / "model" / "oditankvco.va"
 OSDI = ROOT / "build" / "model" / "oditankvco.osdi"
 WORKERS = 2
-FATAL = re.compile(NGSPICE_FATAL.pattern + r"|\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
-                   re.IGNORECASE | re.MULTILINE)
 
 # TRANSISTOR POINTS
 # Codes 0 and 7 carry the fit at five levels; codes 3 and 4, which the fit never sees, judge
@@ -123,30 +118,14 @@ def core_deck(header, netlist, code, levels, times):
 
 
 def run_ngspice(folder, deck, kit):
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(ROOT))
-    if kit and not os.environ.get("SPICE_USERINIT_DIR"):
-        try:
-            shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
-        except PnoiseError as error:
-            fail(str(error))
-        environment["PDK"] = KIT
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        except BaseException:
-            process.kill()
-            raise
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    match = FATAL.search(text)
-    exit_code = os.waitstatus_to_exitcode(status)
-    if exit_code != 0 or match:
-        reason = match.group(0).strip() if match else f"exit status {exit_code}"
+    try:
+        status, text, cpu_s = ngjob.run_job(folder, deck, ROOT, kit)
+    except PnoiseError as error:
+        fail(str(error))
+    reason = ngjob.failure(status, text)
+    if reason:
         fail(f"{folder.name} failed ({reason}), see {folder}/ngspice.log")
-    return text, usage.ru_utime + usage.ru_stime
+    return text, cpu_s
 
 
 def parse_core(text, name, levels, times):

@@ -1,8 +1,6 @@
 import os
 import pathlib
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,13 +9,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import tuning_cover  # noqa: E402
 from pnoise.errors import PnoiseError  # noqa: E402
-from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, kit_models  # noqa: E402
+from benches import ngjob  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "tuning.sp"
 WORKERS = 2
-# The estimator's fatal messages, and a measure that failed or read outside its interval.
-FATAL = re.compile(NGSPICE_FATAL.pattern + r"|\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
-                   re.IGNORECASE | re.MULTILINE)
 KEPT = ("dcpoint", "startpoint", "tunepoint")
 
 
@@ -46,26 +41,10 @@ def deck_text(header, netlist, code):
 
 
 def run_code(folder, deck):
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(ROOT))
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        try:
-            shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
-        except PnoiseError as error:
-            fail(str(error))
-        environment["PDK"] = KIT
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        except BaseException:
-            process.kill()
-            raise
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    cpu_s = usage.ru_utime + usage.ru_stime
-    return os.waitstatus_to_exitcode(status), text, cpu_s
+    try:
+        return ngjob.run_job(folder, deck, ROOT)
+    except PnoiseError as error:
+        fail(str(error))
 
 
 def main():
@@ -95,9 +74,8 @@ def main():
     cpu_s = 0.0
     for code, (status, text, job_cpu_s) in sorted(results.items()):
         cpu_s += job_cpu_s
-        match = FATAL.search(text)
-        if status != 0 or match:
-            reason = match.group(0).strip() if match else f"exit status {status}"
+        reason = ngjob.failure(status, text)
+        if reason:
             fail(f"code {code} failed ({reason}), see {run_dir}/code{code}/ngspice.log")
         for line in text.splitlines():
             if line.startswith(KEPT):

@@ -42,8 +42,8 @@ def test_missing_header_file_fails(monkeypatch, tmp_path):
                                   "doAnalyses: TRAN:  Timestep too small",
                                   "meas t_b failed!"])
 def test_fatal_log_lines_are_caught(line):
-    assert tuning_run.FATAL.search(f"Circuit: x\n{line}\n")
+    assert tuning_run.ngjob.FATAL.search(f"Circuit: x\n{line}\n")
 
 
 def test_clean_log_passes():
-    assert not tuning_run.FATAL.search("Circuit: x\nNo. of Data Rows : 28001\ntunepoint 0.2 9.7 9.7\n")
+    assert not tuning_run.ngjob.FATAL.search("Circuit: x\nNo. of Data Rows : 28001\ntunepoint 0.2 9.7 9.7\n")

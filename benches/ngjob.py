@@ -1,0 +1,47 @@
+"""One ngspice batch job in a folder of its own, as the tuning and model benches run them.
+
+A second run in one ngspice process can start from a false operating point, so each job is
+its own process with its own operating point.
+"""
+import os
+import re
+import shutil
+import subprocess
+
+from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, kit_models
+
+# The estimator's fatal messages, and a measure that failed or read outside its interval.
+FATAL = re.compile(NGSPICE_FATAL.pattern + r"|\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+def run_job(folder, deck, root, kit=True):
+    """Write deck.sp into a new folder, run it and return (exit code, log text, CPU seconds).
+
+    With kit, the kit's .spiceinit goes beside the deck unless SPICE_USERINIT_DIR names one.
+    Raises PnoiseError (from kit_models) when the kit's models are not found.
+    """
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(root))
+    if kit and not os.environ.get("SPICE_USERINIT_DIR"):
+        shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
+        environment["PDK"] = KIT
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            raise
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    return os.waitstatus_to_exitcode(status), text, usage.ru_utime + usage.ru_stime
+
+
+def failure(status, text):
+    """Why a job failed, from its exit code and log, or None when it did not."""
+    match = FATAL.search(text)
+    if status != 0 or match:
+        return match.group(0).strip() if match else f"exit status {status}"
+    return None

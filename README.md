@@ -54,11 +54,14 @@ falling edges, so seven falling edges give the count MSB first.
 
 ## Results
 
-The figures are from `signoff run signoff/oditankvco.toml` in `.ci/run` on a clean clone (run 2
-in the design notes), at tt, slow and fast, on the extracted core with every other block from its schematic, except where a row
-says schematic or RTL. Phase noise is an estimate. The specification's limit is in the second
-column, and open rows stand in signoff/pending. Band 4's phase noise at tt and slow comes from the same run; CI now runs
-band 4 at fast only, its worst corner, and `make pnoise-mid` gives tt and slow.
+The figures are from `signoff run signoff/oditankvco.toml` in `.ci/run` on a clean clone (run 8
+in the design notes), at tt, slow and fast, on the extracted core with every other block from
+its schematic, except where a row says schematic, model or RTL. Phase noise is an estimate.
+The specification's limit is in the second column, and open rows stand in signoff/pending.
+CI runs band 4's phase noise at fast only, its worst corner; its tt and slow figures come
+from run 2, which ran it at every corner and read every other phase-noise figure as run 8
+does, and `make pnoise-mid` gives them again. The datasheet (doc/datasheet.rst) gives the
+same figures as minimum, typical and maximum, with its plots.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -98,7 +101,7 @@ band 4 at fast only, its worst corner, and `make pnoise-mid` gives tt and slow.
 The power row leaves out the counter, which is RTL here; the flow's vectorless estimate for
 it is 0.6 to 1.0 mW. At slow the prescaler gives no pclk at 11.5 GHz, the top of the range
 that its stages must divide, so div_range stops there and the prescaler rows at slow have no
-figure. The tank itself stays between 9.03 and 10.84 GHz at every corner, where the prescaler
+figure. The tank itself stays between 9.03 and 10.82 GHz at every corner, where the prescaler
 divides by 16 (whole bench).
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
