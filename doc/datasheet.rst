@@ -126,6 +126,8 @@ Start-up
 After en rises, the centre tap charges in about 1 ns and the oscillation grows from the
 tank's own noise to 90% of its final swing in 3.0 ns at slow (whole bench, run 8, X). The
 core's tail is never switched off, so its filtered gate moves by under 1 mV at enable.
+The plot comes from a short run of its own at slow (run 9, X), the macro from enable with a
+tank noise source of its own, which reaches 90% of 0.497 V in 2.76 ns.
 
 .. image:: plots/startup.png
 
@@ -202,8 +204,8 @@ model/oditankvco.va models the tank for PLL-level runs: its capacitance follows 
 tuning curve of each band code, and a limiting negative conductance sets the swing. Its
 parameters for each corner are in model/params, fitted by the model bench to transistor runs
 of the extracted core. Against transistors at vtune points outside the fit it is within
-0.122%, 0.119% and 0.235% at tt, slow and fast (run 8, M against X). Its swing is one figure for all
-codes and may be 20% off; use it for frequency only.
+0.122%, 0.119% and 0.235% at tt, slow and fast (run 8, M against X). Its swing is one
+figure for all codes and may be 20% off; use it for frequency only.
 
 Drawn core
 ----------
@@ -218,9 +220,10 @@ These rows of signoff/pending stand open at this release (run 8):
 - Tail path's share of the phase noise at 100 kHz (bands 0, 7 and 4) and at 1 MHz on band 0
   at fast: 25% allowed, up to 67% at fast on band 0 (pnoise runs, run 8, X). The phase noise
   itself meets its limits at every corner.
-- Prescaler margins: stage 1 at 8.5 and 11.5 GHz reaches 1.31 at slow against 2; stages 2 to 4
-  reach 0.44 to 1.70 at 11.5 GHz against 2; one of six mismatch samples of stage 1 reads 1.88.
-  At slow the prescaler gives no pclk at 11.5 GHz, so the divide ratio there has no figure.
+- Prescaler margins, against 2: stage 1 reaches 1.31 at slow at both 8.5 and 11.5 GHz;
+  stages 2 to 4 reach 0.44 to 1.70 at 11.5 GHz, and stages 3 and 4 1.91 and 1.40 at 8.5 GHz
+  at slow; one of six mismatch samples of stage 1 reads 1.88. At slow the prescaler gives no
+  pclk at 11.5 GHz, so the divide ratio there and stage 2's margin at 8.5 GHz have no figure.
   The tank itself stays between 9.03 and 10.82 GHz, where the prescaler divides by 16 at
   every corner (div_range, whole bench, run 8, S).
 - signoff's DRC does not measure the latch-up tie reach (LU.b) or the wide-line spacing rules

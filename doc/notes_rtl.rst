@@ -153,6 +153,11 @@ pclk period and the 5% early and late derates.
 Results
 -------
 
+The figures are from run 8 of the design notes (section "Runs behind these figures"), the
+last CI run, except cosim_check's. That deck is in no signoff configuration and CI does not
+run it: it was run by hand with ngspice on the same day, with $ROOT filled in and vdd set
+to 1.2, 1.08 and 1.32 V (the deck holds no kit devices, so only the supply differs).
+
 .. list-table::
    :header-rows: 1
 
@@ -160,16 +165,16 @@ Results
      - Value
      - Source
    * - counter.failures
-     - 0 of 317 checks, 28 model points within 0.06% of the equation
+     - 0 of 317 checks, 28 model points within 0.052% of the equation
      - RTL in Icarus, pclk from the model
    * - counter.reset_unknowns
      - 0 of 4360 samples
      - RTL in Icarus
    * - cosim_check.count
-     - 40 at tt, slow and fast
+     - 40 at 1.2, 1.08 and 1.32 V, by hand
      - RTL in d_cosim
    * - cosim_check.count_stopped
-     - 0 at tt, slow and fast
+     - 0 at 1.2, 1.08 and 1.32 V, by hand
      - RTL in d_cosim
    * - flow.route_violations
      - 0

@@ -157,9 +157,10 @@ transistors'.
 | `make plots RUNS=...` | the datasheet's plots in doc/plots from a signoff run's folders (default build/signoff/oditankvco/spec), after a short start-up run of their own |
 | `make pending` | the open items |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 4 in the design notes) took
-26.5 minutes on 8 cores and 164 CPU minutes, within the 180 CPU minutes that a 2-core
-machine's 120-minute limit allows.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 8 in the design notes) took
+32.8 minutes on 8 cores and 209 CPU minutes. That is over the 180 CPU minutes that a
+2-core machine's 120-minute limit allows with some room; the design notes (section "CI time")
+give where the time goes and what was tried.
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, OpenVAF,
 Icarus Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
@@ -189,6 +190,8 @@ environment under build/.
   its frequency is checked (model_agreement).
 - The block power split (`make power-split`), the model sweep and the datasheet's plots are
   run outside CI; their runs are named in the design notes.
+- CI's CPU time (209 CPU minutes in run 8) is over its aim of 180; seven phase-noise
+  estimates take 107 of it. No row was taken out of CI for it.
 - signoff's DRC of the core runs the kit's KLayout deck, which passes an N+ area when any part
   of it is within 20 um of a tie (LU.b asks every part) and skips the wide-line spacing
   rules. layout/rules.py measures both on the drawn core (rows tie_reach and wide_space of
