@@ -117,9 +117,9 @@ def core_deck(header, netlist, code, levels, times):
     ])
 
 
-def run_ngspice(folder, deck, kit):
+def run_ngspice(folder, deck, kit, cpu_limit_s=ngjob.CPU_LIMIT_S):
     try:
-        status, text, cpu_s = ngjob.run_job(folder, deck, ROOT, kit)
+        status, text, cpu_s = ngjob.run_job(folder, deck, ROOT, kit, cpu_limit_s)
     except PnoiseError as error:
         fail(str(error))
     reason = ngjob.failure(status, text)

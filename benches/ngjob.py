@@ -5,7 +5,9 @@ its own process with its own operating point.
 """
 import os
 import re
+import resource
 import shutil
+import signal
 import subprocess
 
 from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, kit_models
@@ -13,12 +15,16 @@ from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, kit_models
 # The estimator's fatal messages, and a measure that failed or read outside its interval.
 FATAL = re.compile(NGSPICE_FATAL.pattern + r"|\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
                    re.IGNORECASE | re.MULTILINE)
+# A job that hangs is stopped by its CPU time, not by the clock, so a loaded machine can't
+# stop a good one. The longest job, a tuning code, takes under 200 s.
+CPU_LIMIT_S = 1200
 
 
-def run_job(folder, deck, root, kit=True):
+def run_job(folder, deck, root, kit=True, cpu_limit_s=CPU_LIMIT_S):
     """Write deck.sp into a new folder, run it and return (exit code, log text, CPU seconds).
 
     With kit, the kit's .spiceinit goes beside the deck unless SPICE_USERINIT_DIR names one.
+    The job is stopped once it has used cpu_limit_s of CPU.
     Raises PnoiseError (from kit_models) when the kit's models are not found.
     """
     folder.mkdir(parents=True)
@@ -31,6 +37,10 @@ def run_job(folder, deck, root, kit=True):
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=environment)
         try:
+            # SIGXCPU at the limit, and SIGKILL a few seconds on should ngspice ignore it.
+            _, hard = resource.getrlimit(resource.RLIMIT_CPU)
+            kill = cpu_limit_s + 5 if hard == resource.RLIM_INFINITY else min(cpu_limit_s + 5, hard)
+            resource.prlimit(process.pid, resource.RLIMIT_CPU, (min(cpu_limit_s, kill), kill))
             _, status, usage = os.wait4(process.pid, 0)
         except BaseException:
             process.kill()
@@ -42,6 +52,10 @@ def run_job(folder, deck, root, kit=True):
 def failure(status, text):
     """Why a job failed, from its exit code and log, or None when it did not."""
     match = FATAL.search(text)
-    if status != 0 or match:
-        return match.group(0).strip() if match else f"exit status {status}"
+    if match:
+        return match.group(0).strip()
+    if status in (-signal.SIGXCPU, -signal.SIGKILL):
+        return "stopped at its CPU limit"
+    if status != 0:
+        return f"exit status {status}"
     return None

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -29,8 +28,7 @@ OUTER_TUNES = (0.0, 1.2)
 MODEL_TOLERANCE = 0.005
 WORKERS = 2
 TRIALS = 4
-# run_ngspice has no time-out of its own. Every ngspice job inherits this CPU
-# limit from the runner, so a job that hangs is killed and reported as failed.
+# A model job takes about 2 s of CPU; one that hangs is stopped here and reported as failed.
 JOB_CPU_LIMIT_S = 120
 
 CHECK = re.compile(r"check (\w+) (expected|ideal) (\S+) read (-?\d+|[01x]+) (ok|FAIL)")
@@ -153,17 +151,14 @@ def run_model(folder):
     except (OSError, ValueError, tank.FitError) as error:
         raise BenchError(f"can't read {PARAMS}: {error}")
 
-    _, hard = resource.getrlimit(resource.RLIMIT_CPU)
-    limit = JOB_CPU_LIMIT_S if hard == resource.RLIM_INFINITY else min(JOB_CPU_LIMIT_S, hard)
-    resource.setrlimit(resource.RLIMIT_CPU, (limit, hard))
-
     jobs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for name, code, tune in model_points():
             job_folder = folder / f"model_{name}"
             if job_folder.exists():
                 shutil.rmtree(job_folder)
-            jobs[name] = pool.submit(run_ngspice, job_folder, model_deck(params, code, tune), False)
+            jobs[name] = pool.submit(run_ngspice, job_folder, model_deck(params, code, tune), False,
+                                     JOB_CPU_LIMIT_S)
 
     results = []
     cpu_s = 0.0
