@@ -26,6 +26,14 @@ Xbuf vdd_buf 0 tkp tkn outp outn ibuf cml_buffer
 Xdet vdd_det 0 tkp tkn det_out det_ref idet peak_detector
 Xpre vdd_pre 0 en outp outn tm_en pclk idiv1 idiv2 idiv3 idiv4 icnv oditankvco_prescaler
 
+* THE ASSEMBLY ITSELF, ON A SUPPLY OF ITS OWN
+* The split above wires the blocks again by hand; the assembly's own power must agree with
+* its total, or the split no longer follows the assembly.
+Vdd_macro vdd_macro 0 {vdd}
+Ibias_macro vdd_macro ibias_macro 50u
+Xmacro vdd_macro 0 ibias_macro en vtune band2 band1 band0 outp_macro outn_macro tm_en pclk_macro
++ det_out_macro det_ref_macro oditankvco
+
 .control
 op
 let scale = 1000 * @vdd[dc]
@@ -35,11 +43,19 @@ let buffer_mw = scale * i(vs_buf)
 let detector_mw = scale * i(vs_det)
 let prescaler_mw = scale * i(vs_pre)
 let total_mw = -scale * i(vdd)
+let assembly_mw = -scale * i(vdd_macro)
+let split_err_pct = 100 * abs(total_mw - assembly_mw) / assembly_mw
 echo "bias_mw = $&bias_mw"
 echo "core_mw = $&core_mw"
 echo "buffer_mw = $&buffer_mw"
 echo "detector_mw = $&detector_mw"
 echo "prescaler_mw = $&prescaler_mw"
 echo "total_mw = $&total_mw"
+echo "assembly_mw = $&assembly_mw"
+echo "split_err_pct = $&split_err_pct"
+if split_err_pct > 0.1
+  echo "error: the blocks' total is $&split_err_pct % off the assembly's power"
+  quit 1
+end
 .endc
 .end
