@@ -4,8 +4,8 @@ XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm, loop gai
 XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=16.2u l=16.2u                   ; 400 fF a side centres the window near 10 GHz on the extracted core
-XCFN tkn vss cap_cmim w=16.2u l=16.2u
+XCFP tkp vss cap_cmim w=12.1u l=12.1u                   ; 222 fF a side centres the window near 10 GHz on the extracted core
+XCFN tkn vss cap_cmim w=12.1u l=12.1u
 
 * VARACTORS
 XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
@@ -38,17 +38,18 @@ XRREF vdd sref vss rppd w=4u l=12.94u                   ; 880 ohm, 14 times the 
 XMREF iref iref sref vdd sg13_lv_pmos w=100u l=1u ng=20 ; 200 uA, 1:14 to the tail, so the reference noise counts a quarter as much
 
 * GATE FILTER
+* tgate is on the top plates, so the bottom plates' coupling to the substrate lands on vdd.
 XRF iref tgate vss rppd w=0.5u l=280u                   ; 150 kohm, 13 us with the gates, settles within 100 us at slow
-XCF1 vdd tgate cap_cmim w=72.7u l=72.7u                 ; 79 pF in ten, each under the kit's MIM area limit; the tail and slice gates add 9.5 pF
-XCF2 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF3 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF4 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF5 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF6 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF7 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF8 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF9 vdd tgate cap_cmim w=72.7u l=72.7u
-XCF10 vdd tgate cap_cmim w=72.7u l=72.7u
+XCF1 tgate vdd cap_cmim w=72.7u l=72.7u                 ; 79 pF in ten, each under the kit's MIM area limit; the tail and slice gates add 9.5 pF
+XCF2 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF3 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF4 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF5 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF6 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF7 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF8 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF9 tgate vdd cap_cmim w=72.7u l=72.7u
+XCF10 tgate vdd cap_cmim w=72.7u l=72.7u
 
 * TAIL
 XRDEG vdd stail vss rppd w=14u l=3.09u                  ; 63 ohm, 0.18 V at 2.8 mA, cuts the tail's gain from gate noise to 0.4 of its gm

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import klayout.db as db
@@ -14,6 +15,20 @@ ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
 VIA_RULE = {1: (0.19, 0.22, 0.05, 0.05), 2: (0.19, 0.22, 0.05, 0.05), 3: (0.19, 0.22, 0.05, 0.05),
             4: (0.19, 0.22, 0.05, 0.05), 5: (0.42, 0.42, 0.1, 0.42), 6: (0.9, 1.06, 0.5, 0.5)}
 MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
+
+
+# DEVICE TERMINALS
+# Where each device terminal joins the wiring, for the current-density measure in layout/rules.py.
+TERMINALS = {}
+
+
+def terminal(path, name, box, level=1):
+    TERMINALS.setdefault(path, {}).setdefault(name, []).append([level] + [round(v, 4) for v in box])
+
+
+def mos_terminals(path, straps):
+    terminal(path, "d", straps["d"])
+    terminal(path, "s", straps["s"])
 
 
 def um(value):
@@ -127,7 +142,7 @@ def bbox_of(cell):
 
 
 # TRANSISTOR UNIT
-def mos_unit(layout, model, finger, length, fingers, name):
+def mos_unit(layout, model, finger, length, fingers, name, strap=0.3, gate_rows=1):
     """One kit transistor with its sources strapped above, drains below and gates below those.
 
     Returns the cell and the three straps (M1 boxes in the unit's own coordinates).
@@ -140,6 +155,7 @@ def mos_unit(layout, model, finger, length, fingers, name):
     pitch = length + 0.38
     strip = [(0.07 + k * pitch, 0.23 + k * pitch) for k in range(fingers + 1)]
     gates = [(0.34 + k * pitch, 0.34 + k * pitch + length) for k in range(fingers)]
+    low = strap - 0.3
 
     # SOURCES UP, DRAINS DOWN
     for k, (left, right) in enumerate(strip):
@@ -149,23 +165,26 @@ def mos_unit(layout, model, finger, length, fingers, name):
             unit.metal(1, left, -0.3, right, 0)
     sources = [strip[k] for k in range(0, fingers + 1, 2)]
     drains = [strip[k] for k in range(1, fingers + 1, 2)]
-    source = unit.metal(1, sources[0][0], finger + 0.3, sources[-1][1], finger + 0.6)
-    drain = unit.metal(1, drains[0][0], -0.6, drains[-1][1], -0.3)
+    source = unit.metal(1, sources[0][0], finger + 0.3, sources[-1][1], finger + 0.3 + strap)
+    drain = unit.metal(1, drains[0][0], -0.3 - strap, drains[-1][1], -0.3)
 
     # GATES
     for left, right in gates:
-        unit.box(POLY, left, -0.9, right, -0.18)
+        unit.box(POLY, left, -0.9 - low, right, -0.18)
     left, right = gates[0][0], gates[-1][1]
     if right - left < 0.5:
         middle = (left + right) / 2
         left, right = middle - 0.25, middle + 0.25
-    unit.box(POLY, left, -1.36, right, -0.9)
+    extra = 0.36 * (gate_rows - 1)
+    unit.box(POLY, left, -1.36 - low - extra, right, -0.9 - low)
     count = max(1, int((right - left - 0.14 + 0.2) // 0.36))
     start = snap((left + right - (count * 0.16 + (count - 1) * 0.2)) / 2)
     for i in range(count):
-        x = start + i * 0.36
-        unit.box(CONT, x, -1.21, x + 0.16, -1.05)
-    gate = unit.metal(1, start - 0.05, -1.26, start + count * 0.36 - 0.2 + 0.05, -1.0)
+        for row in range(gate_rows):
+            x, y = start + i * 0.36, -1.21 - low - 0.36 * row
+            unit.box(CONT, x, y, x + 0.16, y + 0.16)
+    bottom = -1.26 - low - extra - (0.05 if gate_rows > 1 else 0.0)
+    gate = unit.metal(1, start - 0.05, bottom, start + count * 0.36 - 0.2 + 0.05, -1.0 - low)
     return unit.cell, {"s": source, "d": drain, "g": gate}
 
 
@@ -194,17 +213,17 @@ def pair(canvas, sizes, top):
     finger = value(params["w"]) * 1e6 / fingers
     length = value(params["l"]) * 1e6
     per_unit = fingers // 4
-    unit, straps = mos_unit(canvas.layout, model, finger, length, per_unit, "pair_unit")
-    dummy, dummy_straps = mos_unit(canvas.layout, model, finger, length, 2, "pair_dummy")
+    unit, straps = mos_unit(canvas.layout, model, finger, length, per_unit, "pair_unit", strap=1.13, gate_rows=2)
+    dummy, dummy_straps = mos_unit(canvas.layout, model, finger, length, 2, "pair_dummy", strap=1.13)
     width = per_unit * (length + 0.38) + 0.3
     dummy_width = 2 * (length + 0.38) + 0.3
     gap = 0.6
     order = "ABBAABBA"
     total = len(order) * width + (len(order) + 1) * gap + 2 * dummy_width + 2 * gap
     x = -total / 2
-    y = top - finger - 2.0
-    bus_p = (y - 3.2, y - 2.4)
-    bus_n = (y - 4.4, y - 3.6)
+    y = top - finger - 2.3
+    bus_p = (y - 6.7, y - 2.2)
+    bus_n = (y - 11.8, y - 7.3)
 
     placed = []
     trans = canvas.place(dummy, snap(x), y)
@@ -220,25 +239,31 @@ def pair(canvas, sizes, top):
     left, right = -total / 2, total / 2
 
     # SOURCES AND SUBSTRATE TIE
-    canvas.metal(1, left, y + finger + 0.3, right, y + finger + 0.6)
-    tap(canvas, "p", left, y + finger + 0.9, right, y + finger + 1.9)
-    canvas.metal(1, left, y + finger + 0.3, right, y + finger + 1.9)
+    tap(canvas, "p", left, y + finger + 1.2, right, y + finger + 2.2)
+    canvas.metal(1, left, y + finger + 0.3, right, y + finger + 2.2)
 
     # DRAINS AND GATES TO THE BUSES
     spans = {"p": [], "n": []}
     for letter, trans in placed:
         if letter == "dummy":
             continue
-        drain = moved(straps["d"], trans)
-        gate = moved(straps["g"], trans)
         own, other = ("p", "n") if letter == "A" else ("n", "p")
-        for box, net in ((drain, own), (gate, other)):
-            column = (box[0] + 0.3, box[0] + 0.7) if box is drain else (box[2] - 0.7, box[2] - 0.3)
-            bus = bus_p if net == "p" else bus_n
-            canvas.vias(1, column[0], box[1], column[1], box[3])
-            canvas.metal(2, column[0], bus[0], column[1], box[3])
-            canvas.vias(2, column[0], bus[0], column[1], bus[1])
-            spans[net].append(column)
+        boxes = {k: moved(straps[k], trans) for k in ("d", "s", "g")}
+        mos_terminals("XMP" if letter == "A" else "XMN", boxes)
+
+        # Via 1 is 9 ohm, so the drain strap is covered with vias onto a Metal2 plate and the gate
+        # strap is lengthened downwards on Metal1 to take four rows under each drop.
+        canvas.vias(1, *boxes["d"])
+        gate = boxes["g"]
+        boxes["g"] = canvas.metal(1, gate[0], gate[1] - 1.0, gate[2], gate[3])
+        buses = {"p": bus_p, "n": bus_n}
+        for name, x in interleave(canvas, boxes, [("d", buses[own]), ("g", buses[other])], 3, width=0.72,
+                                  plated=("d",)):
+            spans[own if name == "d" else other].append((x, x + 0.72))
+    for bus in (bus_p, bus_n):
+        net = "p" if bus is bus_p else "n"
+        reach = [c[0] for c in spans[net]] + [c[1] for c in spans[net]]
+        canvas.stack(3, 5, min(reach), bus[0], max(reach), bus[1])
 
     # DUMMIES TIED DOWN
     for index in (0, -1):
@@ -252,7 +277,7 @@ def pair(canvas, sizes, top):
         canvas.metal(1, min(edge, edge + (0.3 if index == 0 else -0.3)), gate[1],
                      max(edge, edge + (0.3 if index == 0 else -0.3)), source[3])
     return {"p": bus_p, "n": bus_n, "left": left, "right": right, "y": y, "finger": finger,
-            "spans": spans, "bottom": y - 4.4}
+            "spans": spans, "bottom": bus_n[0], "top": y + finger + 2.2}
 
 
 def pcell(canvas, name, x, y, mirror_x=False, **params):
@@ -373,12 +398,14 @@ class Tank:
         box = capacitor(self.canvas, params, snap(middle - width / 2), snap(mim_bottom))
         return (box[0] - 0.6, box[1] - 0.6, box[2] + 0.6, box[3] + 0.6)
 
-    def link(self, side, plate, x, y1, y2, low):
-        """Metal 5 from a cap's bottom plate to x, stacked down to metal `low` over [x, x + 0.7]."""
+    def link(self, side, plate, x, y1, y2, low, width=0.7, top=None):
+        """Metal 5 from a cap's bottom plate to x, stacked down to metal `low` over [x, x + width]
+        and up to `top` (default y2)."""
         inner = plate[2] if side < 0 else plate[0]
-        self.canvas.metal(5, min(inner, x), y1, max(inner, x), y2)
-        left = x if side < 0 else x - 0.7
-        self.canvas.stack(low, 5, left, y1, left + 0.7, y2)
+        top = y2 if top is None else top
+        self.canvas.metal(5, min(inner, x), y1, max(inner, x), top)
+        left = x if side < 0 else x - width
+        self.canvas.stack(low, 5, left, y1, left + width, top)
 
     def to_trunk(self, side, name, x, y1, y2):
         """Metal 2 from x to a trunk, with a via 2 onto it."""
@@ -389,11 +416,17 @@ class Tank:
     def trim(self, y_top):
         height = value(self.sizes["XCFP"][2]["w"]) * 1e6
         bottom = y_top - height - 2.2
+        plates = []
         for side, name in ((-1, "XCFP"), (1, "XCFN")):
             plate = self.cap(side, self.sizes[name][2], bottom + 1.2)
             trunk = self.trunk(side, "vss", plate[1] + 1.0)
             self.canvas.metal(5, min(plate[0], trunk[0]), plate[1], max(plate[2], trunk[1]), plate[1] + 1.0)
             self.canvas.stack(3, 5, trunk[0], plate[1], trunk[1], plate[1] + 1.0)
+            plates.append(plate)
+
+        # The differential current of the trim flows from one bottom plate to the other, so the
+        # plates are joined across the axis on their full height instead of through the trunks.
+        self.canvas.metal(5, plates[0][2], plates[0][1], plates[1][0], plates[0][3])
         return bottom
 
     def varactors(self, y_top):
@@ -405,6 +438,7 @@ class Tank:
         length = value(varactor[2]["l"]) * 1e6
         unit, straps = mos_unit(self.canvas.layout, varactor[1], finger, length, fingers, "varactor")
         width = fingers * (length + 0.38) + 0.3
+        ties = []
         for side, suffix in ((-1, "P"), (1, "N")):
             plate = self.cap(side, self.sizes["XCV" + suffix][2], bottom + 1.2)
 
@@ -412,6 +446,8 @@ class Tank:
             x_gate = side * self.gate_resistor_x
             first, last, _ = resistor(self.canvas, self.sizes["XRG" + suffix][2],
                                       x_gate if side > 0 else x_gate, bottom + 1.5, mirror_x=side < 0)
+            terminal("XRG" + suffix, "1", first)
+            terminal("XRG" + suffix, "2", last)
             stack_x = first[0] - 0.12 if side < 0 else first[2] + 0.12
             self.link(side, plate, stack_x, bottom + 0.9, bottom + 1.5, 1)
             self.canvas.metal(1, min(first[0], stack_x), bottom + 0.9, max(first[2], stack_x), bottom + 1.5)
@@ -424,19 +460,33 @@ class Tank:
             gate = moved(straps["g"], trans)
             drain = moved(straps["d"], trans)
             source = moved(straps["s"], trans)
+            mos_terminals("XMV" + suffix, {"d": drain, "s": source})
             far_x = stack_x + (0.7 if side < 0 else -0.7)
             via = (gate[0], gate[0] + 0.4) if side < 0 else (gate[2] - 0.4, gate[2])
             self.canvas.vias(1, via[0], gate[1], via[1], gate[3])
             self.canvas.metal(2, min(far_x, via[0]), bottom + 1.0, max(far_x, via[1]), bottom + 1.4)
+
+            # Plate to gate strap on Metal5 over the trunks, dropped under the varactor
+            near = side * 3.0
+            trunks = min(abs(x) for key, span in self.trunk_x.items() if key[0] == side for x in span)
+            far = side * min(trunks - 0.6, abs(gate[0] if side < 0 else gate[2]) - 1.0)
+            inner = plate[2] if side < 0 else plate[0]
+            self.canvas.metal(5, min(inner, near), bottom + 0.1, max(inner, near), bottom + 1.4)
+            self.canvas.stack(1, 5, min(near, far), bottom + 0.1, max(near, far), bottom + 1.4)
+            self.canvas.metal(1, min(near, far), bottom + 0.1, max(near, far), gate[3])
             edge = drain[2] + 0.3 if side < 0 else drain[0] - 0.3
             tie = (edge, edge + 0.3) if side < 0 else (edge - 0.3, edge)
             for box in (drain, source):
                 self.canvas.metal(1, min(box[0], tie[0]), box[1], max(box[2], tie[1]), box[3])
             self.canvas.metal(1, tie[0], drain[1], tie[1], source[3])
+            ties.append(tie)
             outer_end = source[0] if side < 0 else source[2]
             self.canvas.vias(1, min(outer_end, outer_end - side * 0.5), source[1],
                              max(outer_end, outer_end - side * 0.5), source[3])
             self.to_trunk(side, "vtune", outer_end - side * 0.25, source[1], source[3])
+
+        # Varactor pair joined on vtune across the axis, for the same reason as the trim plates
+        self.canvas.metal(1, ties[0][0], drain[1], ties[1][1], source[3])
         return bottom
 
     def band_strip(self, name, on, off, y_top):
@@ -459,13 +509,18 @@ class Tank:
         right_plate = self.cap(1, self.units["XCB"][2], y_r + 0.02)
         first_a, last_a, _ = resistor(self.canvas, self.units["XRA"][2], -self.bias_x, y_r, mirror_x=True)
         first_b, last_b, _ = resistor(self.canvas, self.units["XRB"][2], self.bias_x, y_r)
+        mos_terminals(f"{name}.XMS", {"d": drain, "s": source})
+        for resistor_name, heads in (("XRA", (first_a, last_a)), ("XRB", (first_b, last_b))):
+            terminal(f"{name}.{resistor_name}", "1", heads[0])
+            terminal(f"{name}.{resistor_name}", "2", heads[1])
         self.canvas.metal(1, first_a[0], drain[1], drain[2], drain[3])
-        self.link(-1, left_plate, -half - 1.6, drain[1] - 0.15, drain[3] + 0.15, 1)
+        # Each link is a wide via stack and a Metal5 strip, about 2.5 ohm against the switch's 13 ohm.
+        self.link(-1, left_plate, -half - 2.4, drain[1], drain[3] + 0.15, 1, width=2.0, top=drain[3] + 5.0)
         column = (half + 0.9, half + 1.6)
         self.canvas.metal(1, source[0], source[1], column[1], source[3])
         self.canvas.metal(1, column[0], first_b[1], column[1], source[3])
         self.canvas.metal(1, column[0], first_b[1], first_b[2], first_b[3])
-        self.link(1, right_plate, half + 1.6, source[1] - 0.15, source[3] + 0.15, 1)
+        self.link(1, right_plate, half + 2.4, source[1] - 5.0, source[3] + 0.15, 1, width=2.0, top=source[3] + 0.15)
 
         # The unit's own nets are labelled, so that the extraction names them as the schematic does.
         self.canvas.label(1, f"{name.lower()}_a", (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
@@ -501,7 +556,10 @@ class Tank:
             self.canvas.metal(3, x1, bottom, x2, top + 0.3)
         for side in (-1, 1):
             middle = side * (self.plate + self.column / 2)
-            self.canvas.metal(6, middle - 1.5, strips_bottom, middle + 1.5, self.top)
+            self.canvas.metal(6, middle - 6.0, strips_bottom, middle + 6.0, self.top)
+            self.canvas.vias(6, middle - 6.0, strips_bottom, middle + 6.0, self.top)
+            half = self.column / 2 - 1.0
+            self.canvas.metal(7, middle - half, strips_bottom, middle + half, self.top)
             t1, t2 = sorted((side * self.tap_x, side * (self.tap_x + 1.0)))
             tap(self.canvas, "p", t1, strips_bottom, t2, strips_top)
             trunk = self.trunk_x[(side, "vss")]
@@ -510,9 +568,11 @@ class Tank:
 
 
 # DEVICE ROWS
-def drop(canvas, strap, x, bus, width=0.4):
-    """Metal 2 from a unit's strap at x down or up to a metal 3 bus, with a via at each end."""
-    canvas.vias(1, x, strap[1], x + width, strap[3])
+def drop(canvas, strap, x, bus, width=0.4, plated=False):
+    """Metal 2 from a unit's strap at x down or up to a metal 3 bus, with a via at each end
+    (none on a strap already plated with vias)."""
+    if not plated:
+        canvas.vias(1, x, strap[1], x + width, strap[3])
     canvas.metal(2, x, min(strap[1], bus[0]), x + width, max(strap[3], bus[1]))
     canvas.vias(2, x, bus[0], x + width, bus[1])
 
@@ -525,25 +585,32 @@ def columns(strap, count, width=0.4):
     return [snap(strap[0] + span * i / (count - 1)) for i in range(count)]
 
 
-def interleave(canvas, placed, targets, rounds):
+def interleave(canvas, placed, targets, rounds, width=0.4, plated=()):
     """Drops from several straps of one unit, spread evenly along it in turn.
 
     targets: (strap name, bus) pairs; the unit's straps all span nearly its width."""
     left = max(placed[name][0] for name, _ in targets) + 0.1
     right = min(placed[name][2] for name, _ in targets) - 0.1
     count = rounds * len(targets)
-    step = (right - left - 0.4) / max(1, count - 1)
+    step = (right - left - width) / max(1, count - 1)
+    if count > 1 and step < width + 0.22:
+        raise ValueError(f"{count} drops of {width} um do not fit on a strap of {right - left:.2f} um")
+    drops = []
     for i in range(count):
         name, bus = targets[i % len(targets)]
-        drop(canvas, placed[name], snap(left + i * step), bus)
+        x = snap(left + i * step)
+        drop(canvas, placed[name], x, bus, width, name in plated)
+        drops.append((name, x))
+    return drops
 
 
 class Row:
     """Transistor units side by side, strapped to metal 3 buses below them."""
 
-    def __init__(self, canvas, unit, straps, finger, x, y, width, gap=0.8):
+    def __init__(self, canvas, unit, straps, finger, x, y, width, gap=0.8, buses=()):
         self.canvas, self.unit, self.straps = canvas, unit, straps
         self.finger, self.x, self.y, self.width, self.gap = finger, x, y, width, gap
+        self.heights = list(buses)
         self.placed = []
 
     def add(self, count=1, unit=None, straps=None, width=None):
@@ -558,27 +625,31 @@ class Row:
 
     def bus(self, index):
         """The y span of bus `index` below the row (0 is the nearest)."""
-        top = self.y - 2.0 - index * 1.0
-        return (top - 0.6, top)
+        heights = self.heights + [0.6] * (index + 1 - len(self.heights))
+        top = self.y - 2.0 - sum(height + 0.4 for height in heights[:index])
+        return (top - heights[index], top)
 
-    def tap(self, kind, left, right):
+    def tap(self, kind, left, right, height=1.0):
         """A tie strip above the row, clear of the source straps."""
-        bottom = self.y + self.finger + 1.2
-        tap(self.canvas, kind, left, bottom, right, bottom + 1.0)
-        return (left, bottom, right, bottom + 1.0)
+        bottom = self.y + self.straps["s"][3] + 0.6
+        tap(self.canvas, kind, left, bottom, right, bottom + height)
+        return (left, bottom, right, bottom + height)
 
 
 # CHANNEL
 class Channel:
     """Vertical metal 4 lines left of the lower blocks, one a net, reached by horizontal stubs."""
 
-    def __init__(self, canvas, right_edge, names):
+    def __init__(self, canvas, right_edge, names, widths):
         self.canvas = canvas
         self.x = {}
-        for index, name in enumerate(names):
-            right = right_edge - index * 1.2
-            self.x[name] = (right - 0.6, right)
+        right = right_edge
+        for name in names:
+            width = widths.get(name, 0.6)
+            self.x[name] = (right - width, right)
+            right -= width + 0.6
         self.span = {}
+        self.crossings = []  # y spans of stubs above metal 4
 
     def reach(self, name, y1, y2, level, x_from):
         """A stub on metal `level` from x_from to the line, stacked to metal 4 there."""
@@ -591,14 +662,17 @@ class Channel:
         elif level == 6:
             self.canvas.stack(4, 5, x1, y1, x2, y2)
             self.canvas.stack(5, 6, x1 - 0.7, y1, x2 + 0.7, y2)
+        if level > 4:
+            self.crossings.append((y1, y2, name))
         low, high = self.span.get(name, (y1, y2))
         self.span[name] = (min(low, y1), max(high, y2))
 
-    def finish(self, bottom):
-        """Every line down to the bottom edge, labelled there as a port where it is one."""
+    def finish(self, bottom, ports, top_ports=(), top=0.0):
+        """Every line spans its own stubs, and runs down to the bottom edge for a port labelled
+        there or up to `top` for one that leaves at the top."""
         for name, (low, high) in self.span.items():
             x1, x2 = self.x[name]
-            self.canvas.metal(4, x1, bottom, x2, high)
+            self.canvas.metal(4, x1, bottom if name in ports else low, x2, top if name in top_ports else high)
         self.bottom = bottom
 
 
@@ -610,7 +684,7 @@ def tail_block(canvas, sizes, top, channel):
     fingers = int(tail["ng"]) // 8
     finger = value(tail["w"]) * 1e6 / int(tail["ng"])
     length = value(tail["l"]) * 1e6
-    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "tail_unit")
+    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "tail_unit", strap=0.72)
     width = fingers * (length + 0.38) + 0.3
     ref_fingers = int(reference["ng"])
     ref_finger = value(reference["w"]) * 1e6 / ref_fingers
@@ -619,14 +693,15 @@ def tail_block(canvas, sizes, top, channel):
     gap = 0.8
     total = 3 * width + 2 * gap
     left = -total / 2
-    pitch = finger + 10.0
+    pitch = finger + 12.5
+    heights = (2.0, 0.6, 2.0)
     nets = {"d": 0, "g": 1, "s": 2}
     names = ["dtail", "tgate", "stail"]
     bottom = top
     taps = []
     for r in range(3):
-        y = top - finger - 2.4 - r * pitch
-        row = Row(canvas, unit, straps, finger, left, y, width, gap)
+        y = top - finger - 2.9 - r * pitch
+        row = Row(canvas, unit, straps, finger, left, y, width, gap, buses=heights)
         row.add(1)
         if r == 1:
             row.x += (width - ref_width) / 2
@@ -636,12 +711,13 @@ def tail_block(canvas, sizes, top, channel):
             row.add(1)
         row.add(1)
         for index, placed in enumerate(row.placed):
+            mos_terminals("XMREF" if r == 1 and index == 1 else "XMTAIL", placed)
             if r == 1 and index == 1:
                 for strap, bus in (("d", 3), ("g", 3), ("s", 4)):
                     x = placed[strap][0] + (0.3 if strap != "g" else placed[strap][2] - placed[strap][0] - 0.7)
                     drop(canvas, placed[strap], snap(x), row.bus(bus))
                 continue
-            interleave(canvas, placed, [(strap, row.bus(nets[strap])) for strap in ("d", "s", "g")], 4)
+            interleave(canvas, placed, [(strap, row.bus(nets[strap])) for strap in ("d", "s", "g")], 4, width=0.72)
         for name, index in nets.items():
             bus = row.bus(index)
             channel.reach(names[index], bus[0], bus[1], 3, left + total)
@@ -658,12 +734,13 @@ def tail_block(canvas, sizes, top, channel):
         slice_fingers = int(slice_params["ng"]) // 2
         slice_finger = value(slice_params["w"]) * 1e6 / int(slice_params["ng"])
         slice_unit, slice_straps = mos_unit(canvas.layout, model, slice_finger, length, slice_fingers,
-                                            "tail_slice_unit")
+                                            "tail_slice_unit", strap=0.72)
         slice_width = slice_fingers * (length + 0.38) + 0.3
         y = bottom - 1.4 - slice_finger - 2.4
-        row = Row(canvas, slice_unit, slice_straps, slice_finger, -slice_width - 0.4, y, slice_width)
+        row = Row(canvas, slice_unit, slice_straps, slice_finger, -slice_width - 0.4, y, slice_width, buses=heights)
         for placed in row.add(2):
-            interleave(canvas, placed, [("d", row.bus(0)), ("s", row.bus(2)), ("g", row.bus(1))], 4)
+            mos_terminals("XMSL", placed)
+            interleave(canvas, placed, [("d", row.bus(0)), ("s", row.bus(2)), ("g", row.bus(1))], 4, width=0.72)
         for index, name in enumerate(["dtail", "tgate", "rslice"]):
             bus = row.bus(index)
             channel.reach(name, bus[0], bus[1], 3, slice_width + 0.4)
@@ -678,7 +755,7 @@ def tail_block(canvas, sizes, top, channel):
 
 
 # LOGIC
-def inverter(canvas, subckt, x, y, name):
+def inverter(canvas, subckt, x, y, name, instance=None):
     """An inverter with its NMOS below its PMOS. Returns the metal 2 input and output columns
     (boxes) and the tie strips (vss below the PMOS, vdd above it)."""
     parts = {}
@@ -694,6 +771,9 @@ def inverter(canvas, subckt, x, y, name):
     y_p = y + n_finger + 4.4
     n = {k: moved(b, canvas.place(n_cell, x, y)) for k, b in n_straps.items()}
     p = {k: moved(b, canvas.place(p_cell, x, y_p)) for k, b in p_straps.items()}
+    if instance:
+        mos_terminals(f"{instance}.XMN", n)
+        mos_terminals(f"{instance}.XMP", p)
     width = max(n_width, p_width)
 
     # INPUT LEFT OF THE DEVICES, OUTPUT ON THE FIRST DRAIN
@@ -746,17 +826,26 @@ def cap_row(canvas, params, count, left, top, gap=1.6):
     return lower, upper, bottom - 2.6
 
 
-def head_stub(canvas, channel, name, head, level=3):
-    """A resistor head stacked up to metal `level` and stubbed to its channel line."""
-    box = (head[0], head[1] - 0.15, max(head[2], head[0] + 0.7), head[3] + 0.15)
-    canvas.stack(1, level, *box)
-    channel.reach(name, box[1], box[3], level, box[2])
+def head_stub(canvas, channel, name, head, level=3, reach=0.0, double=False, grow=0.0):
+    """A resistor head stacked up to metal `level` and stubbed to its channel line. A stub that
+    carries milliamps is widened by `reach` (negative downwards) over the resistor's own body,
+    and a double one runs on the next metal as well. `grow` lengthens the head's own stack away
+    from the body for more rows of vias."""
+    box = (head[0], head[1] - 0.15 - max(0.0, -grow), max(head[2], head[0] + 0.7), head[3] + 0.15 + max(0.0, grow))
+    top = level + 1 if double else level
+    canvas.stack(1, top, *box)
+    y1, y2 = snap(min(box[1], box[1] + reach)), snap(max(box[3], box[3] + reach))
+    for metal in range(level, top + 1):
+        canvas.metal(metal, box[0], y1, box[2], y2)
+        channel.reach(name, y1, y2, metal, box[2])
+    return (box[0], y1, box[2], y2)
 
 
 # ASSEMBLY
 CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "band0", "band1", "band2", "bn2", "en", "en_n", "en_b",
                 "dummy", "dtail", "tgate", "stail", "iref", "sref", "rslice", "sslice"]
-PORTS = ["vdd", "vss", "vtune", "band0", "band1", "band2", "en", "iref"]
+PORTS = ["vtune", "band0", "band1", "band2", "en", "iref"]
+CHANNEL_WIDTHS = {"vdd": 6.0, "vss": 6.0, "dtail": 2.4, "stail": 2.4, "dummy": 2.4, "rslice": 1.2, "sslice": 1.2}
 CAPS_A_ROW = 5
 
 
@@ -766,34 +855,38 @@ def enable_block(canvas, sizes, top, channel):
     fingers = int(switch["ng"])
     finger = value(switch["w"]) * 1e6 / fingers
     length = value(switch["l"]) * 1e6
-    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "enable_unit")
+    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "enable_unit", strap=1.0)
     width = fingers * (length + 0.38) + 0.3
     y = top - finger - 2.4
-    row = Row(canvas, unit, straps, finger, -width - 0.6, y, width, gap=1.2)
+    row = Row(canvas, unit, straps, finger, -width - 0.6, y, width, gap=1.2, buses=(2.4, 2.4, 2.4))
     enable, steer = row.add(2)
+    mos_terminals("XMEN", enable)
+    mos_terminals("XMST", steer)
     buses = {name: row.bus(i) for i, name in enumerate(["dtail", "ct", "dummy", "en_n", "en_b"])}
     for placed, drain_net, gate_net in ((enable, "ct", "en_n"), (steer, "dummy", "en_b")):
         interleave(canvas, placed, [("d", buses[drain_net]), ("s", buses["dtail"]),
-                                    ("g", buses[gate_net]), ("s", buses["dtail"])], 3)
+                                    ("g", buses[gate_net]), ("s", buses["dtail"])], 8, width=1.0)
     left = -width - 0.6
     for name in ("dtail", "dummy", "en_n", "en_b"):
         channel.reach(name, *buses[name], 3, width + 6.0 if name == "dummy" else width + 0.6)
     canvas.metal(3, left, buses["ct"][0], 1.0, buses["ct"][1])
     # The switches sit in their own n-well, tied to the tail drain.
     well = row.tap("n", left - 0.3, width + 0.9)
-    canvas.box(NWELL, left - 1.3, buses["en_b"][0] - 0.6, width + 1.9, well[3] + 0.5)
+    canvas.box(NWELL, left - 1.3, row.y - 2.4, width + 1.9, well[3] + 0.5)
     bulk = sizes["XMEN"][0][3]
     channel.reach(bulk, well[1] + 0.2, well[3] - 0.2, 1, well[2])
 
     # PRECHARGE RESISTOR BESIDE THE STEERING SWITCH
     first, last, _ = resistor(canvas, sizes["XRPRE"][2], width + 3.0, buses["ct"][0] + 0.13, longest=5.0)
+    terminal("XRPRE", "1", last)
+    terminal("XRPRE", "2", first)
     canvas.stack(1, 3, first[0] - 0.1, buses["ct"][0], first[2] + 0.1, buses["ct"][1])
     canvas.metal(3, 0.0, buses["ct"][0], first[2] + 0.1, buses["ct"][1])
     canvas.vias(1, last[0] - 0.05, last[1], last[2] + 0.05, last[3])
     canvas.metal(2, last[0] - 0.05, buses["dummy"][0], last[2] + 0.05, last[3])
     canvas.vias(2, last[0] - 0.05, buses["dummy"][0], last[2] + 0.05, buses["dummy"][1])
     canvas.metal(3, width, buses["dummy"][0], last[2] + 0.05, buses["dummy"][1])
-    ct_stack = (-1.0, buses["ct"][0], 1.0, buses["ct"][1])
+    ct_stack = (-1.5, buses["ct"][0], 1.5, buses["ct"][1])
     canvas.stack(3, 4, *ct_stack)
     canvas.stack(4, 6, ct_stack[0], ct_stack[1] - 0.6, ct_stack[2], ct_stack[3] + 0.6)
 
@@ -803,19 +896,74 @@ def enable_block(canvas, sizes, top, channel):
     finger = value(dummy["w"]) * 1e6 / fingers
     length = value(dummy["l"]) * 1e6
     per_unit = fingers // 4
-    unit, straps = mos_unit(canvas.layout, model, finger, length, per_unit, "steering_dummy_unit")
+    unit, straps = mos_unit(canvas.layout, model, finger, length, per_unit, "steering_dummy_unit", strap=0.8)
     dummy_width = per_unit * (length + 0.38) + 0.3
-    y = buses["en_b"][0] - 2.0 - finger - 2.4
-    row = Row(canvas, unit, straps, finger, -2 * dummy_width - 1.2, y, dummy_width)
+    y = buses["en_b"][0] - 4.0 - finger - 2.4
+    row = Row(canvas, unit, straps, finger, -2 * dummy_width - 1.2, y, dummy_width, buses=(2.4,))
     units = row.add(4)
     bus = row.bus(0)
     for placed in units:
-        interleave(canvas, placed, [("d", bus), ("g", bus)], 4)
+        mos_terminals("XMDUM", placed)
+        interleave(canvas, placed, [("d", bus), ("g", bus)], 4, width=1.0)
     channel.reach("dummy", *bus, 3, units[-1]["d"][2])
-    ties = row.tap("p", units[0]["s"][0], units[-1]["s"][2])
+    ties = row.tap("p", units[0]["s"][0], units[-1]["s"][2], height=2.6)
     canvas.metal(1, units[0]["s"][0], units[0]["s"][1], units[-1]["s"][2], ties[1] + 0.1)
-    channel.reach("vss", ties[1] + 0.2, ties[3] - 0.2, 1, ties[2])
+    canvas.stack(1, 2, *ties)
+    channel.reach("vss", ties[1], ties[3], 2, ties[2])
     return bus[0] - 1.0, ct_stack
+
+
+# SUPPLY STRAPS AND TOP PINS
+TOP = 20.0
+SUPPLY_BAND = (-2.0, 6.0)  # vss on Metal5 along the pair's source row
+VDD_BAND = (8.0, TOP)  # vdd on TopMetal2
+VDD_WIDTH = 26.0
+STACK_PITCH = 12.0
+
+
+def supplies(canvas, channel, pair_buses, spine, column):
+    """vss and vdd from the top edge: vss on Metal5 over the pair's sources and down the channel,
+    vdd on TopMetal2 over the channel, both stacked onto their channel lines."""
+    vss, vdd = channel.x["vss"], channel.x["vdd"]
+    left, right = pair_buses["left"], pair_buses["right"]
+    row = pair_buses["top"] - 1.9
+    canvas.stack(1, 5, left, row, right, pair_buses["top"])
+    canvas.metal(5, vss[0], SUPPLY_BAND[0], right, SUPPLY_BAND[1])
+    canvas.metal(5, -30.0, SUPPLY_BAND[1], -8.0, TOP)
+    canvas.label(5, "vss", -19.0, TOP - 0.5)
+
+    # vss line doubled on Metal5 down to the first foreign stub above metal 4
+    low, _ = channel.span["vss"]
+    floor = max([y2 for y1, y2, name in channel.crossings if name != "vss"] + [low]) + 1.0
+    canvas.metal(5, vss[0], floor, vss[1], SUPPLY_BAND[1])
+    blocked = [(y1 - 1.0, y2 + 1.0) for y1, y2, _ in channel.crossings]
+    y = SUPPLY_BAND[1] - 2.4
+    while y > floor:
+        clear = not any(y < b2 and y + 2.4 > b1 for b1, b2 in blocked)
+        if clear:
+            canvas.stack(4, 5, vss[0], y, vss[1], y + 2.4)
+        y -= STACK_PITCH if clear else 3.0
+
+    # vdd strap and its stacks onto the line
+    low, high = channel.span["vdd"]
+    canvas.metal(7, vdd[1] - VDD_WIDTH, low, vdd[1], TOP)
+    canvas.metal(7, vdd[1] - VDD_WIDTH, VDD_BAND[0], -spine - column / 2 - 5.0, TOP)
+    canvas.label(7, "vdd", -spine - column / 2 - 12.0, TOP - 0.5)
+    blocked = [(y1 - 1.0, y2 + 1.0) for y1, y2, _ in channel.crossings] + [(SUPPLY_BAND[0] - 1.0, SUPPLY_BAND[1] + 1.0)]
+    y = high - 2.4
+    while y >= low:
+        if not any(y < b2 and y + 2.4 > b1 for b1, b2 in blocked):
+            canvas.stack(4, 7, vdd[0], y, vdd[1], y + 2.4)
+        y -= 3.0 if any(y < b2 and y + 2.4 > b1 for b1, b2 in blocked) else STACK_PITCH
+
+    # coil pins
+    # The pins are labelled on TopMetal1, so TopVia2 runs up to the edge to reach TopMetal2 there.
+    for net, side in (("tkp", -1), ("tkn", 1)):
+        canvas.metal(6, side * spine - 6.0, 0.0, side * spine + 6.0, TOP)
+        canvas.vias(6, side * spine - 6.0, 0.0, side * spine + 6.0, TOP)
+        canvas.metal(7, side * spine - column / 2 + 1.0, 0.0, side * spine + column / 2 - 1.0, TOP)
+        canvas.label(6, net, side * spine, TOP - 0.5)
+    canvas.label(6, "ct", 0.0, TOP - 0.5)
 
 
 def build(schematic, output):
@@ -834,18 +982,29 @@ def build(schematic, output):
         reach = [c[1] for c in spans["p"]] if side < 0 else [c[0] for c in spans["n"]]
         far = max(reach) if side < 0 else min(reach)
         core.metal(3, min(side * spine, far), bus[0], max(side * spine, far), bus[1])
-        middle = (bus[0] + bus[1]) / 2
-        core.stack(3, 6, side * spine - 1.0, middle - 0.7, side * spine + 1.0, middle + 0.7)
-        core.label(6, net, side * spine, 0)
+        core.stack(3, 6, side * spine - 4.0, bus[0], side * spine + 4.0, bus[1])
+
+        # Each bus is doubled on both top metals from its spine to the far column, split around
+        # the centre-tap strap, because the lower metals alone left 0.8 ohm a side.
+        # The two buses are 0.6 um apart, so each top-metal strip keeps back from the other bus.
+        for level, near, far, space in ((6, 3.2, tank.plate - 0.84, 1.64), (7, 7.0, tank.plate - 1.2, 2.0)):
+            low, high = (bus[0] + space - 0.6, bus[1]) if side < 0 else (bus[0], bus[1] - space + 0.6)
+            for start, end in ((side * (spine - 6.2), side * near), (-side * near, -side * far)):
+                core.stack(level - 1, level, min(start, end), low, max(start, end), high)
+            core.metal(level, side * (spine - 6.2), low, side * spine, high)
 
     # TANK STRIPS
     y = strips_top = pair_buses["bottom"] - 2.0
 
-    # PAIR TIE DOWN TO THE COLUMN TIES
-    tie_top = pair_buses["y"] + pair_buses["finger"] + 1.9
+    # GUARD RING AROUND THE PAIR, TIED DOWN TO THE COLUMN TIES
+    tie_top = pair_buses["top"]
+    ring_bottom = pair_buses["bottom"] - 1.4
+    edge = pair_buses["right"] + 1.6
+    tap(core, "p", -edge, ring_bottom, edge, ring_bottom + 1.0)
     for side in (-1, 1):
         outer = side * pair_buses["right"]
-        x1, x2 = sorted((outer + side * 0.6, outer + side * 1.2))
+        x1, x2 = sorted((outer + side * 0.6, outer + side * 1.6))
+        tap(core, "p", x1, ring_bottom + 1.6, x2, tie_top - 1.0)
         core.metal(1, min(x1, outer), tie_top - 1.0, max(x2, outer), tie_top)
         core.metal(1, x1, strips_top - 1.0, x2, tie_top)
         inner = side * (tank.tap_x + 0.5)
@@ -864,7 +1023,7 @@ def build(schematic, output):
     tail = sizes["XMTAIL"][2]
     tail_width = 3 * ((int(tail["ng"]) // 8) * (value(tail["l"]) * 1e6 + 0.38) + 0.3) + 1.6
     edge = -max(tank.plate + tank.column, caps_width / 2, tail_width / 2 + 12.0) - 3.0
-    channel = Channel(core, edge, CHANNEL_NETS)
+    channel = Channel(core, edge, CHANNEL_NETS, CHANNEL_WIDTHS)
 
     # BAND INVERTERS UNDER THEIR TRUNKS
     y -= 2.0
@@ -875,7 +1034,7 @@ def build(schematic, output):
         trunk_out = tank.trunk_x[(-1, f"bn{k}")]
         x = snap((trunk_in[0] + trunk_in[1]) / 2 + 0.7)
         height = 12.5
-        gate = inverter(core, subckts["inv_core"], x, y - height + 1.6, f"band_inverter{k}")
+        gate = inverter(core, subckts["inv_core"], x, y - height + 1.6, f"band_inverter{k}", f"XBI{k}")
         column = gate["in"]
         core.vias(2, column[0], column[3] - 0.4, column[2], column[3])
         out = gate["out"]
@@ -907,6 +1066,8 @@ def build(schematic, output):
     first_head, last_head, _ = resistor(core, sizes["XRVF"][2], filter_x + far, head_y,
                                         mirror_x=True, longest=50.0)
     core.label(1, "vgvar", (first_head[0] + first_head[2]) / 2, (first_head[1] + first_head[3]) / 2)
+    terminal("XRVF", "1", first_head)
+    terminal("XRVF", "2", last_head)
     vgf_trunk = tank.trunk_x[(1, "vgf")]
     core.vias(1, last_head[0] - 0.05, last_head[1], last_head[2] + 0.05, last_head[3])
     core.metal(2, vgf_trunk[0], last_head[1], last_head[2] + 0.05, last_head[3])
@@ -916,8 +1077,8 @@ def build(schematic, output):
     drivers = subckts["inv_drive"]
     fingers = [value(drivers[d][2]["w"]) * 1e6 / int(drivers[d][2].get("ng", "1")) for d in ("XMN", "XMP")]
     base = y - sum(fingers) - 9.0
-    first = inverter(core, drivers, -12.0, base, "enable_driver1")
-    second = inverter(core, drivers, 4.0, base, "enable_driver2")
+    first = inverter(core, drivers, -12.0, base, "enable_driver1", "XIE1")
+    second = inverter(core, drivers, 4.0, base, "enable_driver2", "XIE2")
     stub = {"en": base - 1.9, "en_n": base - 2.9, "en_b": base - 3.9}
     for column, name in ((first["in"], "en"), (first["out"], "en_n"), (second["in"], "en_n"),
                          (second["out"], "en_b")):
@@ -943,8 +1104,9 @@ def build(schematic, output):
     y = min(y, ct_box[1] - 5.0)
 
     # CENTRE TAP TO THE TOP EDGE
-    core.metal(6, -0.82, ct_stack[1] - 0.4, 0.82, 2.0)
-    core.label(6, "ct", 0, 1.5)
+    core.metal(6, -1.5, ct_stack[1] - 0.4, 1.5, TOP)
+    core.vias(6, -1.5, ct_stack[1] - 0.4, 1.5, TOP)
+    core.metal(7, -5.0, ct_stack[1] - 0.4, 5.0, TOP)
 
     # TAIL AND REFERENCE
     y, (tail_left, tail_right) = tail_block(core, sizes, y - 2.0, channel)
@@ -952,16 +1114,27 @@ def build(schematic, output):
     # FILTER AND DEGENERATION RESISTORS
     y -= 2.0
     first_head, last_head, outline = resistor(core, sizes["XRDEG"][2], edge + 12.0, below(sizes["XRDEG"][2], y))
-    head_stub(core, channel, "stail", first_head)
-    head_stub(core, channel, "vdd", last_head, level=2)
+    terminal("XRDEG", "1", last_head)
+    terminal("XRDEG", "2", first_head)
+    body = resistor_shape(sizes["XRDEG"][2])[1]
+    head_stub(core, channel, "stail", first_head, reach=0.4 * body)
+    stub = head_stub(core, channel, "vdd", last_head, level=2, reach=-0.45 * body, double=True, grow=1.6)
+    # The tail's 3 mA takes the vdd strap straight down onto the head, past the channel.
+    core.stack(3, 7, *stub)
+    middle = (stub[1] + stub[3]) / 2
+    core.metal(7, channel.x["vdd"][1] - VDD_WIDTH, snap(middle - 1.2), stub[2], snap(middle + 1.2))
     y = outline[1] - 1.5
     # One segment up to 15 um, so its heads sit at opposite ends and their stubs never cross.
     first_head, last_head, outline = resistor(core, sizes["XRREF"][2], edge + 12.0,
                                               below(sizes["XRREF"][2], y, 15.0), longest=15.0)
+    terminal("XRREF", "1", last_head)
+    terminal("XRREF", "2", first_head)
     head_stub(core, channel, "sref", first_head)
-    head_stub(core, channel, "vdd", last_head, level=2)
+    head_stub(core, channel, "vdd", last_head, level=2, reach=-2.0, double=True)
     y = outline[1] - 1.5
     first_head, last_head, outline = resistor(core, sizes["XRF"][2], edge + 12.0, below(sizes["XRF"][2], y, 20.0), longest=20.0)
+    terminal("XRF", "1", first_head)
+    terminal("XRF", "2", last_head)
     head_stub(core, channel, "iref", first_head)
     core.stack(1, 2, last_head[0], last_head[1] - 0.15, last_head[2], last_head[3] + 0.15)
     core.metal(2, last_head[0], last_head[1] - 2.5, last_head[2], last_head[3] + 0.15)
@@ -971,29 +1144,35 @@ def build(schematic, output):
     # SLICE SWITCH AND ITS DEGENERATION
     if "XMSW" in sizes:
         first_head, last_head, outline = resistor(core, sizes["XRDS"][2], edge + 12.0, below(sizes["XRDS"][2], y))
-        head_stub(core, channel, "sslice", first_head)
-        head_stub(core, channel, "rslice", last_head, level=2)
+        terminal("XRDS", "1", first_head)
+        terminal("XRDS", "2", last_head)
+        body = resistor_shape(sizes["XRDS"][2])[1]
+        head_stub(core, channel, "sslice", first_head, reach=0.4 * body)
+        head_stub(core, channel, "rslice", last_head, level=2, reach=-0.45 * body)
         y = outline[1] - 2.0
         _, model, switch = sizes["XMSW"]
         fingers = int(switch["ng"])
         finger = value(switch["w"]) * 1e6 / fingers
         length = value(switch["l"]) * 1e6
-        unit, straps = mos_unit(layout, model, finger, length, fingers, "slice_switch")
+        unit, straps = mos_unit(layout, model, finger, length, fingers, "slice_switch", strap=0.72)
         width = fingers * (length + 0.38) + 0.3
-        row = Row(core, unit, straps, finger, edge + 12.0, y - finger - 2.4, width)
+        row = Row(core, unit, straps, finger, edge + 12.0, y - finger - 2.4, width, buses=(1.2,))
         placed = row.add(1)[0]
-        interleave(core, placed, [("d", row.bus(0)), ("g", row.bus(1))], 3)
+        mos_terminals("XMSW", placed)
+        interleave(core, placed, [("d", row.bus(0)), ("g", row.bus(1))], 2, width=0.6)
         channel.reach("sslice", *row.bus(0), 3, placed["d"][2])
         channel.reach("bn2", *row.bus(1), 3, placed["g"][2])
         ties = row.tap("n", placed["s"][0] - 0.3, placed["s"][2] + 0.3)
         core.metal(1, placed["s"][0], placed["s"][1], placed["s"][2], ties[1] + 0.1)
-        core.box(NWELL, ties[0] - 1.0, row.y - 1.6, ties[2] + 1.0, ties[3] + 0.3)
-        channel.reach("vdd", ties[1] + 0.2, ties[3] - 0.2, 1, ties[2])
+        core.box(NWELL, ties[0] - 1.0, row.y - 2.0, ties[2] + 1.0, ties[3] + 0.3)
+        core.stack(1, 2, *ties)
+        channel.reach("vdd", ties[1], ties[3], 2, ties[2])
         y = row.bus(1)[0] - 3.0
 
     # GATE FILTER AND VARACTOR BIAS FILTER CAPACITORS
-    for prefix, bottom_net, top_net in (("XCF", "tgate", "vdd"), ("XCVF", "vss", "vgf")):
+    for prefix in ("XCF", "XCVF"):
         parts = sorted(name for name in sizes if re.fullmatch(prefix + r"\d+", name))
+        top_net, bottom_net = sizes[parts[0]][0][:2]
         for start in range(0, len(parts), CAPS_A_ROW):
             count = min(CAPS_A_ROW, len(parts) - start)
             lower, upper, y_low = cap_row(core, sizes[parts[start]][2], count, -caps_width / 2, y - 3.0)
@@ -1001,12 +1180,15 @@ def build(schematic, output):
             channel.reach(top_net, upper[1], upper[3], 6, upper[0])
             y = y_low - 4.0
 
-    channel.finish(y)
+    supplies(core, channel, pair_buses, spine, tank.column)
+    channel.finish(y, PORTS, ("vss",), SUPPLY_BAND[1])
     for name in PORTS:
         x1, x2 = channel.x[name]
         core.label(4, name, (x1 + x2) / 2, y + 0.3)
 
     layout.write(output)
+    with open(os.path.splitext(output)[0] + ".terminals.json", "w") as file:
+        json.dump(TERMINALS, file, indent=1, sort_keys=True)
 
 
 if __name__ == "__main__":
