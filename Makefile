@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots clean
+.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots varactor-q carrier-loss rc-view rc-headroom clean
 
 all: rtl model extract
 
@@ -46,6 +46,15 @@ layout-png: build/gds/vco_core.gds
 	TMPDIR=$(KLAYOUT_TMP) klayout -zz -rd gds=$< -rd png=doc/vco_core_layout.png -rd props=$(KLAYOUT_PATH)/tech/sg13g2.lyp \
 	  -rd width=900 -rd height=1000 -r layout/render.py
 
+# DRAWN CORE WITH WIRE RESISTANCE
+# One corner at a time keeps the bench's own two ngspice jobs the only ones running.
+rc-view: extract
+	signoff run signoff/vco_core_rc.toml -j 1
+
+# THE RC VIEW'S HEADROOM TRANSIENT AT SLOW, ABOUT 80 CPU MINUTES, OUTSIDE CI
+rc-headroom: extract
+	RC_HEADROOM=1 signoff sim signoff/vco_core_rc.toml rc_view --corner slow
+
 # WHOLE CIRCUIT AT TYPICAL
 sim: rtl model extract
 	signoff sim signoff/oditankvco.toml whole --corner tt
@@ -87,6 +96,14 @@ model-params: rtl model extract
 # FULL TUNING CURVES FROM THE MODEL, ONCE OUTSIDE CI
 model-sweep: model
 	$(PYTHON) model/sweep.py
+
+# VARACTOR CANDIDATES AT 10 GHZ, TT
+varactor-q:
+	$(PYTHON) benches/varactor_q.py
+
+# PAIR AND VARACTORS IN THE KIT'S RF MODE, LOOP GAIN AT SLOW
+carrier-loss: rtl model extract
+	$(PYTHON) benches/carrier_loss.py
 
 # DETECTOR LINE FIT AT TYPICAL
 detector-fit:
