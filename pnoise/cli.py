@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import combine, density, fm, isf, point as point_file, settle
+from . import combine, density, fm, isf, netlist, point as point_file, settle
 from .errors import PnoiseError
 from .ngspice import Simulator, load_fragment, own_cpu_s
 
@@ -156,6 +156,8 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="project root for relative paths")
     parser.add_argument("--folder", help="parent of the run folders (default SIGNOFF_DIR or a temp folder)")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--devices", action="store_true",
+                        help="print the device line of each .noise run at the phases and stop")
     arguments = parser.parse_args(argv)
     try:
         root = Path(arguments.root).resolve()
@@ -167,6 +169,13 @@ def main(argv=None):
                               arguments.folder)
         note(f"runs in {simulator.folder}")
         fragment = load_fragment(point.fragment, root)
+        for device in netlist.resolve_devices(point, fragment, simulator.includes, root):
+            line = density.device_line(device)
+            note(f"device {device.name} from {device.source}: {line}")
+            if arguments.devices:
+                print(f"{device.name}: {line}")
+        if arguments.devices:
+            return 0
         figures = estimate(point, simulator, fragment)
     except PnoiseError as error:
         print(f"pnoise: error: {error}", file=sys.stderr)

@@ -27,11 +27,18 @@ def _read_noise(folder, prefix, frequencies):
 
 
 # DEVICES AT THE PHASES
+def device_line(device):
+    """The device alone, as the netlist gives it: its model and every instance parameter."""
+    if device.model is None:
+        raise PnoiseError(f"device {device.name} has not been read from the netlist")
+    parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+    return f"Xpndut pnd png pns pnb {device.model} {parameters}".rstrip()
+
+
 def device_job(point, simulator, device, settled, frequencies):
     values = settled.sample_voltages
-    parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
     body = "\n".join([
-        f"Xpndut pnd png pns pnb {device.model} {parameters}",
+        device_line(device),
         "Vpnd pnsupply 0 dc 0",
         "Vpnsense pnsupply pnd dc 0",
         "Vpng png 0 dc 0",

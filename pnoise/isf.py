@@ -52,10 +52,12 @@ class Train:
     """Kicks applied one after another in one transient that first repeats the settle.
 
     Three runs share every kick time, so their time steps match: one unkicked, one with
-    each kick positive and one with each kick negative. A node with a counter kick gets the
-    same charge of the opposite sign at the same phase once its interval is over, which puts
-    the oscillator back within the square of the kick, so the next kick lands on its phase.
-    Each node's kicks follow one another, the first tank node last.
+    each kick positive and one with each kick negative. Each kicked run keeps the phase
+    that its kicks gave it, so its later kicks land off their nominal phases; every run is
+    read at the phases where its own kicks landed. A node with `counter` set gets, after
+    each kick, the same charge of the opposite sign at the same phase, which puts the
+    oscillator back within the square of the kick. Each node's kicks follow one another,
+    the first tank node last.
     """
 
     def __init__(self, point, simulator, fragment, settled):
@@ -77,8 +79,7 @@ class Train:
         # The first kick of a run moved the phase about 1% more than the same kick later on
         # (linear tank, phase 0), so a kick and its counter at phase -1 lead in unread.
         # The kicked runs part from the unkicked one a little more with every kick, so the
-        # small centre-tap responses are read first and the tank node, with its counter
-        # kicks, last.
+        # small centre-tap responses are read first and the tank node last.
         first, *others = point.kick_nodes
         order = [(first, -1)]
         order += [(node, phase) for node in others + [first] for phase in range(point.phases)]
@@ -132,6 +133,25 @@ class Train:
 def _slice(time, value, start, stop, period):
     keep = (time >= start - period) & (time <= stop + period)
     return time[keep], value[keep]
+
+
+def landed_phases(train, time, value):
+    """Phase of one run at each kick, from its own last rising crossing before the kick.
+
+    The crossing is taken at least a quarter period before the kick begins, so that the kick
+    itself can't move it, and the phase is brought within half a turn of the nominal one.
+    """
+    period = train.period
+    rising, _ = waveform.crossings(time, value, edge="rising")
+    landed = []
+    for event in train.events:
+        previous = rising[rising <= event.centre_s - train.width / 2 - period / 4]
+        if len(previous) == 0:
+            raise PnoiseError(f"no rising crossing before the kick at {event.centre_s:.4e} s")
+        actual = 2 * np.pi * (event.centre_s - previous[-1]) / period
+        nominal = 2 * np.pi * event.phase / train.point.phases
+        landed.append(nominal + (actual - nominal + np.pi) % (2 * np.pi) - np.pi)
+    return np.array(landed)
 
 
 def kick_charges(point, settled, capacitances):
@@ -241,20 +261,13 @@ def measure(point, simulator, train, capacitances, extra_jobs=()):
                 "hold the settled state")
         hold = max(hold, abs(error))
 
-    # KICK PHASES AGAINST THE UNKICKED RUN
-    rising, _ = waveform.crossings(ref_time, ref_value, train.before()[0], train.stop,
-                                   edge="rising")
-    landed = []
-    for event in train.events:
-        previous = rising[rising <= event.centre_s]
-        if len(previous) == 0:
-            raise PnoiseError(f"no rising crossing before the kick at {event.centre_s:.4e} s")
-        actual = 2 * np.pi * (event.centre_s - previous[-1]) / period
-        nominal = 2 * np.pi * event.phase / point.phases
-        landed.append(nominal + (actual - nominal + np.pi) % (2 * np.pi) - np.pi)
-    landed = np.array(landed)
+    # KICK PHASES IN EACH RUN
+    # A kicked run without counter kicks leads or lags the unkicked one by the sum of its
+    # earlier responses, and every run drifts by a few parts per million over the train, so
+    # each kicked run is read at the phases where its own kicks landed.
+    landed = {label: landed_phases(train, *waves[label]) for label, _ in RUNS}
     nominal = 2 * np.pi * np.array([event.phase for event in train.events]) / point.phases
-    phase_error = float(np.max(np.abs(landed - nominal)))
+    phase_error = max(float(np.max(np.abs(values - nominal))) for values in landed.values())
     if phase_error > np.pi / point.phases / 2:
         raise PnoiseError(f"kicks land up to {phase_error:.3f} rad off their phase, more than "
                           "a quarter of the phase step")
@@ -281,12 +294,13 @@ def measure(point, simulator, train, capacitances, extra_jobs=()):
                    if event.node == node and event.sign == 1 and event.phase >= 0]
         if [train.events[index].phase for index in indices] != list(range(point.phases)):
             raise PnoiseError(f"kick train has no kick at every phase of {node}")
-        # The oscillator drifts by a few parts per million over the train, so each response
-        # is taken back from where its kick landed to the nominal phase.
+        # Each response is taken back from where its own kick landed to the nominal phase,
+        # so the sign check compares the two signs at the same phases.
         for share, store in ((1.0, sensitivities), (0.5, early)):
             store[node] = Sensitivity(
-                node, charge, resample(responses["plus", share][indices], landed[indices]),
-                resample(responses["minus", share][indices], landed[indices]))
+                node, charge,
+                resample(responses["plus", share][indices], landed["plus"][indices]),
+                resample(responses["minus", share][indices], landed["minus"][indices]))
         sensitivity = sensitivities[node]
         if sensitivity.asymmetry > point.sign_tolerance:
             plus, minus = sensitivity.plus_rad, sensitivity.minus_rad

@@ -10,17 +10,18 @@ class KickNode:
     name: str
     capacitance_f: float | None
     fraction: float = 1e-2
-    counter: bool = True
+    counter: bool = False
 
 
 @dataclass
 class Device:
     name: str
-    model: str
-    parameters: dict
     terminals: dict
     isf: str
     instance: str
+    model: str | None = None  # from the netlist that the runs include
+    parameters: dict = field(default_factory=dict)
+    source: str | None = None
 
 
 @dataclass
@@ -122,12 +123,6 @@ class _Table:
             raise PnoiseError(f"{self.where} has unknown keys {sorted(unknown)}")
 
 
-def _spice_value(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float, str)) or value == "":
-        raise PnoiseError(f"{where} must be a number or a SPICE value string")
-    return str(value)
-
-
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -175,7 +170,7 @@ def load(path):
         name = table.get("name", str).lower()
         capacitance = table.positive("capacitance_ff", required=False)
         node_fraction = table.positive("fraction", fraction)
-        counter = table.get("counter", bool, default=True, required=False)
+        counter = table.get("counter", bool, default=False, required=False)
         table.done()
         kick_nodes.append(KickNode(name, None if capacitance is None else capacitance * 1e-15,
                                    node_fraction, counter))
@@ -216,13 +211,12 @@ def load(path):
         where = f"device[{index}]"
         table = _Table(item, where)
         name = table.get("name", str).lower()
-        model = table.get("model", str)
-        parameters = {}
-        for key in ("w", "l", "ng"):
-            table.used.add(key)
-            if key not in item:
-                raise PnoiseError(f"{where} has no '{key}'")
-            parameters[key] = _spice_value(item[key], f"{where}.{key}")
+        given = sorted(set(item) & {"model", "w", "l", "ng", "rfmode", "parameters"})
+        if given:
+            raise PnoiseError(
+                f"{where} gives {', '.join(given)}, but a device's model and parameters are "
+                "read from the instance in the netlist, so that .noise sees the device that "
+                "the transient runs")
         terminals = {key: table.get(key, str).lower() for key in ("d", "g", "s", "b")}
         isf = table.get("isf", str).lower()
         instance = table.get("instance", str).lower()
@@ -232,7 +226,7 @@ def load(path):
         if name in source_names:
             raise PnoiseError(f"source name {name} is used twice")
         source_names.add(name)
-        point.devices.append(Device(name, model, parameters, terminals, isf, instance))
+        point.devices.append(Device(name, terminals, isf, instance))
 
     # STATIONARY SOURCES
     for index, item in enumerate(top.get("stationary", list, default=[])):

@@ -31,11 +31,15 @@ def trajectory(train, fast, slow, tau=TAU):
 
 
 def test_schedule_puts_every_kick_on_its_phase(train):
-    assert len(train.events) == 2 + 16 + 16 * 2
+    # A kick and its counter lead in unread, then the centre tap and the tank node, each
+    # kick once; no tank-node kick has a counter.
+    assert len(train.events) == 2 + 16 + 16
     assert [event.node for event in train.events[:18]] == ["tkp"] * 2 + ["ct"] * 16
     assert [event.phase for event in train.events[:3]] == [-1, -1, 0]
-    assert [event.node for event in train.events[18:]] == ["tkp"] * 32
-    assert [event.sign for event in train.events[18:22]] == [1, -1, 1, -1]
+    assert [event.sign for event in train.events[:3]] == [1, -1, 1]
+    assert [event.node for event in train.events[18:]] == ["tkp"] * 16
+    assert [event.phase for event in train.events[18:]] == list(range(16))
+    assert all(event.sign == 1 for event in train.events[2:])
     for event in train.events:
         cycles = (event.centre_s - 29.95e-9) / PERIOD - event.phase / 16
         assert abs(cycles - round(cycles)) < 1e-6
@@ -91,3 +95,49 @@ def test_resample_moves_a_smooth_isf_to_the_nominal_phases():
     assert np.max(np.abs(isf.resample(isf_at(landed), landed) - isf_at(nominal))) < 1e-12
     assert np.max(np.abs(isf.resample(isf_at(nominal), nominal) - isf_at(nominal))) < 1e-12
     assert np.max(np.abs(isf_at(landed) - isf_at(nominal))) > 0.03
+
+
+def test_counter_kicks_when_asked(train):
+    train.point.kick_nodes[0].counter = True
+    events = isf.Train(train.point, None, "", train.settled).events
+    assert len(events) == 2 + 16 + 16 * 2
+    assert [event.sign for event in events[18:22]] == [1, -1, 1, -1]
+
+
+def test_landed_phases_are_read_from_the_run_itself(train):
+    """A run whose phase steps at each kick is read where each of its kicks landed."""
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(-2e-2, 2e-2, len(train.events))
+    times = np.arange(29e-9, train.stop + PERIOD, PERIOD / 64)
+    lead = np.zeros_like(times)
+    for event, step in zip(train.events, steps):
+        lead[times >= event.centre_s] += step
+    value = np.sin(2 * np.pi * (times - 29.95e-9) / PERIOD + lead)
+    landed = isf.landed_phases(train, times, value)
+    nominal = 2 * np.pi * np.array([event.phase for event in train.events]) / 16
+    before = np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    assert np.max(np.abs(landed - nominal - before)) < 1e-6
+    assert np.max(np.abs(before)) > 0.05
+
+
+def test_signs_agree_when_each_run_is_read_at_its_own_phases():
+    """Without counter kicks each run drifts by its own responses; read at its own landed
+    phases the two signs agree, read at the unkicked run's phases they part."""
+    nominal = 2 * np.pi * np.arange(16) / 16
+
+    def isf_at(theta):
+        return np.cos(theta) - 0.2 * np.sin(2 * theta) + 0.05
+
+    responses, landed = {}, {}
+    for sign in (1, -1):
+        offset, steps, where = 0.0, [], []
+        for theta in nominal:
+            where.append(theta + offset)
+            steps.append(sign * 2e-3 * isf_at(theta + offset))
+            offset += steps[-1]
+        responses[sign], landed[sign] = np.array(steps), np.array(where)
+    plus = isf.resample(responses[1], landed[1])
+    minus = isf.resample(responses[-1], landed[-1])
+    largest = np.max(np.abs(plus - minus)) / 2
+    assert np.max(np.abs(plus + minus)) / largest < 1e-4
+    assert np.max(np.abs(responses[1] + responses[-1])) / largest > 5e-3

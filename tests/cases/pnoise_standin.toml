@@ -28,10 +28,6 @@ counter = false
 [[device]]
 name = "pair_p"
 instance = "xm1"
-model = "sg13_lv_nmos"
-w = "30u"
-l = "0.13u"
-ng = 6
 d = "tkp"
 g = "tkn"
 s = "0"
@@ -41,10 +37,6 @@ isf = "tkp"
 [[device]]
 name = "pair_n"
 instance = "xm2"
-model = "sg13_lv_nmos"
-w = "30u"
-l = "0.13u"
-ng = 6
 d = "tkn"
 g = "tkp"
 s = "0"

@@ -35,10 +35,6 @@ reason = "damps the common mode only, so it drives no differential current"
 [[device]]
 name = "probe"
 instance = "xprobe"
-model = "sg13_lv_nmos"
-w = "1u"
-l = "0.13u"
-ng = 1
 d = "tkp"
 g = "tkn"
 s = "probe_s"
