@@ -10,8 +10,11 @@ frequency as a serial count over a 64 ns window, and a peak detector with a matc
 gives the tank's amplitude.
 
 Every figure below names its run and its view. The runs are listed in the design notes
-(section "Runs behind these figures"): run 8 is the sign-off run of CI on a clean clone, in
-which the core is the extracted layout and every other block its schematic. Phase noise is
+(section "Runs behind these figures"): run 14 is the last run of CI on a clean clone, on the
+rewired core, in which the core is the extracted layout (C only) and every other block its
+schematic; figures marked run 8 come from the CI run before the rewiring, for blocks that it
+did not change. Every device runs on the kit's quasi-static cards, which leave out the loss of
+the devices at the carrier (design notes, "Losses at the carrier in the core"). Phase noise is
 an estimate: ngspice has no periodic noise analysis, so it combines an impulse sensitivity
 from charge kicks with .noise densities at the sampled bias.
 
@@ -63,28 +66,28 @@ Verilog-A model fitted to X at the same corner.
 =======================================  ======  ======  ======  ======  ======================  ============================
 parameter                                min     typ     max     unit    limit                   bench, run, view
 =======================================  ======  ======  ======  ======  ======================  ============================
-frequency, band 4, vtune 0.6 V, from en  9.669   9.826   9.992   GHz     9.6 to 10.4 at tt       whole, 8, X
-lowest frequency over codes and vtune   9.027   9.243   9.452   GHz     at most 9.6             tuning, 8, X
-highest frequency over codes and vtune   10.550  10.701  10.823  GHz     at least 10.4           tuning, 8, X
-smallest overlap of adjacent bands       56.7    74.7    74.7    MHz     above 0                 tuning, 8, X
-smallest step between bands              142.7   151.7   161.5   MHz     at least 100            band_plan, 8, X
-tuning gain, band 4, vtune 0.6 V         502     681     681     MHz/V   350 to 1050             model, 8, M
-phase noise at 1 MHz, band 0             -110.9  -110.2  -107.4  dBc/Hz  at most -102            pnoise_top, 8, X, est.
-phase noise at 1 MHz, band 7             -111.1  -111.1  -109.2  dBc/Hz  at most -102            pnoise_bottom, 8, X, est.
-phase noise at 1 MHz, band 4             -109.3  -108.5  -106.7  dBc/Hz  at most -102            pnoise_mid, 2 and 8, X, est.
-phase noise at 100 kHz, band 0           -89.3   -87.4   -83.3   dBc/Hz  at most -80             pnoise_top, 8, X, est.
-phase noise at 100 kHz, band 7           -89.9   -89.9   -86.4   dBc/Hz  at most -80             pnoise_bottom, 8, X, est.
-phase noise at 100 kHz, band 4           -87.1   -84.1   -81.4   dBc/Hz  at most -80             pnoise_mid, 2 and 8, X, est.
-start-up, en to 90% of the swing         2.80    2.98    3.02    ns      at most 20 at slow      whole, 8, X
-swing, band 4 (peak differential)        0.500   0.567   0.567   V       at least 0.15           whole, 8, X
-supply power while oscillating           10.49   14.64   18.57   mW      at most 24 at tt        whole, 8, X
-loop gain, band 7                        2.05    \-      2.14            2 at slow, 1.5 at fast  loopgain, 8, X
-tail headroom, band 7                    115     295     481     mV      at least 100            headroom, 8, X
-tail gate step in 30 ns after en         0.535   0.535   0.617   mV      at most 1               whole, 8, X
-tail gate settling from power-up         49.8    65.3    85.4    us      at most 100             bias, 8, S
-tank over pclk frequency                 16.00   16.00   16.00           15.98 to 16.02          whole, 8, X
-count error, 64 ns window                0.03    0.30    0.32    counts  at most 1               whole, 8, X
-count with en low                        0       0       0       counts  0                       whole, 8, X
+frequency, band 4, vtune 0.6 V, from en  9.698   9.799   9.908   GHz     9.6 to 10.4 at tt       whole, 14, X
+lowest frequency over codes and vtune    9.051   9.221   9.380   GHz     at most 9.6             tuning, 14, X
+highest frequency over codes and vtune   10.585  10.665  10.715  GHz     at least 10.4           tuning, 14, X
+smallest overlap of adjacent bands       54.7    73.7    73.7    MHz     above 0                 tuning, 14, X
+smallest step between bands              140.2   151.3   163.5   MHz     at least 100            band_plan, 14, X
+tuning gain, band 4, vtune 0.6 V         501     671     671     MHz/V   350 to 1050             model, 14, M
+phase noise at 1 MHz, band 0             -111.0  -110.2  -107.6  dBc/Hz  at most -102            pnoise_top, 14, X, est.
+phase noise at 1 MHz, band 7             -111.1  -111.1  -109.3  dBc/Hz  at most -102            pnoise_bottom, 14, X, est.
+phase noise at 1 MHz, band 4             -109.3  -108.5  -106.8  dBc/Hz  at most -102            pnoise_mid, 2 and 14, X, est.
+phase noise at 100 kHz, band 0           -89.3   -87.4   -83.6   dBc/Hz  at most -80             pnoise_top, 14, X, est.
+phase noise at 100 kHz, band 7           -89.9   -89.9   -86.6   dBc/Hz  at most -80             pnoise_bottom, 14, X, est.
+phase noise at 100 kHz, band 4           -87.1   -84.1   -81.7   dBc/Hz  at most -80             pnoise_mid, 2 and 14, X, est.
+start-up, en to 90% of the swing         2.87    3.00    3.13    ns      at most 20 at slow      whole, 14, X
+swing, band 4 (peak differential)        0.503   0.564   0.564   V       at least 0.15           whole, 14, X
+supply power while oscillating           10.49   14.64   18.57   mW      at most 24 at tt        whole, 14, X
+loop gain, band 7                        2.05    \-      2.11            2 at slow, 1.5 at fast  loopgain, 14, X
+tail headroom, band 7                    115     294     481     mV      at least 100            headroom, 14, X
+tail gate step in 30 ns after en         0.617   0.659   0.764   mV      at most 1               whole, 14, X
+tail gate settling from power-up         49.7    65.2    85.1    us      at most 100             bias, 14, S
+tank over pclk frequency                 16.00   16.00   16.00           15.98 to 16.02          whole, 14, X
+count error, 64 ns window                0.20    0.20    0.37    counts  at most 1               whole, 14, X
+count with en low                        0       0       0       counts  0                       whole, 14, X
 detector line error                      0.95    0.95    2.77    %       at most 10              detector, 8, S
 detector, dead tank                      34.3    39.4    45.9    mV      at most 50              detector, 8, S
 detector, smallest live swing            55.5    58.1    61.9    mV      at least 50             detector, 8, S
@@ -93,7 +96,7 @@ buffer load on the tank                  18.6    19.2    19.2    fF      at most
 prescaler current with tm_en low         0.67    0.77    1.55    uA      at most 20              prescaler_off, 8, S
 stage 1 margin at 8.5 GHz                1.31    3.08    3.10            at least 2 (not met)    div_range, 8, S
 stage 1 margin at 11.5 GHz               1.31    2.27    2.27            at least 2 (not met)    div_range, 8, S
-model frequency error off the fit        0.119   0.122   0.235   %       at most 1               model, 8, M
+model frequency error off the fit        0.106   0.106   0.212   %       at most 1               model, 14, M
 =======================================  ======  ======  ======  ======  ======================  ============================
 
 Phase noise (est.) is an estimate, band 0 at vtune 1.0 V, band 7 at 0.2 V and band 4 at
@@ -104,9 +107,9 @@ stand. Power is that of the transistor blocks; the counter is RTL here.
 Tuning
 ------
 
-The tank tunes 9.03 to 10.82 GHz over the corners in eight overlapping bands. Each band
+The tank tunes 9.05 to 10.72 GHz over the corners in eight overlapping bands. Each band
 covers about 300 MHz over vtune 0.2 to 1.0 V, and the curve is an S: the tuning gain peaks
-near 0.5 V and falls to a few tens of MHz/V at 1.0 V (model sweep, run 6, doc/model_sweep.csv).
+near 0.5 V and falls to a few tens of MHz/V at 1.0 V (model sweep, run 15, doc/model_sweep.csv).
 
 .. image:: plots/tuning.png
 
@@ -124,9 +127,9 @@ Start-up
 --------
 
 After en rises, the centre tap charges in about 1 ns and the oscillation grows from the
-tank's own noise to 90% of its final swing in 3.0 ns at slow (whole bench, run 8, X). The
+tank's own noise to 90% of its final swing in 3.1 ns at slow (whole bench, run 14, X). The
 core's tail is never switched off, so its filtered gate moves by under 1 mV at enable.
-The plot comes from a short run of its own at slow (run 9, X), the macro from enable with a
+The plot comes from a short run of its own at slow (run 15, X), the macro from enable with a
 tank noise source of its own, which reaches 90% of 0.497 V in 2.76 ns.
 
 .. image:: plots/startup.png
@@ -195,7 +198,7 @@ detector                       0.05      0.04      0.06
 total                          14.31     10.25     18.28
 =============================  ========  ========  ========
 
-The whole bench reads 14.6 mW at tt while oscillating (run 8, X), against 24 mW allowed.
+The whole bench reads 14.6 mW at tt while oscillating (run 14, X), against 24 mW allowed.
 
 Verilog-A model
 ---------------
@@ -204,7 +207,7 @@ model/oditankvco.va models the tank for PLL-level runs: its capacitance follows 
 tuning curve of each band code, and a limiting negative conductance sets the swing. Its
 parameters for each corner are in model/params, fitted by the model bench to transistor runs
 of the extracted core. Against transistors at vtune points outside the fit it is within
-0.122%, 0.119% and 0.235% at tt, slow and fast (run 8, M against X). Its swing is one
+0.106%, 0.119% and 0.212% at tt, slow and fast (run 14, M against X). Its swing is one
 figure for all codes and may be 20% off; use it for frequency only.
 
 Drawn core
@@ -224,7 +227,7 @@ These rows of signoff/pending stand open at this release (run 8):
   stages 2 to 4 reach 0.44 to 1.70 at 11.5 GHz, and stages 3 and 4 1.91 and 1.40 at 8.5 GHz
   at slow; one of six mismatch samples of stage 1 reads 1.88. At slow the prescaler gives no
   pclk at 11.5 GHz, so the divide ratio there and stage 2's margin at 8.5 GHz have no figure.
-  The tank itself stays between 9.03 and 10.82 GHz, where the prescaler divides by 16 at
+  The tank itself stays between 9.05 and 10.72 GHz, where the prescaler divides by 16 at
   every corner (div_range, whole bench, run 8, S).
 - signoff's DRC does not measure the latch-up tie reach (LU.b) or the wide-line spacing rules
   as the kit states them; the project's own measures of both pass on the drawn core.

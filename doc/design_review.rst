@@ -282,3 +282,120 @@ or test that now covers the finding, and the figures quoted are in the notes of 
      - The mirror gates stay biased and switches open the tails, so the chain runs about
        3 ns after en. The whole bench opens its window 22 ns after en.
      - ``prescaler_off``, ``whole``
+
+Review of the drawn core
+------------------------
+
+With every locked row met on the extracted core, the drawn core and the specification as built
+were read again in four parts (core and tail noise, prescaler and buffer, benches and
+estimator, layout and extraction), each re-simulated on a copy outside CI. Findings D3, D4, D6
+and D7 are taken up after the core is rebuilt, and the rows that they name stay in the pending
+list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With signoff's RC extraction of the drawn core, 0.6 um Metal4 lines from pins at the
+       bottom-left corner and single vias leave the core dead (loop gain 0.25 at tt against
+       1.90 on the C view, supply current 2.15 against 3.81 mA), and the lines carry three
+       times the kit's current density.
+     - critical
+     - vdd and vss pins at the top edge beside the coil's pins, wide TopMetal spines and pair
+       buses, via arrays on every stack that carries milliamps or tank current, the trim plates
+       joined across the axis, a guard ring around the pair. Pins to the caps now 54 to
+       126 mOhm a side, to the pair 0.42 ohm, vss to the pair 0.16 ohm. The RC view still
+       reads 0.89 to 0.90 of the C view's loop gain at tt, so its rows stay open.
+     - ``em_violations`` and the planted fault ``vss_strap_narrow`` in the core's configuration;
+       the RC view's configuration (loop gain and supply current against the C view, tail
+       headroom at slow)
+   * - D2
+     - The 1 um varactors ran on the quasi-static card. With the RF card their Q is 1.1 to
+       3.4 at 10 GHz, and no bench saw the loss of any device at the carrier.
+     - high
+     - Open. The varactor is chosen (0.25 um, 2 um instances, Q 6.5 to 19) and the pair's
+       RF-mode loss measured, but with both the loop gain at slow is 1.81, so the core needs
+       more loop gain before these devices go into the benches.
+     - ``make varactor-q``, ``make carrier-loss``; the rows ``carrier_devices`` and
+       ``varactor_choice`` in the pending list
+   * - D3
+     - The estimator reads a stationary source's DC term at the carrier, so the enable
+       switch's noise, which rises with frequency, reads 15 dB high.
+     - medium
+     - For the next change: the DC term from the density at the offset.
+     - Open, in the pending list under the tail-share rows
+   * - D4
+     - The estimator's tests pass with a lost source, a dropped group and a halved FM gain.
+     - high
+     - For the next change: cases with two groups, two sources and two devices, and an FM case.
+     - Open
+   * - D5
+     - The tuning gain falls to 4 to 36 MHz/V at the ends of vtune, and adjacent bands barely
+       overlap where the gain is at least 350 MHz/V.
+     - high
+     - Open: the slices wait on the RF-mode varactor.
+     - The rows ``kvco_low``, ``kvco_high`` and ``usable_cover`` in the pending list; the
+       datasheet's tuning plot shows the gain against vtune
+   * - D6
+     - Stage 2 of the prescaler leaves about 6% of speed at slow.
+     - medium
+     - For the next change: stage 2 in a cell of its own with a lighter hold pair, and a chain
+       row.
+     - Open, in the pending list under the stage margin and prescaler rows
+   * - D7
+     - The tail path still holds 43 to 67% of the 100 kHz estimate on band 0.
+     - medium
+     - For the next change: a bypass of the filter resistor while the bias settles, with the
+       larger filter.
+     - Open, in the pending list under the tail-share rows
+   * - S1
+     - The enable switches' n-well (0.23 to 0.30 pF on the tail drain) was in no view.
+     - medium
+     - Open. signoff's LVS refuses an ideal capacitor in the schematic and the kit has no
+       n-well junction device, so it belongs in the joined extraction, which does not add it
+       yet. The n-well now stops at the switches' gates (1875 um2).
+     - The row ``enable_nwell_cap`` in the pending list
+   * - S2
+     - The filter capacitors put tgate on their bottom plates, 462 fF to the substrate.
+     - low
+     - tgate on the top plate of every filter capacitor.
+     - LVS of the core; the layout notes
+   * - S3
+     - Channel lines ran past their last connection and coupled vgf to band0 and vtune.
+     - low
+     - Each channel line ends at its last connection.
+     - The layout notes; the C view's couplings
+   * - S4
+     - The band switches were not mirrored about the tank's axis.
+     - low
+     - Open: each switch is still one device on the axis.
+     - The row ``band_switch_halves`` in the pending list
+   * - S5
+     - The datasheet's output swing at outp and outn is not the measured one.
+     - low
+     - For the next change.
+     - Open
+   * - S6
+     - The delay from tm_en to the window is not measured.
+     - low
+     - For the next change.
+     - Open
+   * - S7
+     - The 'tool:' row on wide-line spacing did not say which case the kit's deck misses.
+     - low
+     - The row says that the deck catches a wide line beside a narrow one and misses two wide
+       lines close together.
+     - The pending list and the layout notes
+   * - S8
+     - The test count at slow on band 0 at vtune 1.0 is inside its limit by quantisation
+       alone.
+     - low
+     - None in the design. A count over a 64 ns window is within one count of 64 ns over 16
+       periods by the synchroniser's design, and the row reads that error.
+     - ``test_count``

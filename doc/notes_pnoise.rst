@@ -44,17 +44,22 @@ the first kick: one unkicked, one with every kick of charge ``+q`` and one with 
 where ``V_peak`` is the node's own peak swing and ``C_node`` is given in the point file or
 measured as ``Im(Y)/omega`` from an AC run at five times the oscillation frequency. A kick
 at phase k is placed on the k-th sixteenth of a period after a rising crossing of the settle,
-extrapolated by whole periods, and the estimate is refused when a kick lands more than an
-eighth of a phase step off its phase in the unkicked run.
+extrapolated by whole periods, and the estimate is refused when a kick lands more than a
+quarter of a phase step off its phase in any of the three runs.
 
-A tank-node kick moves the phase by about 2e-3 rad, which would put the next kick that far
-off its phase and bend the sign check by about 1%. Each tank-node kick is therefore followed
-by a counter kick of the opposite sign at the same phase, which returns the oscillator to
-within the square of the kick. The centre-tap kicks move the phase by about 1e-5 rad and go
-without. Each node's kicks follow one another, so that the centre-tap readings are not
-mixed with the much larger tank-node tails. The kicked runs part from the unkicked one a
-little more with every kick, so the small centre-tap responses are read first, after one
-tank-node kick and its counter that lead in unread, and the tank node comes last.
+A tank-node kick moves the phase by about 2e-3 rad, and a kicked run keeps that phase, so
+each later kick of the run lands off its nominal phase by the sum of the earlier responses.
+Each run is therefore read at the phases where its own kicks landed, taken from its own last
+rising crossing at least a quarter period before each kick, and every response is moved back
+to its nominal phase by trigonometric interpolation over the 16 kicks. The two signs are
+then compared at the same phases. A kick node with ``counter = true`` gets a kick of the
+opposite sign at the same phase after each of its kicks, which holds the run within the
+square of the kick at the cost of a longer train. The point files use no counter kicks.
+
+Each node's kicks follow one another, so that the centre-tap readings are not mixed with
+the much larger tank-node tails. The kicked runs part from the unkicked one a little more
+with every kick, so the small centre-tap responses are read first, after one tank-node kick
+and its counter that lead in unread, and the tank node comes last.
 
 The phase of each kicked run against the unkicked one is read at every zero crossing. After
 a kick it settles as
@@ -92,9 +97,16 @@ between the tank nodes sees ``h_diff = h_tkp - h_tkn``.
 Noise densities
 ~~~~~~~~~~~~~~~
 
-Each device of the cross-coupled pair is rebuilt alone from its model, ``w``, ``l`` and
-``ng``, with its four terminals held by DC sources at the voltages that the settled
-transient shows at each phase. Its drain current noise is read through a 0 V source and a
+Each device of the cross-coupled pair is rebuilt alone, with its four terminals held by DC
+sources at the voltages that the settled transient shows at each phase. Its model and every
+instance parameter (``w``, ``l``, ``ng``, ``rfmode`` and the junction areas that an
+extraction adds) are copied from its instance line in the netlist that the runs include, so
+the ``.noise`` runs see the device that the transient runs. Under signoff that netlist holds
+the extracted core, and the estimate stops with an error when the instance differs from the
+schematic cell in model, terminals or any parameter that the schematic gives (``rfmode`` and
+``m`` are compared with the kit's defaults of 0 and 1 where either side omits them). The
+point file names the instance only, and a ``model``, ``w``, ``l``, ``ng`` or ``rfmode`` key
+there is refused. ``python3 -m pnoise POINTFILE --devices`` prints the device lines and stops. Its drain current noise is read through a 0 V source and a
 current-controlled voltage source, at 100 kHz, 1 MHz and the white frequency (the
 oscillation frequency unless ``noise.white_hz`` is given).
 
@@ -231,12 +243,12 @@ key                                    meaning
                                        stretches, over the rms of ``h`` (0.05)
 ``kick.restart_tolerance``             allowed swing change in the kick runs (2e-3)
 ``[[kick.node]]``                      ``name``, optional ``capacitance_ff``, ``fraction`` (the
-                                       kick's) and ``counter`` (true); the first is the first
+                                       kick's) and ``counter`` (false); the first is the first
                                        tank node, then for example the centre tap
-``[[device]]``                         ``name``, ``instance`` (its pattern in the stationary runs),
-                                       ``model``, ``w``, ``l``, ``ng``, terminals ``d``, ``g``,
-                                       ``s``, ``b`` and ``isf`` (a kicked node, the second tank
-                                       node or ``diff``)
+``[[device]]``                         ``name``, ``instance`` (its flattened path, which is also
+                                       its pattern in the stationary runs), terminals ``d``,
+                                       ``g``, ``s``, ``b`` and ``isf`` (a kicked node, the second
+                                       tank node or ``diff``)
 ``[[stationary]]``                     ``sense`` (``diff`` or a kicked node), ``tail_path``, and
                                        ``sources``, a table of source name to instance patterns
                                        (``xcore.xu*``)
@@ -288,7 +300,81 @@ cyclostationary weighting replaced by             weighting test fails
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Kick trains without counter kicks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Dropping the counter kicks at the tank node cut each kick train from 50 kicks to 34
+(pnoise_top at slow, 231 ns to 168 ns). We checked the change in run 11 at one corner of each point file
+against commit aa10231, the last one with counter kicks. Both were run on the extracted core
+with ``signoff sim signoff/oditankvco.toml BENCH --corner CORNER`` after ``make extract``,
+one after the other on the same machine. The runs after the change were made at b4d5185,
+which also reads the pair from the extracted core with its junction areas.
+
+=====================  ==============  ==============  ==============  ==============
+point file, corner     1 MHz before    1 MHz after     100 kHz before  100 kHz after
+                       (dBc/Hz)        (dBc/Hz)        (dBc/Hz)        (dBc/Hz)
+=====================  ==============  ==============  ==============  ==============
+pnoise_top, slow       -110.886        -110.908        -89.273         -89.282
+pnoise_mid, fast       -106.656        -106.654        -81.404         -81.400
+pnoise_bottom, fast    -109.201        -109.204        -86.355         -86.354
+=====================  ==============  ==============  ==============  ==============
+
+=====================  ============  ============  ============  ============  ==========  ==========
+point file, corner     sign check,   sign check,   sign check,   sign check,   CPU (s)     CPU (s)
+                       tank before   tank after    ct before     ct after      before      after
+=====================  ============  ============  ============  ============  ==========  ==========
+pnoise_top, slow       0.27%         0.32%         0.51%         0.49%         977         727
+pnoise_mid, fast       0.63%         0.24%         0.66%         0.59%         1038        738
+pnoise_bottom, fast    0.44%         0.17%         0.26%         0.07%         953         761
+=====================  ============  ============  ============  ============  ==========  ==========
+
+Every estimate moved by 0.022 dB or less, inside the 0.1 dB that we allowed, and every sign
+check stayed under its 1%. The CPU time is the estimator's sum over its ngspice runs. It fell
+by 20 to 29%, and that of the three kick runs together by 24 to 33%. The pair's own terms
+moved by at most 0.034 dB (pnoise_mid, 100 kHz, where the pair holds 10% of the estimate),
+which includes the junction areas of the extracted pair in the ``.noise`` runs.
+
+CPU time in CI
+~~~~~~~~~~~~~~
+
+Run 11 also ran every other phase-noise bench that CI runs, after the change, and the two
+benches that the planted faults replica_slip and varactor_finger_slip rerun at tt, each with
+its fault's patch applied. The CPU time here is that of the whole ``signoff sim`` command
+(user and system), which adds 5 to 7 s to the estimator's own sum.
+
+=================  ======  ==============  ==============  ========
+bench              corner  1 MHz (dBc/Hz)  100 kHz         CPU (s)
+                                           (dBc/Hz)
+=================  ======  ==============  ==============  ========
+pnoise_top         tt      -110.197        -87.355         755
+pnoise_top         slow    -110.908        -89.282         732
+pnoise_top         fast    -107.439        -83.325         714
+pnoise_bottom      tt      -111.139        -89.923         750
+pnoise_bottom      slow    -110.710        -89.606         796
+pnoise_bottom      fast    -109.204        -86.353         767
+pnoise_mid         fast    -106.654        -81.400         743
+=================  ======  ==============  ==============  ========
+
+The seven estimates took 5258 s (87.6 CPU minutes) in all, and every sign check stayed
+under 0.6%. Both fault copies failed as intended:
+
+==========================  ===========================  =====================  ========
+fault                       bench at tt                  row, figure            CPU (s)
+==========================  ===========================  =====================  ========
+replica_slip                detector                     detector_line_tt,      89
+                                                         38.8%
+varactor_finger_slip        ``make extract``, then       kvco_band4_tt,         149
+                            model                        78.1 MHz/V
+==========================  ===========================  =====================  ========
+
+In run 8 the seven estimates took 107 CPU minutes. Scaled by the ratio measured above on one
+day (the three estimates after the change took 0.75 of the CPU time of those before), they
+would take about 80, which saves about 27 CPU minutes. Rerunning the two faults at tt alone
+instead of at three corners saves about another 8 (4.0 CPU minutes at tt, if slow and fast
+take about as long). From run 10's 205 CPU minutes we therefore expect a CI run of about
+170 CPU minutes, under the aim of 180. Note that the machine's speed moves such totals by 5
+to 20% from day to day (the estimates before the change took 953 to 1038 s here against 886
+to 953 s in run 8), so the margin must be confirmed by a full ``.ci/run``.
 
 Failures met
 ------------

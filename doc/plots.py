@@ -105,27 +105,35 @@ def read_models(folder=ROOT / "model" / "params"):
 
 
 def plot_tuning(points, models, path):
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(WIDTH_IN, 4.6), sharey=True)
+    figure, grid = plt.subplots(2, len(CORNERS), figsize=(WIDTH_IN, 7.4), sharex=True,
+                                sharey="row", gridspec_kw={"height_ratios": [3, 2]})
     colours = plt.cm.viridis(np.linspace(0, 0.9, tuning_cover.CODES))
     tunes = np.array(tuning_cover.TUNES)
     sweep = np.linspace(tunes.min(), tunes.max(), 81)
-    for axis, corner in zip(axes, CORNERS):
+    middles = (tunes[1:] + tunes[:-1]) / 2
+    for axis, gain_axis, corner in zip(grid[0], grid[1], CORNERS):
         axis.axhspan(tuning_cover.BAND_LOW_GHZ, tuning_cover.BAND_HIGH_GHZ, color="0.9", zorder=0)
+        gain_axis.axhspan(350, 1050, color="0.9", zorder=0)
         for code in range(tuning_cover.CODES):
-            axis.plot(tunes, points[corner][code], "o", color=colours[code], markersize=4,
-                      label=f"code {code}")
+            freqs = np.array(points[corner][code])
+            axis.plot(tunes, freqs, "o", color=colours[code], markersize=4, label=f"code {code}")
+            gain_axis.plot(middles, np.diff(freqs) * 1000 / np.diff(tunes), "o", color=colours[code],
+                           markersize=3)
             if corner in models:
-                axis.plot(sweep, tank.frequency(models[corner], code, sweep) / 1e9, "-",
-                          color=colours[code], linewidth=1)
+                curve = tank.frequency(models[corner], code, sweep) / 1e9
+                axis.plot(sweep, curve, "-", color=colours[code], linewidth=1)
+                gain_axis.plot(sweep, np.gradient(curve, sweep) * 1000, "-", color=colours[code], linewidth=1)
         view = "extracted core and model" if corner in models else "extracted core"
         axis.set_title(f"{corner}: {view}", fontsize=10)
-        axis.set_xlabel("vtune (V)")
+        gain_axis.set_xlabel("vtune (V)")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("frequency (GHz)")
-    axes[-1].legend(fontsize=7, loc="lower right", ncol=2)
-    figure.suptitle("Tuning curves over band codes at tt, slow and fast\n"
-                    "markers: transistor runs, extracted core; lines: Verilog-A model; "
-                    f"grey: the required {tuning_cover.BAND_LOW_GHZ} to {tuning_cover.BAND_HIGH_GHZ} GHz",
+        gain_axis.grid(True, linewidth=0.3)
+    grid[0][0].set_ylabel("frequency (GHz)")
+    grid[1][0].set_ylabel("tuning gain (MHz/V)")
+    grid[0][-1].legend(fontsize=7, loc="lower right", ncol=2)
+    figure.suptitle("Tuning curves and gain over band codes at tt, slow and fast\n"
+                    "markers: transistor runs, extracted core (gain as secants); lines: Verilog-A model\n"
+                    f"grey: {tuning_cover.BAND_LOW_GHZ} to {tuning_cover.BAND_HIGH_GHZ} GHz and 350 to 1050 MHz/V",
                     fontsize=10)
     figure.tight_layout()
     save(figure, path)

@@ -54,49 +54,54 @@ falling edges, so seven falling edges give the count MSB first.
 
 ## Results
 
-The figures are from `signoff run signoff/oditankvco.toml` in `.ci/run` on a clean clone (run 8
-in the design notes), at tt, slow and fast, on the extracted core with every other block from
-its schematic, except where a row says schematic, model or RTL. Phase noise is an estimate.
-The specification's limit is in the second column, and open rows stand in signoff/pending.
-CI runs band 4's phase noise at fast only, its worst corner; its tt and slow figures come
-from run 2, which ran it at every corner and read every other phase-noise figure as run 8
-does, and `make pnoise-mid` gives them again. The datasheet (doc/datasheet.rst) gives the
-same figures as minimum, typical and maximum, with its plots.
+The figures are from `signoff run signoff/oditankvco.toml` in `.ci/run` on a clean clone (run 14
+in the design notes), at tt, slow and fast, on the extracted core (Magic's C-only extraction
+of the drawn core, fingers joined) with every other block from its schematic, except where a
+row says schematic, model or RTL. Phase noise is an estimate. The specification's limit is in
+the second column, and open rows stand in signoff/pending. CI runs band 4's phase noise at
+fast only, its worst corner; its tt and slow figures come from run 2, which ran it at every
+corner, and `make pnoise-mid` gives them again. The prescaler rows are from run 10, because
+the prescaler is unchanged and run 14's div_range stops at slow. Every device still runs on
+the kit's quasi-static cards (design notes, "Losses at the carrier in the core"). The datasheet
+(doc/datasheet.rst) gives the same figures as minimum, typical and maximum, with its plots.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.83 | | | whole |
-| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.24 to 10.70 | 9.03 to 10.55 | 9.45 to 10.82 | tuning |
+| frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.80 | | | whole |
+| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.22 to 10.67 | 9.05 to 10.59 | 9.38 to 10.71 | tuning |
 | share of 9.6 to 10.4 GHz covered (%) | 100 | 100 | 100 | 100 | tuning |
-| smallest band overlap (MHz) | above 0 | 74.7 | 56.7 | 68.7 | tuning |
-| smallest band step (MHz) | 100 | 151.7 | 161.5 | 142.7 | band_plan |
-| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -110.2 / -111.1 / -108.5 | -110.9 / -110.7 / -109.3 | -107.4 / -109.2 / -106.7 | pnoise_top, pnoise_bottom, pnoise_mid |
-| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -87.4 / -89.9 / -84.1 | -89.3 / -89.7 / -87.1 | -83.3 / -86.4 / -81.4 | pnoise_top, pnoise_bottom, pnoise_mid |
-| tail path's share at 100 kHz, band 0 / band 7 / band 4 (%) | 25 | 43.0 / 8.8 / 21.9 | 1.7 / 1.4 / 7.5 | 67.1 / 47.5 / 36.6 | pnoise_* |
-| tail path's share at 1 MHz, band 0 / band 7 / band 4 (%) | 25 | 13.7 / 2.6 / 7.9 | 1.2 / 1.2 / 2.6 | 25.3 / 11.1 / 14.1 | pnoise_* |
-| start-up, enable to 90% of the swing (ns) | 20 at slow | | 3.0 | | whole |
-| swing at band 4 (V peak differential) | 0.15 | 0.567 | 0.500 | 0.564 | whole |
-| loop gain on band 7 | 2 at slow, 1.5 at fast | | 2.05 | 2.14 | loopgain |
-| tail headroom on band 7 (mV) | 100 | 295 | 115 | 481 | headroom |
-| tail gate step after enable (mV) | 1 | 0.54 | 0.54 | 0.62 | whole |
+| smallest band overlap (MHz) | above 0 | 73.7 | 54.7 | 67.4 | tuning |
+| smallest band step (MHz) | 100 | 151.3 | 163.5 | 140.2 | band_plan |
+| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -110.2 / -111.1 / -108.5 | -111.0 / -110.7 / -109.3 | -107.6 / -109.3 / -106.8 | pnoise_top, pnoise_bottom, pnoise_mid |
+| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -87.4 / -89.9 / -84.1 | -89.3 / -89.6 / -87.1 | -83.6 / -86.6 / -81.7 | pnoise_top, pnoise_bottom, pnoise_mid |
+| tail path's share at 100 kHz, band 0 / band 7 / band 4 (%) | 25 | 43.1 / 8.3 / 21.9 | 2.1 / 1.3 / 7.5 | 65.7 / 45.0 / 35.6 | pnoise_* |
+| tail path's share at 1 MHz, band 0 / band 7 / band 4 (%) | 25 | 13.7 / 2.5 / 7.9 | 1.3 / 1.2 / 2.6 | 24.3 / 10.3 / 13.5 | pnoise_* |
+| start-up, enable to 90% of the swing (ns) | 20 at slow | | 3.1 | | whole |
+| swing at band 4 (V peak differential) | 0.15 | 0.564 | 0.503 | 0.559 | whole |
+| loop gain on band 7 | 2 at slow, 1.5 at fast | | 2.05 | 2.11 | loopgain |
+| tail headroom on band 7 (mV) | 100 | 294 | 115 | 481 | headroom |
+| tail gate step after enable (mV) | 1 | 0.66 | 0.62 | 0.76 | whole |
 | divide ratio | 15.98 to 16.02 | 16.00 | 16.00 | 16.00 | whole |
-| count error (counts) | 1 | 0.30 | 0.32 | 0.03 | whole |
+| count error (counts) | 1 | 0.20 | 0.21 | 0.37 | whole |
 | count with the core disabled | 0 | 0 | 0 | 0 | whole |
 | supply power of the transistor blocks (mW) | 24 at tt | 14.6 | | | whole |
 | detector line error (%) | 10 | 0.95 | 2.77 | 2.05 | detector |
 | detector line error over 10 mismatch samples (%) | 10 | 6.8 at most | | | detector |
 | detector reading of a dead / the smallest live tank (mV) | 50 at most / 50 at least | 39.4 / 58.1 | 34.3 / 55.5 | 45.9 / 61.9 | detector |
-| tail gate settling from power-up (us) | 100 | 65.3 | 85.4 | 49.8 | bias |
+| tail gate settling from power-up (us) | 100 | 65.2 | 85.1 | 49.7 | bias |
 | stage 1 margin at 8.5 / 11.5 GHz | 2 | 3.08 / 2.27 | 1.31 / 1.31 | 3.10 / 1.55 | div_range |
 | stages 2, 3, 4 margin at 11.5 GHz | 2 | 1.28, 1.54, 1.70 | 0.44, 1.24, 1.34 | 1.42, 2.99, 2.29 | div_range |
 | disabled prescaler current (uA) | 20 | 0.77 | 0.67 | 1.55 | prescaler_off |
 | buffer load on the tank (fF) | 20 | 19.2 | 19.0 | 18.6 | buffer_band |
 | pclk duty (%) | 45 to 55 | 52.4 | 53.5 | 51.1 | cml2cmos_duty |
-| model against transistors on frequency, points outside the fit (%) | 1 | 0.122 | 0.119 | 0.235 | model |
-| tuning gain at band 4, vtune 0.6 V, from the fitted model (MHz/V) | 350 to 1050 (project) | 681 | 502 | 675 | model |
+| model against transistors on frequency, points outside the fit (%) | 1 | 0.106 | 0.119 | 0.212 | model |
+| tuning gain at band 4, vtune 0.6 V, from the fitted model (MHz/V) | 350 to 1050 (project) | 671 | 501 | 657 | model |
 | counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (RTL in Icarus, pclk from the model) |
 | counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
 | DRC errors, LVS, extraction of the core | 0, match | 0, match, C only | | | signoff/vco_core.toml |
+| current density over the kit's limits, drawn core (pieces) | 0 (project) | | | 0 | signoff/vco_core.toml (em) |
+| loop gain of the RC view over the C view, band 0 / band 7 | 0.95 to 1.05 (project) | 0.901 / 0.894 | 0.899 / 0.891 | 0.900 / 0.895 | signoff/vco_core_rc.toml (rc_view) |
+| supply current of the RC view over the C view, band 0 / band 7 | 0.97 to 1.03 (project) | 0.998 / 0.990 | 0.993 / 0.984 | 1.001 / 0.993 | signoff/vco_core_rc.toml (rc_view) |
 
 The power row leaves out the counter, which is RTL here; the flow's vectorless estimate for
 it is 0.6 to 1.0 mW. At slow the prescaler gives no pclk at 11.5 GHz, the top of the range
@@ -109,8 +114,9 @@ silent in a transient, so the figure combines an impulse sensitivity from charge
 16 phases with .noise densities at each device's bias at those phases, plus the frequency
 modulation from the varactor gate bias.
 
-The drawn core is below (`make layout-png`). The pair sits under the coil's pins at the top,
-the band bank and varactors between the two TopMetal1 spines, the enable steering and the
+The drawn core is below (`make layout-png`). The pair sits under the coil's pins and the
+supply pins at the top, the band bank and varactors between the two tank spines (TopMetal1
+under TopMetal2), the enable steering and the
 tail's common-centroid block below them, and the 79 pF gate filter and the varactor bias
 filter at the bottom.
 
@@ -147,6 +153,7 @@ transistors'.
 | `make layout` | draws the core into build/gds/vco_core.gds with layout/vco_core.py (KLayout) |
 | `make extract` | extracts the drawn core (signoff's Magic extraction, C only) and joins its fingers and resistor segments into build/extracted/vco_core_merged.spice, which every bench simulates |
 | `make layout-png` | draws doc/vco_core_layout.png from the GDS |
+| `make rc-view` | runs the core's RC-view configuration alone, one corner at a time: loop gain, supply current and tail headroom of the core extracted with wire resistance against the C-only view |
 | `make pnoise-mid` | band 4's phase-noise estimate at tt and slow, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, once outside CI; the results are in the design notes |
 | `make detector-fit` | refits the detector's line at tt |
@@ -157,10 +164,10 @@ transistors'.
 | `make plots RUNS=...` | the datasheet's plots in doc/plots from a signoff run's folders (default build/signoff/oditankvco/spec), after a short start-up run of their own |
 | `make pending` | the open items |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 8 in the design notes) took
-32.8 minutes on 8 cores and 209 CPU minutes. That is over the 180 CPU minutes that a
-2-core machine's 120-minute limit allows with some room; the design notes (section "CI time")
-give where the time goes and what was tried.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 16 in the design notes) took
+45.8 minutes on 8 cores and 292 CPU minutes (run 14: 44.6 minutes, 262 CPU minutes). That is over the 180 CPU minutes that a
+2-core machine's 120-minute limit allows; the design notes (section "CI time") give where
+the time goes and what was tried.
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, OpenVAF,
 Icarus Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
@@ -190,14 +197,16 @@ environment under build/.
   its frequency is checked (model_agreement).
 - The block power split (`make power-split`), the model sweep and the datasheet's plots are
   run outside CI; their runs are named in the design notes.
-- CI's CPU time (209 CPU minutes in run 8) is over its aim of 180; seven phase-noise
-  estimates take 107 of it. No row was taken out of CI for it.
+- CI's CPU time was 262 and 292 CPU minutes in runs 14 and 16, over its aim of 180, though the kick trains
+  lost their counter kicks (87.6 CPU minutes for the seven estimates in run 11, 116 in run 14
+  on a busier machine). No row was taken out of CI for it, except the RC view's headroom
+  transient (about 80 CPU minutes), which runs under `make rc-headroom`.
 - signoff's DRC of the core runs the kit's KLayout deck, which passes an N+ area when any part
-  of it is within 20 um of a tie (LU.b asks every part) and skips the wide-line spacing
-  rules. layout/rules.py measures both on the drawn core (rows tie_reach and wide_space of
+  of it is within 20 um of a tie (LU.b asks every part). Its wide-line spacing rules catch a
+  wide line beside a narrow one and miss two wide lines close together. layout/rules.py measures both on the drawn core (rows tie_reach and wide_space of
   signoff/vco_core.toml), and the planted fault pair_tie_missing, which removes the pair's
-  tie row, is caught by tie_reach, not by DRC. signoff/pending keeps a 'tool:' row for it.
-- Magic's extraction of this kit gives no n-well junction, so the 2361 um2 n-well of the
+  tie row and guard ring, is caught by tie_reach, not by DRC. signoff/pending keeps a 'tool:' row for it.
+- Magic's extraction of this kit gives no n-well junction, so the 1875 um2 n-well of the
   enable switches on the tail drain is in neither the schematic nor the extracted core.
 - Only the core is drawn. The buffer, detector, prescaler, converter and bias block run from
   their schematics with estimated wire loads, and the coil is a lumped model.
