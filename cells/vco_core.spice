@@ -1,7 +1,10 @@
 .subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
 * CROSS-COUPLED PAIR
-XMP tkp tkn vss vss sg13_lv_nmos w=280u l=0.13u ng=56    ; wide for gm, loop gain 2.04 at slow on band 7 with the slice
-XMN tkn tkp vss vss sg13_lv_nmos w=280u l=0.13u ng=56
+* Each half is drawn as 56 fingers of 5 um and simulated as 56 RF-mode copies of one finger,
+* because the kit's RF gate term belongs to each instance. Its gate then sees about 1.2 ohm,
+* against about 1.1 ohm for the drawn fingers contacted at one end.
+XMP tkp tkn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1   ; wide for gm, loop gain 2.04 at slow on band 7 with the slice
+XMN tkn tkp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1
 
 * FIXED TANK TRIM
 XCFP tkp vss cap_cmim w=12.1u l=12.1u                   ; 222 fF a side centres the window near 10 GHz on the extracted core

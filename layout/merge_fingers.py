@@ -125,6 +125,11 @@ def read_cell(lines, cell):
     return expand(cell, "", {port: port for port in subckts[cell]["ports"]})
 
 
+def drawn_width(params):
+    """Width of a schematic transistor as drawn, its m copies counted."""
+    return number(params["w"]) * number(params.get("m", "1"))
+
+
 def signature(model, nodes, params):
     """What identifies a device between the schematic and the extraction."""
     if model in MOS_MODELS:
@@ -206,15 +211,75 @@ def rename(lines, schematic):
                 key = signature(model, nodes[1::-1], params)
             if wanted.get(key):
                 names[index] = wanted[key].pop(0)
+                # Parallel schematic instances of one transistor were joined into one
+                # extracted device, which is shared out again in proportion to width.
+                if model in MOS_MODELS:
+                    while wanted[key]:
+                        names.setdefault(("shared", index), []).append(wanted[key].pop(0))
+    widths = {name: drawn_width(params) for name, model, _, params in schematic if model in MOS_MODELS}
     result = []
     for index, line in enumerate(lines):
         if index in names:
             words = line.split()
-            result.append(" ".join([names[index]] + words[1:]))
+            group = [names[index]] + names.get(("shared", index), [])
+            if len(group) == 1:
+                result.append(" ".join([names[index]] + words[1:]))
+                continue
+            total = sum(widths[name] for name in group)
+            for name in group:
+                share = widths[name] / total
+                params = []
+                for word in words[6:]:
+                    key, text = word.split("=", 1)
+                    if key.lower() in SUMMED:
+                        text = f"{number(text) * share:.6g}"
+                    elif key.lower() == "ng":
+                        fingers = int(number(text)) * share
+                        if abs(fingers - round(fingers)) > 1e-6:
+                            raise NetlistError(f"{name}: a share of {text} fingers that is not whole")
+                        text = str(int(round(fingers)))
+                    params.append(f"{key}={text}")
+                result.append(" ".join([name] + words[1:6] + params))
         else:
             result.append(line)
     left = sorted(n for names_left in wanted.values() for n in names_left)
     return result, left
+
+
+def copies(lines, schematic):
+    """Joined transistors split again into the schematic's copies, with its RF mode.
+
+    A schematic device written as m copies of a finger unit (w, ng, m) becomes m copies of
+    the extracted unit: widths, fingers, junction areas and perimeters divided by m. The kit's
+    RF gate term belongs to each instance, so an RF-mode device joined into one instance of
+    all its fingers would carry a gate resistance that the drawn device does not have."""
+    wanted = {name: params for name, model, _, params in schematic if model in MOS_MODELS}
+    result = []
+    for line in lines:
+        words = line.split()
+        params = wanted.get(words[0]) if words else None
+        if params is None or ("m" not in params and "rfmode" not in params):
+            result.append(line)
+            continue
+        count = int(number(params.get("m", "1")))
+        given = [w.split("=", 1) for w in words[6:]]
+        fingers = int(number(dict(given).get("ng", "1")))
+        if fingers % count:
+            raise NetlistError(f"{words[0]}: {fingers} fingers do not split into {count} copies")
+        split = []
+        for key, text in given:
+            if key in SUMMED:
+                text = f"{number(text) / count:.6g}"
+            elif key == "ng":
+                text = str(fingers // count)
+            if key not in ("m", "rfmode"):
+                split.append(f"{key}={text}")
+        if count > 1:
+            split.append(f"m={count}")
+        if "rfmode" in params:
+            split.append(f"rfmode={params['rfmode']}")
+        result.append(" ".join(words[:6] + split))
+    return result
 
 
 def join_resistors(lines):
@@ -330,6 +395,7 @@ def main(argv=None):
             merged, left = rename(merged, schematic)
             if left:
                 raise NetlistError("schematic devices with no extracted match: " + " ".join(left))
+            merged = copies(merged, schematic)
             if arguments.join_resistors:
                 merged = join_resistors(merged)
         if arguments.lump > 0:

@@ -61,8 +61,22 @@ def read_subckts(path):
         elif current is not None and words[0][0] in "Xx":
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             plain = [w for w in words[1:] if "=" not in w]
-            current[words[0]] = (plain[:-1], plain[-1], params)
+            current[words[0]] = (plain[:-1], plain[-1], drawn(params))
     return subckts
+
+
+def drawn(params):
+    """A device written as m copies of one finger unit, as the drawn device: m units in one.
+
+    RF-mode devices are simulated as copies of their finger, because the kit's RF gate term
+    belongs to each instance, but they are drawn as one device of m times the fingers."""
+    copies = int(params.get("m", "1"))
+    if copies == 1:
+        return params
+    params = {k: v for k, v in params.items() if k != "m"}
+    params["w"] = f"{value(params['w']) * 1e6 * copies:.6g}u"
+    params["ng"] = str(int(params.get("ng", "1")) * copies)
+    return params
 
 
 def value(text):

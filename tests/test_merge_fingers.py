@@ -161,3 +161,55 @@ def test_joining_resistors_needs_the_schematic(tmp_path):
     source = tmp_path / "core.spice"
     source.write_text(NETLIST)
     assert merge_fingers.main([str(source), str(tmp_path / "out.spice"), "--join-resistors"]) == 2
+
+
+# RF-MODE COPIES
+COPIES_SCHEMATIC = """.subckt core d g s b v
+XMP d g s b sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+XMA v g v b sg13_lv_nmos w=1u l=0.25u ng=1 m=2 rfmode=1
+XMB v g v b sg13_lv_nmos w=1u l=0.25u ng=1 m=6 rfmode=1
+.ends
+"""
+
+COPIES_EXTRACTED = """.subckt core d g s b v
+X0 d g s b sg13_lv_nmos ad=4p pd=8u as=8p ps=16u w=20u l=0.13u ng=4 pre_layout=0
+X1 v g v b sg13_lv_nmos ad=8p pd=16u as=0 ps=0 w=8u l=0.25u ng=8 pre_layout=0
+.ends
+"""
+
+
+def split(lines):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("XM"):
+            found[words[0]] = {k: merge_fingers.number(v) for k, v in (w.split("=") for w in words[6:])}
+    return found
+
+
+def test_copies_take_the_schematic_unit_and_rf_mode():
+    schematic = merge_fingers.read_cell(COPIES_SCHEMATIC.splitlines(), "core")
+    named, left = merge_fingers.rename(COPIES_EXTRACTED.splitlines(), schematic)
+    assert left == []
+    pair = split(merge_fingers.copies(named, schematic))["XMP"]
+    assert pair["w"] == pytest.approx(5e-6)
+    assert pair["ng"] == 1 and pair["m"] == 4 and pair["rfmode"] == 1
+    assert pair["as"] == pytest.approx(2e-12)
+    assert pair["pd"] == pytest.approx(2e-6)
+
+
+def test_parallel_schematic_instances_share_the_joined_device():
+    schematic = merge_fingers.read_cell(COPIES_SCHEMATIC.splitlines(), "core")
+    named, left = merge_fingers.rename(COPIES_EXTRACTED.splitlines(), schematic)
+    devices = split(merge_fingers.copies(named, schematic))
+    assert devices["XMA"]["m"] == 2 and devices["XMB"]["m"] == 6
+    assert devices["XMA"]["w"] == pytest.approx(1e-6) and devices["XMB"]["w"] == pytest.approx(1e-6)
+    # Areas split by width first, then by copies.
+    assert devices["XMA"]["ad"] == pytest.approx(1e-12) and devices["XMB"]["ad"] == pytest.approx(1e-12)
+
+
+def test_copies_that_do_not_divide_the_fingers_fail():
+    schematic = merge_fingers.read_cell(COPIES_SCHEMATIC.replace("m=4", "m=3").splitlines(), "core")
+    named, _ = merge_fingers.rename(COPIES_EXTRACTED.splitlines(), schematic)
+    with pytest.raises(merge_fingers.NetlistError, match="do not split"):
+        merge_fingers.copies(named, schematic)
