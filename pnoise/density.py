@@ -48,7 +48,7 @@ def device_job(point, simulator, device, settled, frequencies):
         REFERENCE,
     ])
     control = []
-    for phase in range(point.phases):
+    for phase in range(point.noise_phases):
         for terminal in ("d", "g", "s", "b"):
             node = device.terminals[terminal]
             level = 0.0 if node in ("0", "gnd") else float(values[node][phase])
@@ -56,15 +56,15 @@ def device_job(point, simulator, device, settled, frequencies):
         control += _noise_lines("pnout", frequencies, f"p{phase:02d}")
     deck = simulator.deck(f"pnoise drain current noise of {device.name} alone", body,
                           "\n".join(control))
-    raws = [f"p{phase:02d}_f{index}.raw" for phase in range(point.phases)
+    raws = [f"p{phase:02d}_f{index}.raw" for phase in range(point.noise_phases)
             for index in range(len(frequencies))]
     return (f"device_{device.name}", deck, raws)
 
 
 def device_density(point, result, frequencies):
     """One-sided drain current noise in A^2/Hz, phases by frequencies."""
-    density = np.empty((point.phases, len(frequencies)))
-    for phase in range(point.phases):
+    density = np.empty((point.noise_phases, len(frequencies)))
+    for phase in range(point.noise_phases):
         for index, plot in enumerate(_read_noise(result.folder, f"p{phase:02d}", frequencies)):
             density[phase, index] = plot["onoise_spectrum"][0] ** 2
     return density

@@ -197,20 +197,25 @@ def fit_levels(train, times, phases, time_constant, share=1.0):
     return np.array(levels), math.sqrt(squares / count)
 
 
-def resample(values, phases):
-    """Values at the phases, moved to the nominal phases 2 pi k / N by trigonometric interpolation."""
-    count = len(values)
+def _basis(count, theta):
+    """Trigonometric basis of N samples: the mean, harmonics 1 to N/2 - 1 and the cosine at N/2."""
     harmonics = np.arange(1, count // 2)
+    columns = [np.ones_like(theta)]
+    columns += [np.cos(order * theta) for order in harmonics]
+    columns += [np.sin(order * theta) for order in harmonics]
+    columns.append(np.cos(count // 2 * theta))
+    return np.stack(columns, axis=1)
 
-    def basis(theta):
-        columns = [np.ones_like(theta)]
-        columns += [np.cos(order * theta) for order in harmonics]
-        columns += [np.sin(order * theta) for order in harmonics]
-        columns.append(np.cos(count // 2 * theta))
-        return np.stack(columns, axis=1)
 
-    coefficients = np.linalg.solve(basis(np.asarray(phases, dtype=float)), values)
-    return basis(2 * np.pi * np.arange(count) / count) @ coefficients
+def resample(values, phases, target=None):
+    """Values at the phases, moved to the nominal phases 2 pi k / M by trigonometric interpolation.
+
+    M is the number of values unless a target count is given.
+    """
+    count = len(values)
+    target = target or count
+    coefficients = np.linalg.solve(_basis(count, np.asarray(phases, dtype=float)), values)
+    return _basis(count, 2 * np.pi * np.arange(target) / target) @ coefficients
 
 
 def time_constant(train, tracks):
@@ -319,14 +324,22 @@ def measure(point, simulator, train, capacitances, extra_jobs=()):
 
 
 def isf_of(name, point, sensitivities):
-    """Sensitivity in rad/C at the phases, with the second tank node by symmetry."""
+    """Sensitivity in rad/C at the noise phases, with the second tank node by symmetry.
+
+    The kicked phases can be fewer than the noise phases, and h is interpolated between them.
+    """
     first, second = point.tank_nodes
+
+    def at_noise_phases(node):
+        h = sensitivities[node].h
+        return resample(h, 2 * np.pi * np.arange(len(h)) / len(h), point.noise_phases)
+
     if name in sensitivities:
-        return sensitivities[name].h
+        return at_noise_phases(name)
     # The tank is taken as symmetric, so the second node repeats the first half a period later.
-    mirrored = np.roll(sensitivities[first].h, -point.phases // 2)
+    mirrored = np.roll(at_noise_phases(first), -point.noise_phases // 2)
     if name == second:
         return mirrored
     if name == "diff":
-        return sensitivities[first].h - mirrored
+        return at_noise_phases(first) - mirrored
     raise PnoiseError(f"no sensitivity for node {name}")

@@ -63,6 +63,7 @@ class Point:
     start_node: str
     start_capacitance_f: float
     phases: int
+    noise_phases: int
     kick_fraction: float
     kick_width_periods: float
     wait_s: float
@@ -194,14 +195,17 @@ def load(path):
     # NOISE AND SIMULATION
     noise = _Table(top.get("noise", dict, default={}), "noise")
     white = noise.positive("white_hz", required=False)
+    noise_phases = noise.get("phases", int, phases)
     noise.done()
+    if noise_phases < phases or noise_phases % phases:
+        raise PnoiseError(f"noise.phases must be a multiple of kick.phases ({phases})")
     simulation = _Table(top.get("simulation", dict, default={}), "simulation")
     options = simulation.get("options", str, "method=gear reltol=1e-4")
     simulation.done()
 
     point = Point(path, fragment, cells, tank_nodes, centre_tap, tail_gate, settle_s, window,
                   envelope_tolerance, tail_gate_tolerance, settle_step, start_node,
-                  start_capacitance, phases, fraction, width, wait, recover, measure,
+                  start_capacitance, phases, noise_phases, fraction, width, wait, recover, measure,
                   sign_tolerance, restart_tolerance, window_tolerance, kick_nodes, white,
                   options)
 

@@ -171,7 +171,7 @@ def analyse(point, operating, plot):
     start = rising[rising + period <= time[-1]]
     if len(start) == 0:
         raise PnoiseError("no whole cycle left at the end of the settle window")
-    phase_times = start[-1] + np.arange(point.phases) * period / point.phases
+    phase_times = start[-1] + np.arange(point.noise_phases) * period / point.noise_phases
     samples = {}
     for node in {node for device in point.devices for node in device.terminals.values()}:
         samples[node] = np.interp(phase_times, time, voltage(plot, node))

@@ -78,6 +78,8 @@ def test_point_file_errors(tmp_path):
         "unknown key": (text.replace("[settle]\n", "[settle]\nsettel_ns = 3\n"), "unknown keys"),
         "wrong type": (text.replace("phases = 16", 'phases = "16"'), "must be int"),
         "odd phases": (text.replace("phases = 16", "phases = 15"), "even"),
+        "noise phases off the kicks": (text + "\n[noise]\nphases = 24\n", "multiple of kick.phases"),
+        "noise phases under the kicks": (text + "\n[noise]\nphases = 8\n", "multiple of kick.phases"),
         "long kick": (text.replace("fraction = 1e-2", "fraction = 1e-2\nwidth_periods = 0.03"),
                       "shorter than T/50"),
         "bad isf": (text.replace('isf = "tkn"', 'isf = "xyz"'), "isf is 'xyz'"),

@@ -97,6 +97,26 @@ def test_resample_moves_a_smooth_isf_to_the_nominal_phases():
     assert np.max(np.abs(isf_at(landed) - isf_at(nominal))) > 0.03
 
 
+def test_isf_at_more_noise_phases_than_kicks():
+    """Kicks at 8 phases give h at 16 noise phases, the second tank node half a turn on."""
+    kicked = 2 * np.pi * np.arange(8) / 8
+    noise = 2 * np.pi * np.arange(16) / 16
+
+    def isf_at(theta):
+        return np.cos(theta) - 0.3 * np.sin(2 * theta) + 0.1 * np.cos(3 * theta) + 0.05
+
+    point = SimpleNamespace(tank_nodes=["tkp", "tkn"], noise_phases=16)
+    sensitivities = {"tkp": isf.Sensitivity("tkp", 0.5, 0.5 * isf_at(kicked),
+                                            -0.5 * isf_at(kicked))}
+    assert np.max(np.abs(isf.isf_of("tkp", point, sensitivities) - isf_at(noise))) < 1e-12
+    assert np.max(np.abs(isf.isf_of("tkn", point, sensitivities)
+                         - isf_at(noise + np.pi))) < 1e-12
+    assert np.max(np.abs(isf.isf_of("diff", point, sensitivities)
+                         - isf_at(noise) + isf_at(noise + np.pi))) < 1e-12
+    point.noise_phases = 8
+    assert np.max(np.abs(isf.isf_of("tkp", point, sensitivities) - isf_at(kicked))) < 1e-12
+
+
 def test_counter_kicks_when_asked(train):
     train.point.kick_nodes[0].counter = True
     events = isf.Train(train.point, None, "", train.settled).events
