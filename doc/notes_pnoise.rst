@@ -25,8 +25,9 @@ is refused, and no figure is printed, when any of these holds:
 - the swing is under 0.15 V peak differential,
 - single periods in the window spread by more than 1e-3 of their mean.
 
-Phase zero is a rising zero crossing of ``v(tkp) - v(tkn)``. The phases are
-``2 pi k / N`` for ``k = 0 .. N-1`` with N = 16. The settle also gives the mean of the
+Phase zero is a rising zero crossing of ``v(tkp) - v(tkn)``. The kicks are applied at the
+phases ``2 pi k / N`` for ``k = 0 .. N-1`` with N = 8 (``kick.phases``), and the pair's bias
+is sampled at M = 16 phases (``noise.phases``, a multiple of N). The settle also gives the mean of the
 centre tap over the last cycle, which the small-signal runs below are held at.
 
 Sensitivity
@@ -43,7 +44,7 @@ the first kick: one unkicked, one with every kick of charge ``+q`` and one with 
 
 where ``V_peak`` is the node's own peak swing and ``C_node`` is given in the point file or
 measured as ``Im(Y)/omega`` from an AC run at five times the oscillation frequency. A kick
-at phase k is placed on the k-th sixteenth of a period after a rising crossing of the settle,
+at phase k is placed k/N of a period after a rising crossing of the settle,
 extrapolated by whole periods, and the estimate is refused when a kick lands more than a
 quarter of a phase step off its phase in any of the three runs.
 
@@ -51,8 +52,11 @@ A tank-node kick moves the phase by about 2e-3 rad, and a kicked run keeps that 
 each later kick of the run lands off its nominal phase by the sum of the earlier responses.
 Each run is therefore read at the phases where its own kicks landed, taken from its own last
 rising crossing at least a quarter period before each kick, and every response is moved back
-to its nominal phase by trigonometric interpolation over the 16 kicks. The two signs are
-then compared at the same phases. A kick node with ``counter = true`` gets a kick of the
+to its nominal phase by trigonometric interpolation over the N kicks of its node. The two
+signs are then compared at the same phases. The same interpolation carries ``h`` from the N
+kicked phases to the M noise phases, which holds while ``h`` has no harmonic above N/2. Read
+at 16 kicked phases, the harmonics above the fourth stayed under 1.6% of the largest one at
+the tank node and under 1.3% at the centre tap (pnoise_mid, fast, extracted core at 03ce4ad). A kick node with ``counter = true`` gets a kick of the
 opposite sign at the same phase after each of its kicks, which holds the run within the
 square of the kick at the cost of a longer train. The point files use no counter kicks.
 
@@ -98,7 +102,8 @@ Noise densities
 ~~~~~~~~~~~~~~~
 
 Each device of the cross-coupled pair is rebuilt alone, with its four terminals held by DC
-sources at the voltages that the settled transient shows at each phase. Its model and every
+sources at the voltages that the settled transient shows at each of the M phases. Its
+noise peaks sharply once a cycle, which is why it is sampled more finely than the kicks. Its model and every
 instance parameter (``w``, ``l``, ``ng``, ``rfmode`` and the junction areas that an
 extraction adds) are copied from its instance line in the netlist that the runs include, so
 the ``.noise`` runs see the device that the transient runs. Under signoff that netlist holds
@@ -231,12 +236,12 @@ key                                    meaning
 ``settle.start_node``                  start kick node (first tank node)
 ``settle.envelope_tolerance``          allowed envelope movement (1e-3)
 ``settle.tail_gate_tolerance_mv``      allowed tail gate offset (1.0)
-``kick.phases``                        number of phases, even (16)
+``kick.phases``                        number of kicked phases, even (16)
 ``kick.fraction``                      kick charge over ``C V_peak`` (1e-2)
 ``kick.width_periods``                 kick width in periods, under 0.02 (0.015)
 ``kick.wait_ns``                       extra time from the settled instant to the first kick (0.1)
 ``kick.recover_ns``                    time from a kick to the start of its fitted stretch (2.0)
-``kick.measure_periods``               sets the kick spacing, ``2 (recover + measure)`` plus the
+``kick.measure_periods``               sets the kick spacing, ``recover + measure`` plus the
                                        kick and a quarter period (10)
 ``kick.sign_tolerance``                allowed disagreement of the two signs (0.01)
 ``kick.window_tolerance``              allowed change of the DC term between half and whole
@@ -258,6 +263,8 @@ key                                    meaning
                                        optional ``source`` to move instead of a DC current
 ``noise.white_hz``                     frequency of the white densities (the oscillation
                                        frequency)
+``noise.phases``                       phases of the pair's bias for ``.noise``, a multiple of
+                                       ``kick.phases`` (``kick.phases``)
 ``simulation.options``                 ``.option`` line of every run (``method=gear reltol=1e-4``)
 =====================================  =========================================================
 
@@ -376,6 +383,55 @@ take about as long). From run 10's 205 CPU minutes we therefore expect a CI run 
 to 20% from day to day (the estimates before the change took 953 to 1038 s here against 886
 to 953 s in run 8), so the margin must be confirmed by a full ``.ci/run``.
 
+Fewer kicked phases and a shorter settle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three point files now settle for 20 ns instead of 30 and kick at 8 phases instead of 16,
+while the pair's bias is still sampled at 16. Each kick train falls from 34 kicks to 18
+(pnoise_bottom at slow, 179.2 ns to 100.2 ns).
+
+A settle saved from 5 ns shows how far 20 ns is from 30 ns on band 7 at slow, the slowest of
+the seven estimates to settle (pnoise_bottom, extracted core at d3de85c). The swing is within
+4.0e-4 of its value at 30 ns and the frequency within 1.1e-5, the envelope moves by 1.5e-4
+over the saved window against the 1e-3 allowed, and the tail gate sits where it sits at
+30 ns. On band 4 at fast the swing is within 4e-5.
+
+We checked the change on the extracted core at 03ce4ad, the last one whose estimates pass
+at fast (see below), one run after the other on the same machine with
+``signoff sim signoff/oditankvco.toml BENCH --corner CORNER``. Band 4 at fast has the least
+margin of the seven estimates, and band 7 at slow settles slowest. The machine was also
+running other jobs, so the CPU times are inflated by about the same factor before and after.
+
+=====================  ====================  ==================  ==============  ==============  ========
+point file, corner     1 MHz (dBc/Hz)        100 kHz (dBc/Hz)    tail path,      tail path,      CPU (s)
+                       before, after         before, after       1 MHz (%)       100 kHz (%)     before,
+                                                                                                 after
+=====================  ====================  ==================  ==============  ==============  ========
+pnoise_mid, fast       -106.837, -106.825    -81.676, -81.683    13.49, 13.45    35.56, 35.62    754, 421
+pnoise_bottom, slow    -110.669, -110.673    -89.555, -89.569    1.25, 1.25      1.33, 1.34      809, 421
+=====================  ====================  ==================  ==============  ==============  ========
+
+Every estimate moved by 0.015 dB or less, inside the 0.1 dB that we allow, no share moved by
+more than 0.09 of a percentage point, and the sign checks stayed under 0.5% (0.72% before).
+Read at 16 kicked phases before the change, the sensitivity's harmonics above the fourth
+stay under 1.2% of its largest one at both nodes.
+
+Stretches of 12 periods instead of 20 after each kick were tried first, with the same settle
+and phases. On band 4 at fast they moved the estimate by 0.011 dB, but on band 7 at slow by
+-0.16 dB at 1 MHz and -0.39 dB at 100 kHz: the phase's recovery time, fitted once to both
+kicked runs, stopped at its 10 ns limit against 4.1 ns with the longer stretches. Refitting
+the runs of the estimate before the change over 12-period stretches gave -0.10 and -0.14 dB,
+and reading every other kick of those runs gave 0.000 and -0.005 dB. The stretches stay at
+20 periods.
+
+With the pair as 56 RF-mode copies (d3de85c), pnoise_mid and pnoise_top at fast are refused
+before and after the change: the two kick signs at the tank node disagree by 6.0% and 8.2%
+of the largest response before it, and by 10.8% for pnoise_mid after it. The phase of each
+kicked run against the unkicked one jumps by about 2e-5 rad from one crossing to the next,
+where the sign check allows 1.6e-5 rad at the tank node, and the fitted recovery time falls
+to 1.45 ns. With the sign check lifted, pnoise_mid at fast reads -106.14 and -80.16 dBc/Hz.
+The CPU time of pnoise_mid at fast fell from 900 s to 544 s with the change.
+
 Failures met
 ------------
 
@@ -447,7 +503,7 @@ Failures met
   centre-tap response is 1.3e-4 rad. The centre-tap kicks now come first.
 - The oscillator drifts by 2 to 5 parts per million over a train, so the last kicks landed
   up to 0.05 rad off their phase (pnoise_top, slow). Each response is now moved back to its
-  nominal phase by trigonometric interpolation over the 16 kicks, and a kick more than a
+  nominal phase by trigonometric interpolation over the kicks, and a kick more than a
   quarter of a phase step off refuses the estimate.
 - The stationary sources and the FM noise were read at the operating point before
   oscillation, while the centre tap runs 79 mV lower (pnoise_mid, tt) and 123 mV lower

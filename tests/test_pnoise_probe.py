@@ -82,10 +82,16 @@ def probe_densities(run, drains, gates, frequencies):
     return table
 
 
-@pytest.fixture(scope="module")
-def probe(tmp_path_factory):
+@pytest.fixture(scope="module", params=[16, 8], ids=["kicks_at_16", "kicks_at_8"])
+def probe(request, tmp_path_factory):
+    # With kicks at 8 phases the estimator interpolates h to the probe's 16 bias points.
     folder = tmp_path_factory.mktemp("probe")
-    values = figures_of(run_cli(CASES / "probe_device.toml", folder))
+    point_path = CASES / "probe_device.toml"
+    if request.param != PHASES:
+        text = point_path.read_text().replace(f"phases = {PHASES}", f"phases = {request.param}")
+        point_path = folder / "probe_device.toml"
+        point_path.write_text(text + f"\n[noise]\nphases = {PHASES}\n")
+    values = figures_of(run_cli(point_path, folder))
     return folder, values
 
 
