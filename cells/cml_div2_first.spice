@@ -18,8 +18,9 @@ XC2 bias_n clkn cap_cmim w=10u l=10u
 * MASTER LATCH
 * The stage is symmetric. The unequal track pair of stage 2 and the tank noise move it off its
 * balanced point in simulation, as mismatch does on silicon.
-XM7 track_m bias_p foot vss sg13_lv_nmos w=12u l=0.13u ng=4     ; 0.48 mA at the bias point, equal on both clock phases
-XM8 hold_m bias_n foot vss sg13_lv_nmos w=12u l=0.13u ng=4
+* The clock pairs carry the carrier and run in RF mode.
+XM7 track_m bias_p foot vss sg13_lv_nmos w=12u l=0.13u ng=4 rfmode=1 ; 0.48 mA at the bias point, equal on both clock phases
+XM8 hold_m bias_n foot vss sg13_lv_nmos w=12u l=0.13u ng=4 rfmode=1
 XM9 master_n outn track_m vss sg13_lv_nmos w=6u l=0.13u ng=2    ; 8 um moves the sensitivity window under 8.5 GHz
 XM10 master_p outp track_m vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM11 master_n master_p hold_m vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -28,8 +29,8 @@ XR1 vdd master_p vss rsil w=0.5u l=55u                          ; about 745 ohm,
 XR2 vdd master_n vss rsil w=0.5u l=55u
 
 * SLAVE LATCH
-XM13 track_s bias_n foot vss sg13_lv_nmos w=12u l=0.13u ng=4
-XM14 hold_s bias_p foot vss sg13_lv_nmos w=12u l=0.13u ng=4
+XM13 track_s bias_n foot vss sg13_lv_nmos w=12u l=0.13u ng=4 rfmode=1
+XM14 hold_s bias_p foot vss sg13_lv_nmos w=12u l=0.13u ng=4 rfmode=1
 XM15 outn master_p track_s vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM16 outp master_n track_s vss sg13_lv_nmos w=6u l=0.13u ng=2
 XM17 outn outp hold_s vss sg13_lv_nmos w=6u l=0.13u ng=2

@@ -1,14 +1,15 @@
 .subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
 * CROSS-COUPLED PAIR
-* Each half is drawn as 56 fingers of 5 um and simulated as 56 RF-mode copies of one finger,
-* because the kit's RF gate term belongs to each instance. Its gate then sees about 1.2 ohm,
-* against about 1.1 ohm for the drawn fingers contacted at one end.
-XMP tkp tkn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1   ; wide for gm, loop gain 2.04 at slow on band 7 with the slice
-XMN tkn tkp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1
+* Each half is drawn as 56 fingers of 5 um and simulated as 14 RF-mode copies of four fingers,
+* because the kit's RF gate term belongs to each instance and its RF card adds 40 nm to the
+* charge length of a device under three fingers. The copies keep the drawn device's capacitance
+* and charge its gate about 3.5 ohm, against about 1.1 ohm for the drawn fingers.
+XMP tkp tkn vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1  ; wide for gm, loop gain 2.08 at slow on band 7 with the slice
+XMN tkn tkp vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=12.1u l=12.1u                   ; 222 fF a side centres the window near 10 GHz on the extracted core
-XCFN tkn vss cap_cmim w=12.1u l=12.1u
+XCFP tkp vss cap_cmim w=10.8u l=10.8u                   ; 178 fF a side centres the window between slow and fast with the RF-mode pair
+XCFN tkn vss cap_cmim w=10.8u l=10.8u
 
 * VARACTORS
 XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
@@ -59,9 +60,9 @@ XRDEG vdd stail vss rppd w=14u l=3.09u                  ; 63 ohm, 0.18 V at 2.8 
 XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for flicker, 2.8 mA
 
 * TAIL SLICE FOR THE LOW BANDS
-XMSW sslice bn2 vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10    ; about 20 ohm, part of the slice degeneration
-XRDS sslice rslice vss rppd w=4u l=2.49u                  ; 180 ohm, with the switch 0.18 V at 0.88 mA like the tail
-XMSL dtail tgate rslice vdd sg13_lv_pmos w=440u l=1u ng=88  ; 0.88 mA on bands 4 to 7, loop gain 2 at slow on band 7
+XMSW sslice bn2 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=15    ; about 13 ohm, part of the slice degeneration
+XRDS sslice rslice vss rppd w=6u l=2.49u                  ; 120 ohm, with the switch 0.18 V at 1.32 mA like the tail
+XMSL dtail tgate rslice vdd sg13_lv_pmos w=660u l=1u ng=132 ; 1.32 mA on bands 4 to 7 makes up the pair's RF-mode loss at slow on band 7
 
 * ENABLE STEERING
 * The enable PMOS and its twin sit in their own n-well on the tail drain.

@@ -748,7 +748,7 @@ def tail_block(canvas, sizes, top, channel):
         slice_fingers = int(slice_params["ng"]) // 2
         slice_finger = value(slice_params["w"]) * 1e6 / int(slice_params["ng"])
         slice_unit, slice_straps = mos_unit(canvas.layout, model, slice_finger, length, slice_fingers,
-                                            "tail_slice_unit", strap=0.72)
+                                            "tail_slice_unit", strap=1.0)
         slice_width = slice_fingers * (length + 0.38) + 0.3
         y = bottom - 1.4 - slice_finger - 2.4
         row = Row(canvas, slice_unit, slice_straps, slice_finger, -slice_width - 0.4, y, slice_width, buses=heights)
@@ -869,7 +869,7 @@ def enable_block(canvas, sizes, top, channel):
     fingers = int(switch["ng"])
     finger = value(switch["w"]) * 1e6 / fingers
     length = value(switch["l"]) * 1e6
-    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "enable_unit", strap=1.0)
+    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "enable_unit", strap=1.3)
     width = fingers * (length + 0.38) + 0.3
     y = top - finger - 2.4
     row = Row(canvas, unit, straps, finger, -width - 0.6, y, width, gap=1.2, buses=(2.4, 2.4, 2.4))
@@ -1168,7 +1168,7 @@ def build(schematic, output):
         fingers = int(switch["ng"])
         finger = value(switch["w"]) * 1e6 / fingers
         length = value(switch["l"]) * 1e6
-        unit, straps = mos_unit(layout, model, finger, length, fingers, "slice_switch", strap=0.72)
+        unit, straps = mos_unit(layout, model, finger, length, fingers, "slice_switch", strap=1.0)
         width = fingers * (length + 0.38) + 0.3
         row = Row(core, unit, straps, finger, edge + 12.0, y - finger - 2.4, width, buses=(1.2,))
         placed = row.add(1)[0]

@@ -50,11 +50,11 @@ def copy_cells(tmp_path, edit=None):
     return tmp_path
 
 
-PAIR = "XMP tkp tkn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1"
+PAIR = "XMP tkp tkn vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1"
 
 
 def widen_pair(text):
-    return text.replace(PAIR, PAIR.replace("w=5u", "w=4u"))
+    return text.replace(PAIR, PAIR.replace("w=20u", "w=16u"))
 
 
 def quasi_static_pair(text):
@@ -87,29 +87,29 @@ def test_point_file_may_not_give_sizes(tmp_path):
 def test_planted_width_reaches_the_noise_device(tmp_path):
     root = copy_cells(tmp_path, widen_pair)
     devices = resolved("pnoise_top", root)
-    assert devices["pair_p"].parameters["w"] == "4u"
-    assert devices["pair_n"].parameters["w"] == "5u"
+    assert devices["pair_p"].parameters["w"] == "16u"
+    assert devices["pair_n"].parameters["w"] == "20u"
 
 
 def test_rfmode_and_every_other_parameter_reach_the_noise_device(tmp_path):
     line = density.device_line(resolved("pnoise_top")["pair_p"])
-    assert line == "Xpndut pnd png pns pnb sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1"
+    assert line == "Xpndut pnd png pns pnb sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1"
 
 
 def test_run_netlist_that_differs_from_the_schematic_fails(tmp_path):
     # The runs include a netlist whose pair is narrower than the schematic's.
     runs = copy_cells(tmp_path / "runs", widen_pair)
-    with pytest.raises(PnoiseError, match=r"differs from the schematic .*w=4u against 5u"):
+    with pytest.raises(PnoiseError, match=r"differs from the schematic .*w=16u against 20u"):
         resolved("pnoise_top", ROOT, [runs / "cells" / f"{cell}.spice" for cell in
                                       point_file.load(ROOT / "benches/pnoise_top.toml").cells])
 
 
 def test_multiplier_only_in_the_run_netlist_fails(tmp_path):
     runs = copy_cells(tmp_path, lambda text: text.replace(
-        "XMN tkn tkp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56",
-        "XMN tkn tkp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=28"))
+        "XMN tkn tkp vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14",
+        "XMN tkn tkp vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=7"))
     cells = point_file.load(ROOT / "benches/pnoise_top.toml").cells
-    with pytest.raises(PnoiseError, match="m=28 against 56"):
+    with pytest.raises(PnoiseError, match="m=7 against 14"):
         resolved("pnoise_top", ROOT, [runs / "cells" / f"{cell}.spice" for cell in cells])
 
 
@@ -124,14 +124,14 @@ def test_rfmode_missing_from_the_run_netlist_fails(tmp_path):
 def test_extraction_style_parameters_are_carried(tmp_path):
     def extracted(text):
         return text.replace(
-            PAIR, "XMP tkp tkn vss vss sg13_lv_nmos ad=9.5e-13 pd=5.38e-06 as=1.05714e-12 "
-            "ps=6.13714e-06 w=5e-06 l=0.13u pre_layout=0 ng=1 m=56 rfmode=1")
+            PAIR, "XMP tkp tkn vss vss sg13_lv_nmos ad=3.8e-12 pd=2.152e-05 as=4.22857e-12 "
+            "ps=2.45486e-05 w=2e-05 l=0.13u pre_layout=0 ng=4 m=14 rfmode=1")
     runs = copy_cells(tmp_path, extracted)
     cells = point_file.load(ROOT / "benches/pnoise_top.toml").cells
     device = resolved("pnoise_top", ROOT, [runs / "cells" / f"{cell}.spice" for cell in cells])["pair_p"]
-    assert device.parameters == {"ad": "9.5e-13", "pd": "5.38e-06", "as": "1.05714e-12",
-                                 "ps": "6.13714e-06", "w": "5e-06", "l": "0.13u",
-                                 "pre_layout": "0", "ng": "1", "m": "56", "rfmode": "1"}
+    assert device.parameters == {"ad": "3.8e-12", "pd": "2.152e-05", "as": "4.22857e-12",
+                                 "ps": "2.45486e-05", "w": "2e-05", "l": "0.13u",
+                                 "pre_layout": "0", "ng": "4", "m": "14", "rfmode": "1"}
 
 
 def test_terminals_that_differ_from_the_instance_fail(tmp_path):

@@ -55,9 +55,12 @@ def test_a_missing_finger_fails():
 
 
 def test_schematic_widths():
-    widths = rc_view.schematic_widths(rc_view.SCHEMATIC.read_text())
+    text = ("XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280\n"
+            "XMSL dtail tgate rslice vdd sg13_lv_pmos w=660u l=1u ng=132 ; comment\n")
+    widths = rc_view.schematic_widths(text)
     assert widths["tail"] == pytest.approx(1400e-6, rel=1e-9, abs=0)
-    assert widths["slice"] == pytest.approx(440e-6, rel=1e-9, abs=0)
+    assert widths["slice"] == pytest.approx(660e-6, rel=1e-9, abs=0)
+    assert set(rc_view.schematic_widths(rc_view.SCHEMATIC.read_text())) == {"tail", "slice"}
     with pytest.raises(rc_view.BenchError, match="no XMSL"):
         rc_view.schematic_widths("XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u")
 
