@@ -60,16 +60,16 @@ XRDEG vdd stail vss rppd w=14u l=3.09u                  ; 63 ohm, 0.18 V at 2.8 
 XMTAIL dtail tgate stail vdd sg13_lv_pmos w=1400u l=1u ng=280   ; L 1 um for flicker, 2.8 mA
 
 * TAIL SLICE FOR THE LOW BANDS
-XMSW sslice bn2 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=15    ; about 13 ohm, part of the slice degeneration
-XRDS sslice rslice vss rppd w=6u l=2.49u                  ; 120 ohm, with the switch 0.18 V at 1.32 mA like the tail
-XMSL dtail tgate rslice vdd sg13_lv_pmos w=660u l=1u ng=132 ; 1.32 mA on bands 4 to 7 makes up the pair's RF-mode loss at slow on band 7
+XMSW sslice bn2 vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20    ; about 10 ohm, part of the slice degeneration
+XRDS sslice rslice vss rppd w=8u l=2.49u                  ; 90 ohm, with the switch 0.18 V at 1.76 mA like the tail
+XMSL dtail tgate rslice vdd sg13_lv_pmos w=880u l=1u ng=88  ; 1.76 mA on bands 4 to 7, loop gain 2.2 at slow on band 7 for the carrier losses
 
 * ENABLE STEERING
 * The enable PMOS and its twin sit in their own n-well on the tail drain.
 XIE1 en en_n vdd vss inv_drive
 XIE2 en_n en_b vdd vss inv_drive
-XMEN ct en_n dtail dtail sg13_lv_pmos w=1120u l=0.13u ng=112  ; bulk on the tail drain drops the threshold, tail 0.1 V out of triode at slow
-XMST dummy en_b dtail dtail sg13_lv_pmos w=1120u l=0.13u ng=112 ; matches the enable switch, so the tail drain stays put
+XMEN ct en_n dtail dtail sg13_lv_pmos w=1680u l=0.13u ng=168  ; bulk on the tail drain drops the threshold, tail 0.12 V out of triode at slow
+XMST dummy en_b dtail dtail sg13_lv_pmos w=1680u l=0.13u ng=168 ; matches the enable switch, so the tail drain stays put
 XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the running ct at 2.8 mA
 XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, holds ct while disabled and leaks 30 to 50 uA while enabled
 

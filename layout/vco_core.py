@@ -859,7 +859,7 @@ def head_stub(canvas, channel, name, head, level=3, reach=0.0, double=False, gro
 CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "band0", "band1", "band2", "bn2", "en", "en_n", "en_b",
                 "dummy", "dtail", "tgate", "stail", "iref", "sref", "rslice", "sslice"]
 PORTS = ["vtune", "band0", "band1", "band2", "en", "iref"]
-CHANNEL_WIDTHS = {"vdd": 6.0, "vss": 6.0, "dtail": 2.4, "stail": 2.4, "dummy": 2.4, "rslice": 1.2, "sslice": 1.2}
+CHANNEL_WIDTHS = {"vdd": 6.0, "vss": 6.0, "dtail": 3.0, "stail": 2.4, "dummy": 3.0, "rslice": 1.2, "sslice": 1.2}
 CAPS_A_ROW = 5
 
 
@@ -869,10 +869,10 @@ def enable_block(canvas, sizes, top, channel):
     fingers = int(switch["ng"])
     finger = value(switch["w"]) * 1e6 / fingers
     length = value(switch["l"]) * 1e6
-    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "enable_unit", strap=1.3)
+    unit, straps = mos_unit(canvas.layout, model, finger, length, fingers, "enable_unit", strap=1.6)
     width = fingers * (length + 0.38) + 0.3
     y = top - finger - 2.4
-    row = Row(canvas, unit, straps, finger, -width - 0.6, y, width, gap=1.2, buses=(2.4, 2.4, 2.4))
+    row = Row(canvas, unit, straps, finger, -width - 0.6, y, width, gap=1.2, buses=(3.0, 3.0, 3.0))
     enable, steer = row.add(2)
     mos_terminals("XMEN", enable)
     mos_terminals("XMST", steer)
@@ -913,7 +913,7 @@ def enable_block(canvas, sizes, top, channel):
     unit, straps = mos_unit(canvas.layout, model, finger, length, per_unit, "steering_dummy_unit", strap=0.8)
     dummy_width = per_unit * (length + 0.38) + 0.3
     y = buses["en_b"][0] - 4.0 - finger - 2.4
-    row = Row(canvas, unit, straps, finger, -2 * dummy_width - 1.2, y, dummy_width, buses=(2.4,))
+    row = Row(canvas, unit, straps, finger, -2 * dummy_width - 1.2, y, dummy_width, buses=(3.0,))
     units = row.add(4)
     bus = row.bus(0)
     for placed in units:
@@ -963,7 +963,8 @@ def supplies(canvas, channel, pair_buses, spine, column):
     canvas.metal(7, vdd[1] - VDD_WIDTH, low, vdd[1], TOP)
     canvas.metal(7, vdd[1] - VDD_WIDTH, VDD_BAND[0], -spine - column / 2 - 5.0, TOP)
     canvas.label(7, "vdd", -spine - column / 2 - 12.0, TOP - 0.5)
-    blocked = [(y1 - 1.0, y2 + 1.0) for y1, y2, _ in channel.crossings] + [(SUPPLY_BAND[0] - 1.0, SUPPLY_BAND[1] + 1.0)]
+    # The stacks reach TopMetal1, whose spacing (1.64 um) is wider than the lower metals'.
+    blocked = [(y1 - 1.7, y2 + 1.7) for y1, y2, _ in channel.crossings] + [(SUPPLY_BAND[0] - 1.0, SUPPLY_BAND[1] + 1.0)]
     y = high - 2.4
     while y >= low:
         if not any(y < b2 and y + 2.4 > b1 for b1, b2 in blocked):
@@ -1173,7 +1174,7 @@ def build(schematic, output):
         row = Row(core, unit, straps, finger, edge + 12.0, y - finger - 2.4, width, buses=(1.2,))
         placed = row.add(1)[0]
         mos_terminals("XMSW", placed)
-        interleave(core, placed, [("d", row.bus(0)), ("g", row.bus(1))], 2, width=0.6)
+        interleave(core, placed, [("d", row.bus(0)), ("g", row.bus(1))], 3, width=1.0)
         channel.reach("sslice", *row.bus(0), 3, placed["d"][2])
         channel.reach("bn2", *row.bus(1), 3, placed["g"][2])
         ties = row.tap("n", placed["s"][0] - 0.3, placed["s"][2] + 0.3)
