@@ -283,7 +283,8 @@ sensitivity against ``cos(theta) / (2 C V)``, the closed form for that tank. At 
 peaks at one phase. The test samples the settled waveform with its own crossings, runs
 ``.noise`` on the device at those 16 biases in its own deck, weights the densities with the
 closed-form sensitivity and compares the estimator's term for that device in dB. They agree
-within 0.02 dB at 1 MHz and 100 kHz, against a limit of 0.3 dB.
+within 0.02 dB at 1 MHz and 100 kHz, against a limit of 0.3 dB. The same case with kicks at
+8 phases and the probe's bias at 16 agrees within 0.015 dB.
 ``tests/cases/split_tank.spice`` splits the tank loss over two resistors. With one of them
 listed the estimate stops with an unclaimed device, and with both it matches the single
 resistor within 0.05 dB.
@@ -430,7 +431,11 @@ of the largest response before it, and by 10.8% for pnoise_mid after it. The pha
 kicked run against the unkicked one jumps by about 2e-5 rad from one crossing to the next,
 where the sign check allows 1.6e-5 rad at the tank node, and the fitted recovery time falls
 to 1.45 ns. With the sign check lifted, pnoise_mid at fast reads -106.14 and -80.16 dBc/Hz.
-The CPU time of pnoise_mid at fast fell from 900 s to 544 s with the change.
+The CPU time of pnoise_mid at fast fell from 900 s to 544 s with the change. A run with
+reltol 1e-5 instead of 1e-4 took 1118 s and was still refused (8.0%), so the jumps are not
+the integration tolerance. With the pair as 14 four-finger copies and the buffer, detector
+and stage 1 inputs in RF mode (e3ad5c1) the same estimate is refused at 3.3% and took 793 s
+on a machine loaded with other jobs (load average 8 to 13 on 8 cores).
 
 Failures met
 ------------
