@@ -435,7 +435,11 @@ The CPU time of pnoise_mid at fast fell from 900 s to 544 s with the change. A r
 reltol 1e-5 instead of 1e-4 took 1118 s and was still refused (8.0%), so the jumps are not
 the integration tolerance. With the pair as 14 four-finger copies and the buffer, detector
 and stage 1 inputs in RF mode (e3ad5c1) the same estimate is refused at 3.3% and took 793 s
-on a machine loaded with other jobs (load average 8 to 13 on 8 cores).
+on a machine loaded with other jobs (load average 8 to 13 on 8 cores). On that core
+pnoise_bottom at slow is refused too, before the change (1.8% at the tank node, 9.4% at the
+centre tap) and after it (1.2% and 9.5%). With both checks lifted it reads -110.964 and
+-88.990 dBc/Hz before and -110.951 and -88.954 after, its tail-path shares move by 0.01
+percentage point, and it took 1042 s of CPU against 1722 s with the machine as loaded.
 
 Failures met
 ------------
