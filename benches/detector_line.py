@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 # Line fitted at typical with make detector-fit, from the detector bench at tt (schematic).
-SLOPE = 0.3344
-OFFSET = -0.00020
+SLOPE = 0.3359
+OFFSET = -0.00053
 
 AMPLITUDES = (0.0, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 BIASES = 3
