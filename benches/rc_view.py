@@ -128,6 +128,9 @@ def check_widths(devices, widths, path):
 # tank. Each finger therefore keeps its own width and junctions but runs as its share of one
 # instance of all the fingers that the C view joins: ng of the whole group, w scaled to keep
 # the finger's width, m its share, and the junctions scaled back by that share.
+# RF-mode fingers are left as they are. The schematic and the C view run those devices as copies
+# of one finger, because the kit's RF gate term belongs to each instance, so one shared instance
+# would charge the RC view a gate loss that neither other view has.
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$", re.IGNORECASE)
 
 
@@ -147,14 +150,16 @@ def as_instances(text):
     counts = {}
     for match in filter(None, matches):
         params = parameters(match)
+        if params.get("rfmode") == "1":
+            continue
         key = finger_key(match, params)
         counts[key] = counts.get(key, 0) + round(number(params.get("ng", "1")))
     out = []
     for line, match in zip(lines, matches):
-        if not match:
+        params = parameters(match) if match else {}
+        if not match or params.get("rfmode") == "1":
             out.append(line)
             continue
-        params = parameters(match)
         fingers = round(number(params.get("ng", "1")))
         group = counts[finger_key(match, params)]
         share = fingers / group * number(params.get("m", "1"))

@@ -329,6 +329,19 @@ def test_fingers_run_as_their_share_of_one_instance():
     assert lines[3] == "Rw0 tkp__a tkp__g 0.01"
 
 
+def test_rf_mode_fingers_stay_copies_of_one_finger():
+    text = "\n".join([
+        "X1 tkp__a tkn__b vss__c vss__d sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0 rfmode=1",
+        "X2 vss__e tkn__f tkp__g vss__h sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0 rfmode=1",
+        "X3 vtune__a gvp__b vtune__c vss__d sg13_lv_nmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=1u pre_layout=0",
+        "X4 vtune__e gvp__f vtune__g vss__h sg13_lv_nmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=1u pre_layout=0",
+    ])
+    lines = rc_view.as_instances(text).splitlines()
+    assert lines[:2] == text.splitlines()[:2]
+    third = dict(word.split("=") for word in lines[2].split()[6:])
+    assert (third["ng"], float(third["m"])) == ("2", 0.5)
+
+
 def test_the_rc_headroom_runs_only_when_asked(slow, monkeypatch, capsys):
     monkeypatch.delenv("RC_HEADROOM", raising=False)
     started = []
