@@ -219,65 +219,135 @@ def tap(canvas, kind, x1, y1, x2, y2):
 
 
 # CROSS-COUPLED PAIR
+# Unit rows below the active (its bottom edge at 0): the drain strap, then two gate levels. A unit
+# contacts its own gates on its level and carries its partner's gate strap under it on the other.
+PAIR_DRAIN = (-1.0, -0.3)
+PAIR_GATE = {1: (-3.5, -1.3), 2: (-6.0, -3.8)}
+PAIR_CONTACT_ROWS = 5
+PAIR_ORDER = "ABBABAAB"  # common centroid, tkp's drains at the tkp end and tkn's at the tkn end
+PAIR_PARTNERS = ((0, 1), (2, 3), (4, 5), (6, 7))
+PAIR_GAP = {"same": 0.6, "partner": 1.2, "centre": 4.0}
+
+
+def pair_unit(layout, model, finger, length, fingers, name, level):
+    """A pair unit with its sources strapped above, a via on every drain strip, and its gates
+    contacted on gate level `level`. Returns the cell and its M1 boxes and width."""
+    unit = Canvas(layout, name)
+    device = layout.create_cell("nmos", "SG13_dev", {
+        "model": model, "w": f"{snap(finger * fingers):g}u", "l": f"{length:g}u", "ng": str(fingers)})
+    unit.place(device, 0, 0)
+    pitch = length + 0.38
+    strip = [(0.07 + k * pitch, 0.23 + k * pitch) for k in range(fingers + 1)]
+    gates = [(0.34 + k * pitch, 0.34 + k * pitch + length) for k in range(fingers)]
+    width = fingers * pitch + 0.3
+
+    # SOURCES UP, DRAINS DOWN AND UP TO METAL 2 ALONG EACH STRIP
+    sources = [strip[k] for k in range(0, fingers + 1, 2)]
+    drains = [strip[k] for k in range(1, fingers + 1, 2)]
+    for left, right in sources:
+        unit.metal(1, left, finger, right, finger + 0.3)
+    for left, right in drains:
+        unit.metal(1, left, PAIR_DRAIN[1], right, 0)
+        middle = (left + right) / 2
+        unit.vias(1, middle - 0.13, 0.0, middle + 0.13, finger)
+    source = unit.metal(1, sources[0][0], finger + 0.3, sources[-1][1], finger + 1.43)
+    drain = unit.metal(1, drains[0][0], PAIR_DRAIN[0], drains[-1][1], PAIR_DRAIN[1])
+    unit.vias(1, *drain)
+
+    # GATES ON THEIR LEVEL
+    low, high = PAIR_GATE[level]
+    rows = PAIR_CONTACT_ROWS
+    span = 0.16 + (rows - 1) * 0.36
+    first_row = snap((low + high - span) / 2)
+    bar = (first_row - 0.07, first_row + span + 0.07)
+    for left, right in gates:
+        unit.box(POLY, left, bar[1], right, -0.18)
+    left, right = gates[0][0], gates[-1][1]
+    unit.box(POLY, left, bar[0], right, bar[1])
+    count = max(1, int((right - left - 0.14 + 0.2) // 0.36))
+    start = snap((left + right - (count * 0.16 + (count - 1) * 0.2)) / 2)
+    for i in range(count):
+        for row in range(rows):
+            x, y = start + i * 0.36, first_row + row * 0.36
+            unit.box(CONT, x, y, x + 0.16, y + 0.16)
+    gate = unit.metal(1, 0.0, low, width, high)
+    return unit.cell, {"s": source, "d": drain, "g": gate}, width
+
+
 def pair(canvas, sizes, top):
-    """Both halves interdigitated ABBAABBA in one row, dummies at the ends, with the drains and
-    gates taken down to two metal 3 buses. Returns the bus boxes."""
+    """Both halves in one row of units, each unit's drains stacked straight up to a TopMetal1
+    island over it, and each unit's gates joined under its partner to the partner's drain stack.
+    Returns the row's extents and the islands of each net."""
     nodes, model, params = sizes["XMP"]
     fingers = int(params["ng"])
     finger = value(params["w"]) * 1e6 / fingers
     length = value(params["l"]) * 1e6
     per_unit = fingers // 4
-    unit, straps = mos_unit(canvas.layout, model, finger, length, per_unit, "pair_unit", strap=1.13, gate_rows=2)
+    units = {level: pair_unit(canvas.layout, model, finger, length, per_unit, f"pair_unit{level}", level)
+             for level in (1, 2)}
+    width = units[1][2]
     dummy, dummy_straps = mos_unit(canvas.layout, model, finger, length, 2, "pair_dummy", strap=1.13)
-    width = per_unit * (length + 0.38) + 0.3
     dummy_width = 2 * (length + 0.38) + 0.3
-    gap = 0.6
-    order = "ABBAABBA"
-    total = len(order) * width + (len(order) + 1) * gap + 2 * dummy_width + 2 * gap
-    x = -total / 2
+    partner = {}
+    for a, b in PAIR_PARTNERS:
+        partner[a], partner[b] = b, a
+    gaps = []
+    for k in range(len(PAIR_ORDER) - 1):
+        if k + 1 == len(PAIR_ORDER) // 2:
+            gaps.append(PAIR_GAP["centre"])
+        elif PAIR_ORDER[k] == PAIR_ORDER[k + 1]:
+            gaps.append(PAIR_GAP["same"])
+        else:
+            gaps.append(PAIR_GAP["partner"])
+    total = len(PAIR_ORDER) * width + sum(gaps) + 2 * (dummy_width + 1.2)
     y = top - finger - 2.3
-    bus_p = (y - 6.7, y - 2.2)
-    bus_n = (y - 11.8, y - 7.3)
+    x = -total / 2
 
-    placed = []
     trans = canvas.place(dummy, snap(x), y)
-    placed.append(("dummy", trans))
-    x += dummy_width + 2 * gap
-    for letter in order:
-        trans = canvas.place(unit, snap(x), y)
-        placed.append((letter, trans))
-        x += width + gap
-    x += gap
+    placed = [("dummy", trans, None)]
+    x += dummy_width + 1.2
+    lefts = []
+    for k, letter in enumerate(PAIR_ORDER):
+        level = 1 if letter == "A" else 2
+        x = snap(x)
+        trans = canvas.place(units[level][0], x, y)
+        placed.append((letter, trans, level))
+        lefts.append(x)
+        x += width + (gaps[k] if k < len(gaps) else 1.2)
     trans = canvas.place(dummy, snap(x), y)
-    placed.append(("dummy", trans))
+    placed.append(("dummy", trans, None))
     left, right = -total / 2, total / 2
 
     # SOURCES AND SUBSTRATE TIE
     tap(canvas, "p", left, y + finger + 1.2, right, y + finger + 2.2)
     canvas.metal(1, left, y + finger + 0.3, right, y + finger + 2.2)
 
-    # DRAINS AND GATES TO THE BUSES
-    spans = {"p": [], "n": []}
-    for letter, trans in placed:
-        if letter == "dummy":
-            continue
-        own, other = ("p", "n") if letter == "A" else ("n", "p")
-        boxes = {k: moved(straps[k], trans) for k in ("d", "s", "g")}
+    # DRAIN STACKS AND GATE STRAPS
+    # Each unit's drains climb from a Metal2 plate to a TopMetal1 island over the unit. Its gate
+    # strap runs on under its partner on Metal1 and Metal2, and climbs with the partner's drains.
+    plate_low, plate_high = y + PAIR_GATE[2][0], y + finger - 0.1
+    islands = {"p": [], "n": []}
+    for k, letter in enumerate(PAIR_ORDER):
+        trans, level = placed[k + 1][1], placed[k + 1][2]
+        boxes = {name: moved(box, trans) for name, box in units[level][1].items()}
         mos_terminals("XMP" if letter == "A" else "XMN", boxes)
-
-        # Via 1 is 9 ohm, so the drain strap is covered with vias onto a Metal2 plate and the gate
-        # strap is lengthened downwards on Metal1 to take four rows under each drop.
-        canvas.vias(1, *boxes["d"])
-        gate = boxes["g"]
-        boxes["g"] = canvas.metal(1, gate[0], gate[1] - 1.0, gate[2], gate[3])
-        buses = {"p": bus_p, "n": bus_n}
-        for name, x in interleave(canvas, boxes, [("d", buses[own]), ("g", buses[other])], 3, width=0.72,
-                                  plated=("d",)):
-            spans[own if name == "d" else other].append((x, x + 0.72))
-    for bus in (bus_p, bus_n):
-        net = "p" if bus is bus_p else "n"
-        reach = [c[0] for c in spans[net]] + [c[1] for c in spans[net]]
-        canvas.stack(3, 5, min(reach), bus[0], max(reach), bus[1])
+        x1, x2 = lefts[k], lefts[k] + width
+        mate = partner[k]
+        mate_x1, mate_x2 = lefts[mate], lefts[mate] + width
+        low, high = boxes["g"][1], boxes["g"][3]
+        canvas.metal(1, min(x1, mate_x1), low, max(x2, mate_x2), high)
+        canvas.vias(1, min(x1, mate_x1), low, max(x2, mate_x2), high)
+        canvas.metal(2, x1, y + PAIR_DRAIN[0], x2, plate_high)
+        canvas.vias(2, x1, y + PAIR_DRAIN[0], x2, plate_high)
+        other = PAIR_GATE[3 - level]
+        canvas.vias(2, x1, y + other[0], x2, y + other[1])
+        plate = (x1, plate_low, x2, plate_high)
+        canvas.stack(3, 5, *plate)
+        inset_left = 0.3 if k > 0 and PAIR_ORDER[k - 1] != letter else 0.0
+        inset_right = 0.3 if k + 1 < len(PAIR_ORDER) and PAIR_ORDER[k + 1] != letter else 0.0
+        island = (x1 + inset_left, plate_low, x2 - inset_right, plate_high)
+        canvas.vias(5, *island)
+        islands["p" if letter == "A" else "n"].append(island)
 
     # DUMMIES TIED DOWN
     for index in (0, -1):
@@ -290,8 +360,10 @@ def pair(canvas, sizes, top):
             canvas.metal(1, min(box[0], edge), box[1], max(box[2], edge), box[3])
         canvas.metal(1, min(edge, edge + (0.3 if index == 0 else -0.3)), gate[1],
                      max(edge, edge + (0.3 if index == 0 else -0.3)), source[3])
-    return {"p": bus_p, "n": bus_n, "left": left, "right": right, "y": y, "finger": finger,
-            "spans": spans, "bottom": bus_n[0], "top": y + finger + 2.2}
+    centre = (lefts[len(PAIR_ORDER) // 2 - 1] + width, lefts[len(PAIR_ORDER) // 2])
+    return {"left": left, "right": right, "y": y, "finger": finger, "islands": islands,
+            "plate": (plate_low, plate_high), "centre": centre, "top": y + finger + 2.2,
+            "bottom": plate_low}
 
 
 def pcell(canvas, name, x, y, mirror_x=False, **params):
@@ -941,7 +1013,12 @@ def supplies(canvas, channel, pair_buses, spine, column):
     vss, vdd = channel.x["vss"], channel.x["vdd"]
     left, right = pair_buses["left"], pair_buses["right"]
     row = pair_buses["top"] - 1.9
-    canvas.stack(1, 5, left, row, right, pair_buses["top"])
+    # The centre tap passes under the vss strap on Metal2 to Metal4, so the stack stops either side.
+    gap = pair_buses["ct"][0] - 0.5
+    for x1, x2 in ((left, gap), (-gap, right)):
+        canvas.stack(1, 5, x1, row, x2, pair_buses["top"])
+    for level in (1, 5):
+        canvas.metal(level, left, row, right, pair_buses["top"])
     canvas.metal(5, vss[0], SUPPLY_BAND[0], right, SUPPLY_BAND[1])
     canvas.metal(5, -30.0, SUPPLY_BAND[1], -8.0, TOP)
     canvas.label(5, "vss", -19.0, TOP - 0.5)
@@ -980,6 +1057,61 @@ def supplies(canvas, channel, pair_buses, spine, column):
     canvas.label(6, "ct", 0.0, TOP - 0.5)
 
 
+# PAIR TO THE SPINES
+PAIR_STRAP = 8.0  # height of each net's top-metal strap beside the row
+CT_LINE = 1.5  # half width of the centre-tap line on Metal2 to Metal4 past the pair
+CT_STACK = (2.5, 4.0)  # half width and height of its stacks to the top metals
+
+
+def pair_straps(canvas, row, spine, column):
+    """tkp on both top metals above the row and tkn below it, each from its own spine to the last
+    island of its net, and the centre tap under both on the lower metals."""
+    plate_low, plate_high = row["plate"]
+    space = {6: 1.64, 7: 2.0}
+    edges = {6: 6.0, 7: column / 2 - 1.0}  # half widths of the spines
+    bands = {"p": (plate_high + 1.8, plate_high + 1.8 + PAIR_STRAP),
+             "n": (plate_low - 1.8 - PAIR_STRAP, plate_low - 1.8)}
+    for net, side in (("p", -1), ("n", 1)):
+        low, high = bands[net]
+        islands = sorted(row["islands"][net])
+        far = islands[-1][2] if side < 0 else -islands[0][0]
+        for level in (6, 7):
+            reach = min(far, spine - edges[level] - space[level])
+            x1, x2 = sorted((side * (spine + edges[level]), -side * reach))
+            canvas.metal(level, x1, low, x2, high)
+        reach = min(far, spine - edges[7] - space[7])
+        x1, x2 = sorted((side * (spine - edges[6] - 1.2), -side * reach))
+        canvas.vias(6, x1, low, x2, high)
+
+        # Islands of one net side by side are joined, and each reaches its strap.
+        groups = [[islands[0]]]
+        for island in islands[1:]:
+            if island[0] - groups[-1][-1][2] < 1.0:
+                groups[-1].append(island)
+            else:
+                groups.append([island])
+        for group in groups:
+            x1, x2 = group[0][0], group[-1][2]
+            if net == "p":
+                canvas.metal(6, x1, plate_low, x2, low)
+            else:
+                canvas.metal(6, x1, high, x2, plate_high)
+
+    # CENTRE TAP UNDER THE STRAPS
+    half, height = CT_STACK
+    top = bands["p"][1] + 2.0
+    bottom = bands["n"][0] - 2.0
+    canvas.stack(2, 7, -half, top, half, top + height)
+    canvas.stack(2, 7, -half, bottom - height, half, bottom)
+    for level in (2, 3, 4):
+        canvas.metal(level, -CT_LINE, bottom - height, CT_LINE, top + height)
+    canvas.metal(6, -1.5, top, 1.5, TOP)
+    canvas.vias(6, -1.5, top + height + 1.2, 1.5, TOP)
+    canvas.metal(7, -5.0, top, 5.0, TOP)
+    row["ct"] = (-CT_LINE, bottom - height + 0.4)
+    row["bottom"] = bottom - height - 1.0
+
+
 def build(schematic, output):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
@@ -988,35 +1120,21 @@ def build(schematic, output):
     core = Canvas(layout, "vco_core")
 
     # PAIR AND TANK SPINES
-    pair_buses = pair(core, sizes, top=0)
+    pair_row = pair(core, sizes, top=0)
     tank = Tank(core, sizes, subckts["band_unit"], top=0)
     spine = tank.plate + tank.column / 2
-    spans = pair_buses["spans"]
-    for net, side, bus in (("tkp", -1, pair_buses["p"]), ("tkn", 1, pair_buses["n"])):
-        reach = [c[1] for c in spans["p"]] if side < 0 else [c[0] for c in spans["n"]]
-        far = max(reach) if side < 0 else min(reach)
-        core.metal(3, min(side * spine, far), bus[0], max(side * spine, far), bus[1])
-        core.stack(3, 6, side * spine - 4.0, bus[0], side * spine + 4.0, bus[1])
-
-        # Each bus is doubled on both top metals from its spine to the far column, split around
-        # the centre-tap strap, because the lower metals alone left 0.8 ohm a side.
-        # The two buses are 0.6 um apart, so each top-metal strip keeps back from the other bus.
-        for level, near, far, space in ((6, 3.2, tank.plate - 0.84, 1.64), (7, 7.0, tank.plate - 1.2, 2.0)):
-            low, high = (bus[0] + space - 0.6, bus[1]) if side < 0 else (bus[0], bus[1] - space + 0.6)
-            for start, end in ((side * (spine - 6.2), side * near), (-side * near, -side * far)):
-                core.stack(level - 1, level, min(start, end), low, max(start, end), high)
-            core.metal(level, side * (spine - 6.2), low, side * spine, high)
+    pair_straps(core, pair_row, spine, tank.column)
 
     # TANK STRIPS
-    y = strips_top = pair_buses["bottom"] - 2.0
+    y = strips_top = pair_row["bottom"] - 2.0
 
     # GUARD RING AROUND THE PAIR, TIED DOWN TO THE COLUMN TIES
-    tie_top = pair_buses["top"]
-    ring_bottom = pair_buses["bottom"] - 1.4
-    edge = pair_buses["right"] + 1.6
+    tie_top = pair_row["top"]
+    ring_bottom = pair_row["bottom"] - 1.4
+    edge = pair_row["right"] + 1.6
     tap(core, "p", -edge, ring_bottom, edge, ring_bottom + 1.0)
     for side in (-1, 1):
-        outer = side * pair_buses["right"]
+        outer = side * pair_row["right"]
         x1, x2 = sorted((outer + side * 0.6, outer + side * 1.6))
         tap(core, "p", x1, ring_bottom + 1.6, x2, tie_top - 1.0)
         core.metal(1, min(x1, outer), tie_top - 1.0, max(x2, outer), tie_top)
@@ -1117,10 +1235,11 @@ def build(schematic, output):
     y, ct_stack = enable_block(core, sizes, y, channel)
     y = min(y, ct_box[1] - 5.0)
 
-    # CENTRE TAP TO THE TOP EDGE
-    core.metal(6, -1.5, ct_stack[1] - 0.4, 1.5, TOP)
-    core.vias(6, -1.5, ct_stack[1] - 0.4, 1.5, TOP)
-    core.metal(7, -5.0, ct_stack[1] - 0.4, 5.0, TOP)
+    # CENTRE TAP UP TO THE PAIR
+    ct_top = pair_row["ct"][1]
+    core.metal(6, -1.5, ct_stack[1] - 0.4, 1.5, ct_top)
+    core.vias(6, -1.5, ct_stack[1] - 0.4, 1.5, ct_top - CT_STACK[1] - 1.2)
+    core.metal(7, -5.0, ct_stack[1] - 0.4, 5.0, ct_top)
 
     # TAIL AND REFERENCE
     y, (tail_left, tail_right) = tail_block(core, sizes, y - 2.0, channel)
@@ -1194,7 +1313,7 @@ def build(schematic, output):
             channel.reach(top_net, upper[1], upper[3], 6, upper[0])
             y = y_low - 4.0
 
-    supplies(core, channel, pair_buses, spine, tank.column)
+    supplies(core, channel, pair_row, spine, tank.column)
     channel.finish(y, PORTS, ("vss",), SUPPLY_BAND[1])
     for name in PORTS:
         x1, x2 = channel.x[name]
