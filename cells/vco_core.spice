@@ -79,7 +79,10 @@ XCCT ct vss cap_cmim w=36u l=36u                        ; 2 pF, 4 ohm near 2f0; 
 .subckt band_unit tkp tkn on off vss
 XCA tkp a cap_cmim w=7u l=7u                            ; 75 fF a side, 27 fF differential step
 XCB tkn b cap_cmim w=7u l=7u
-XMS a on b vss sg13_lv_nmos w=50u l=0.13u ng=10         ; 13 ohm on, unit Q near 33
+* The switch is two halves mirrored about the tank's axis, each with one end strip on a and one on b,
+* so that both ends carry the same junction.
+XMSA a on b vss sg13_lv_nmos w=25u l=0.13u ng=5         ; 13 ohm on with its twin, unit Q near 33
+XMSB a on b vss sg13_lv_nmos w=25u l=0.13u ng=5
 XRA a off vss rppd w=0.5u l=38u                         ; 20 kohm, drives the switch ends to vdd when off
 XRB b off vss rppd w=0.5u l=38u
 .ends

@@ -433,6 +433,9 @@ def top_plate(canvas, params):
 
 
 # TANK
+SWITCH_GAP = 0.6  # between the two halves of a band switch
+SWITCH_STRAP = 1.0
+LINK_WIDTH = 3.0  # of each band link's via stack
 LEFT_TRUNKS = ["vss", "vtune", "vgf", "band0", "band1", "band2", "bn0", "bn1", "bn2"]
 RIGHT_TRUNKS = ["vss", "vtune", "vgf", "bn0", "bn1", "bn2"]
 
@@ -445,16 +448,17 @@ class Tank:
         self.sizes = sizes
         self.units = units
         self.top = top
-        switch = units["XMS"][2]
+        switch = units["XMSA"][2]
         self.switch_fingers = int(switch["ng"])
         self.switch_finger = value(switch["w"]) * 1e6 / self.switch_fingers
         self.switch_length = value(switch["l"]) * 1e6
-        self.switch_width = self.switch_fingers * (self.switch_length + 0.38) + 0.3
+        self.switch_half = self.switch_fingers * (self.switch_length + 0.38) + 0.3
+        self.switch_width = 2 * self.switch_half + SWITCH_GAP
         width, segment, count = resistor_shape(units["XRA"][2])
         self.bias_width = (count - 1) * max(2.0, width + 1.5) + width
         self.bias_height = segment + 1.22
         half = self.switch_width / 2
-        self.bias_x = half + 2.6
+        self.bias_x = half + 0.6 + LINK_WIDTH
         self.inner_tap_x = self.bias_x + self.bias_width + 0.7
         inner = self.bias_x + self.bias_width + 2.5
         self.trunk_x = {}
@@ -484,13 +488,15 @@ class Tank:
         box = capacitor(self.canvas, params, snap(middle - width / 2), snap(mim_bottom))
         return (box[0] - 0.6, box[1] - 0.6, box[2] + 0.6, box[3] + 0.6)
 
-    def link(self, side, plate, x, y1, y2, low, width=0.7, top=None):
+    def link(self, side, plate, x, y1, y2, low, width=0.7, top=None, double=False):
         """Metal 5 from a cap's bottom plate to x, stacked down to metal `low` over [x, x + width]
-        and up to `top` (default y2)."""
+        and up to `top` (default y2). A double link runs on Metal4 as well."""
         inner = plate[2] if side < 0 else plate[0]
         top = y2 if top is None else top
         self.canvas.metal(5, min(inner, x), y1, max(inner, x), top)
         left = x if side < 0 else x - width
+        if double:
+            self.canvas.stack(4, 5, min(inner, x), y1, max(inner, x), top)
         self.canvas.stack(low, 5, left, y1, left + width, top)
 
     def to_trunk(self, side, name, x, y1, y2):
@@ -583,30 +589,45 @@ class Tank:
         bottom = y_top - height
         y_r = bottom + 1.6
         half = self.switch_width / 2
-        unit, straps = mos_unit(self.canvas.layout, self.units["XMS"][1], self.switch_finger,
-                                self.switch_length, self.switch_fingers, "band_switch")
-        trans = self.canvas.place(unit, snap(-half), snap(y_r + 0.17))
-        drain = moved(straps["d"], trans)
-        source = moved(straps["s"], trans)
-        gate = moved(straps["g"], trans)
+        unit, straps = mos_unit(self.canvas.layout, self.units["XMSA"][1], self.switch_finger,
+                                self.switch_length, self.switch_fingers, "band_switch", strap=SWITCH_STRAP)
+        halves = []
+        for device, x, mirror in (("XMSA", -half, False), ("XMSB", half, True)):
+            trans = self.canvas.place(unit, snap(x), snap(y_r + 0.17), rotation=2 if mirror else 0, mirror=mirror)
+            placed = {key: moved(box, trans) for key, box in straps.items()}
+            mos_terminals(f"{name}.{device}", {"d": placed["d"], "s": placed["s"]})
+            halves.append(placed)
+        joined = {key: (halves[0][key][0], halves[0][key][1], halves[1][key][2], halves[0][key][3])
+                  for key in ("d", "s", "g")}
+        for key in ("d", "s", "g"):
+            self.canvas.metal(1, *joined[key])
+        drain, source, gate = joined["d"], joined["s"], joined["g"]
 
         # SWITCH ENDS TO THE CAPS
         left_plate = self.cap(-1, self.units["XCA"][2], y_r + 0.02)
         right_plate = self.cap(1, self.units["XCB"][2], y_r + 0.02)
         first_a, last_a, _ = resistor(self.canvas, self.units["XRA"][2], -self.bias_x, y_r, mirror_x=True)
         first_b, last_b, _ = resistor(self.canvas, self.units["XRB"][2], self.bias_x, y_r)
-        mos_terminals(f"{name}.XMS", {"d": drain, "s": source})
         for resistor_name, heads in (("XRA", (first_a, last_a)), ("XRB", (first_b, last_b))):
             terminal(f"{name}.{resistor_name}", "1", heads[0])
             terminal(f"{name}.{resistor_name}", "2", heads[1])
         self.canvas.metal(1, first_a[0], drain[1], drain[2], drain[3])
-        # Each link is a wide via stack and a Metal5 strip, about 2.5 ohm against the switch's 13 ohm.
-        self.link(-1, left_plate, -half - 2.4, drain[1], drain[3] + 0.15, 1, width=2.0, top=drain[3] + 5.0)
+        # Each strap is covered with vias onto Metal2, which runs into the link's stack, because a
+        # Metal1 strap fed from one end was most of the link's 2.5 ohm.
+        stack_a = -half - 0.4 - LINK_WIDTH
+        self.canvas.vias(1, *drain)
+        self.canvas.metal(2, stack_a, drain[1], drain[2], drain[3])
+        self.link(-1, left_plate, stack_a, drain[1], drain[3] + 0.15, 1, width=LINK_WIDTH,
+                  top=drain[3] + 6.0, double=True)
         column = (half + 0.9, half + 1.6)
         self.canvas.metal(1, source[0], source[1], column[1], source[3])
         self.canvas.metal(1, column[0], first_b[1], column[1], source[3])
         self.canvas.metal(1, column[0], first_b[1], first_b[2], first_b[3])
-        self.link(1, right_plate, half + 2.4, source[1] - 5.0, source[3] + 0.15, 1, width=2.0, top=source[3] + 0.15)
+        stack_b = half + 0.4 + LINK_WIDTH
+        self.canvas.vias(1, *source)
+        self.canvas.metal(2, source[0], source[1], stack_b, source[3])
+        self.link(1, right_plate, stack_b, source[1] - 6.0, source[3] + 0.15, 1, width=LINK_WIDTH,
+                  top=source[3] + 0.15, double=True)
 
         # The unit's own nets are labelled, so that the extraction names them as the schematic does.
         self.canvas.label(1, f"{name.lower()}_a", (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
