@@ -1074,7 +1074,7 @@ def supplies(canvas, channel, pair_buses, spine, column):
         canvas.metal(6, side * spine - 6.0, 0.0, side * spine + 6.0, TOP)
         canvas.vias(6, side * spine - 6.0, 0.0, side * spine + 6.0, TOP)
         canvas.metal(7, side * spine - column / 2 + 1.0, 0.0, side * spine + column / 2 - 1.0, TOP)
-        canvas.label(6, net, side * spine, TOP - 0.5)
+        canvas.label(7, net, side * spine, TOP - 0.5)
     canvas.label(6, "ct", 0.0, TOP - 0.5)
 
 
