@@ -517,8 +517,13 @@ class Tank:
             plates.append(plate)
 
         # The differential current of the trim flows from one bottom plate to the other, so the
-        # plates are joined across the axis on their full height instead of through the trunks.
-        self.canvas.metal(5, plates[0][2], plates[0][1], plates[1][0], plates[0][3])
+        # plates are joined across the axis on their full height instead of through the trunks,
+        # on Metal2 to Metal5.
+        join = (plates[0][2], plates[0][1], plates[1][0], plates[0][3])
+        for level in range(2, 6):
+            self.canvas.metal(level, *join)
+        for level in range(2, 5):
+            self.canvas.vias(level, join[0], join[1] + 1.6, join[2], join[3])
         return bottom
 
     def varactors(self, y_top):
@@ -1079,7 +1084,9 @@ def supplies(canvas, channel, pair_buses, spine, column):
 
 
 # PAIR TO THE SPINES
-PAIR_STRAP = 8.0  # height of each net's top-metal strap beside the row
+PAIR_STRAP = 6.0  # height of each net's top-metal strap beside the row
+SPINE_TM2 = 9.6  # widening of each spine's TopMetal2 outwards past the pair
+SPINE_TM2_TOP = 6.0  # on the vdd side, below the vdd strap at the top edge
 CT_LINE = 1.5  # half width of the centre-tap line on Metal2 to Metal4 past the pair
 CT_STACK = (2.5, 4.0)  # half width and height of its stacks to the top metals
 
@@ -1117,6 +1124,14 @@ def pair_straps(canvas, row, spine, column):
                 canvas.metal(6, x1, plate_low, x2, low)
             else:
                 canvas.metal(6, x1, high, x2, plate_high)
+
+    # SPINES PAST THE PAIR
+    # The coil's current enters TopMetal2 at the pins and crosses the pair's height before the first
+    # cap, so both spines are widened outwards there up to TopMetal2's slit-free width.
+    low = bands["n"][0] - 2.0 - CT_STACK[1] - 3.0
+    for side, top in ((-1, SPINE_TM2_TOP), (1, TOP)):
+        outer = side * (spine + edges[7])
+        canvas.metal(7, outer, low, outer + side * SPINE_TM2, top)
 
     # CENTRE TAP UNDER THE STRAPS
     half, height = CT_STACK
