@@ -1027,7 +1027,8 @@ def enable_block(canvas, sizes, top, channel):
 
 # SUPPLY STRAPS AND TOP PINS
 TOP = 20.0
-SUPPLY_BAND = (-2.0, 6.0)  # vss on Metal5 along the pair's source row
+PAIR_TOP = 8.0  # the pair row sits close under the pins, because every tank current crosses the spines above the first cap
+SUPPLY_BAND = (PAIR_TOP - 2.0, PAIR_TOP + 6.0)  # vss on Metal5 along the pair's source row
 VDD_BAND = (8.0, TOP)  # vdd on TopMetal2
 VDD_WIDTH = 26.0
 STACK_PITCH = 12.0
@@ -1142,7 +1143,8 @@ def pair_straps(canvas, row, spine, column):
     for level in (2, 3, 4):
         canvas.metal(level, -CT_LINE, bottom - height, CT_LINE, top + height)
     canvas.metal(6, -1.5, top, 1.5, TOP)
-    canvas.vias(6, -1.5, top + height + 1.2, 1.5, TOP)
+    if top + height + 1.2 + VIA_RULE[6][0] + 1.0 < TOP:
+        canvas.vias(6, -1.5, top + height + 1.2, 1.5, TOP)
     canvas.metal(7, -5.0, top, 5.0, TOP)
     row["ct"] = (-CT_LINE, bottom - height + 0.4)
     row["bottom"] = bottom - height - 1.0
@@ -1156,7 +1158,7 @@ def build(schematic, output):
     core = Canvas(layout, "vco_core")
 
     # PAIR AND TANK SPINES
-    pair_row = pair(core, sizes, top=0)
+    pair_row = pair(core, sizes, top=PAIR_TOP)
     tank = Tank(core, sizes, subckts["band_unit"], top=0)
     spine = tank.plate + tank.column / 2
     pair_straps(core, pair_row, spine, tank.column)
