@@ -223,7 +223,8 @@ def test_port_without_its_label_fails(tmp_path):
 def test_schematic_flattens_with_extraction_names():
     ports, devices = rules.flatten_devices(os.path.join(os.path.dirname(__file__), "..", "cells", "vco_core.spice"))
     assert ports[:3] == ["vdd", "vss", "tkp"]
-    assert devices["XU3.XMS"] == ("mos", {"d": "xu3_a", "s": "xu3_b"})
+    assert devices["XU3.XMSA"] == ("mos", {"d": "xu3_a", "s": "xu3_b"})
+    assert devices["XU3.XMSB"] == ("mos", {"d": "xu3_a", "s": "xu3_b"})
     assert devices["XU3.XRA"] == ("res", {"1": "xu3_a", "2": "bn2"})
     assert devices["XBI0.XMP"] == ("mos", {"d": "bn0", "s": "vdd"})
     assert devices["XRDEG"] == ("res", {"1": "vdd", "2": "stail"})
