@@ -436,7 +436,6 @@ def top_plate(canvas, params):
 SWITCH_GAP = 0.6  # between the two halves of a band switch
 SWITCH_STRAP = 1.0
 LINK_WIDTH = 3.0  # of each band link's via stack
-LINK_TOP = 9.5  # top of the link stacks above the switch's origin
 LEFT_TRUNKS = ["vss", "vtune", "vgf", "band0", "band1", "band2", "bn0", "bn1", "bn2"]
 RIGHT_TRUNKS = ["vss", "vtune", "vgf", "bn0", "bn1", "bn2"]
 
@@ -624,7 +623,7 @@ class Tank:
         self.canvas.vias(1, *drain)
         self.canvas.metal(2, stack_a, drain[1], drain[2], drain[3])
         self.link(-1, left_plate, stack_a, drain[1], drain[3] + 0.15, 1, width=LINK_WIDTH,
-                  top=y_r + LINK_TOP, double=True)
+                  top=drain[3] + 6.0, double=False)
         column = (half + 0.9, half + 1.6)
         self.canvas.metal(1, source[0], source[1], column[1], source[3])
         self.canvas.metal(1, column[0], first_b[1], column[1], source[3])
@@ -633,7 +632,7 @@ class Tank:
         self.canvas.vias(1, *source)
         self.canvas.metal(2, source[0], source[1], stack_b, source[3])
         self.link(1, right_plate, stack_b, source[1] - 6.0, source[3] + 0.15, 1, width=LINK_WIDTH,
-                  top=y_r + LINK_TOP, double=True)
+                  top=source[3] + 0.15, double=False)
 
         # The unit's own nets are labelled, so that the extraction names them as the schematic does.
         self.canvas.label(1, f"{name.lower()}_a", (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
