@@ -12,18 +12,29 @@ Floorplan
 
 - The tank is symmetric about the vertical axis, with tkp on the left and tkn on the right.
   The coil's three pins (tkp, tkn, ct) and the two supply pins (vdd on TopMetal2 left of tkp,
-  vss on Metal5 between tkp and ct) are at the top edge.
-- The cross-coupled pair is one row of eight units, ABBAABBA, with a dummy at each end and a
-  substrate tie row above. Its source row is stacked up to the vss strap, which runs along the
-  top edge on Metal5. The drains and cross-coupled gates drop on Metal2 to two buses of Metal3
-  to Metal5, 4.5 um tall, which climb to the tank spines.
+  vss on Metal5 between tkp and ct) are at the top edge. The coil's pins are labelled on
+  TopMetal2, where the coil lands.
+- The cross-coupled pair is one row of eight units of 14 fingers, ABBABAAB (A drains on tkp, B
+  on tkn), with a dummy at each end and a substrate tie row above, placed 8 um higher than the
+  tank so that it sits close under the pins. Every drain strip has a column of Via1 onto a
+  Metal2 plate, and each unit's plate climbs on full via arrays to a TopMetal1 island over the
+  unit. The A and B units next to each other are partners: each contacts its own gates on a
+  poly bar of five contact rows, and carries the strap on Metal1 and Metal2 on under its
+  partner, whose drain stack takes it up. The A islands run up into a tkp strap on TopMetal1
+  and TopMetal2 above the row, the B islands down into a tkn strap below it, each strap 6 um
+  tall and joined to its own spine. The centre tap passes under both straps on Metal2 to
+  Metal4, through a 4 um gap in the middle of the row and a gap in the vss stack.
 - Each side has a column of caps under a 12 um TopMetal1 spine and a 20 um TopMetal2 spine,
   joined by TopVia2 along their length up to the pin: the fixed trim, the varactor coupling
-  cap and the seven band caps. The band switches sit on the axis, one strip a unit, with their bias
-  resistors on either side and a substrate tie beside each switch. The varactors lie across
-  the axis below the trim, mirrored.
-- The two trim caps have their bottom plates joined across the axis on Metal5, and the two
-  varactors have their vtune straps joined across the axis on Metal1, because the
+  cap and the seven band caps. Past the pair the TopMetal2 spines are widened outwards to
+  30 um, TopMetal2's slit-free width (on the vdd side only below the vdd strap). The band
+  switches sit on the axis, one strip a unit, each as two halves of five fingers mirrored about
+  the axis, with their bias resistors on either side and a substrate tie beside each switch.
+  Both straps of a switch are covered with Via1 onto Metal2, which runs into a 3 um via stack
+  the strip's height, and each link to its cap runs on Metal4 and Metal5. The varactors lie
+  across the axis below the trim, mirrored.
+- The two trim caps have their bottom plates joined across the axis on Metal2 to Metal5, and
+  the two varactors have their vtune straps joined across the axis on Metal1, because the
   differential current of each pair flows from one side to the other.
 - Vertical Metal3 trunks beside the strips carry vss, vtune, vgf, the band bits and their
   inverses. The band inverters sit under their own trunks.
