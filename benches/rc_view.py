@@ -128,9 +128,6 @@ def check_widths(devices, widths, path):
 # tank. Each finger therefore keeps its own width and junctions but runs as its share of one
 # instance of all the fingers that the C view joins: ng of the whole group, w scaled to keep
 # the finger's width, m its share, and the junctions scaled back by that share.
-# RF-mode fingers are left as they are. The schematic and the C view run those devices as copies
-# of one finger, because the kit's RF gate term belongs to each instance, so one shared instance
-# would charge the RC view a gate loss that neither other view has.
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$", re.IGNORECASE)
 
 
@@ -143,25 +140,44 @@ def finger_key(match, params):
     return (match.group(6).lower(), *sorted((drain, source)), gate, bulk, number(params.get("l", "0")))
 
 
-def as_instances(text):
-    """The RC netlist with every finger run as its share of one instance of its group."""
+# RF-mode devices are written in the schematic as copies of a few fingers, because the kit's RF
+# gate term belongs to each instance, and the C view keeps those copies. Their fingers therefore
+# run as their share of one copy instead, so that the RC view carries the same gate terms.
+def rf_copies(text):
+    """{finger key: fingers a copy} for the schematic's RF-mode devices."""
+    copies = {}
+    for line in joined_lines(text):
+        match = MOS.match(line.split(";")[0].strip())
+        if match:
+            params = parameters(match)
+            if params.get("rfmode") == "1":
+                copies[finger_key(match, params)] = round(number(params.get("ng", "1")))
+    return copies
+
+
+def as_instances(text, copies=None):
+    """The RC netlist with every finger run as its share of one instance of its group, or of one
+    copy for the RF-mode devices listed in copies (one finger a copy where none is listed)."""
+    copies = copies or {}
     lines = joined_lines(text)
     matches = [MOS.match(line) for line in lines]
     counts = {}
     for match in filter(None, matches):
         params = parameters(match)
-        if params.get("rfmode") == "1":
-            continue
         key = finger_key(match, params)
         counts[key] = counts.get(key, 0) + round(number(params.get("ng", "1")))
     out = []
     for line, match in zip(lines, matches):
-        params = parameters(match) if match else {}
-        if not match or params.get("rfmode") == "1":
+        if not match:
             out.append(line)
             continue
+        params = parameters(match)
+        key = finger_key(match, params)
         fingers = round(number(params.get("ng", "1")))
-        group = counts[finger_key(match, params)]
+        group = copies.get(key, 1) if params.get("rfmode") == "1" else counts[key]
+        if params.get("rfmode") == "1" and group == fingers:
+            out.append(line)
+            continue
         share = fingers / group * number(params.get("m", "1"))
         params["w"] = f"{number(params['w']) * group / fingers:.6g}"
         params["ng"] = str(group)
@@ -287,11 +303,12 @@ def views(netlist):
 def jobs(header, paths, run_dir, corner):
     """{(part, view, band): (folder, deck)} for every point at this corner."""
     widths = schematic_widths(SCHEMATIC.read_text())
+    copies = rf_copies(SCHEMATIC.read_text())
     planned = {}
     for view in VIEWS:
         text = paths[view].read_text()
         core = run_dir / f"{view}_core.spice"
-        core.write_text(sensed_core(as_instances(text) if view == "rc" else text, paths[view]))
+        core.write_text(sensed_core(as_instances(text, copies) if view == "rc" else text, paths[view]))
         for code in BANDS:
             planned[("loop", view, code)] = (run_dir / f"loop_{view}_band{code}", loop_deck(header, core, code))
         if corner in HEADROOM_CORNERS:

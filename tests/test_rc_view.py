@@ -344,6 +344,13 @@ def test_rf_mode_fingers_stay_copies_of_one_finger():
     third = dict(word.split("=") for word in lines[2].split()[6:])
     assert (third["ng"], float(third["m"])) == ("2", 0.5)
 
+    copies = rc_view.rf_copies("XMP tkp tkn vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1 ; comment\n")
+    (key, count), = copies.items()
+    assert key[:5] == ("sg13_lv_nmos", "tkp", "vss", "tkn", "vss") and count == 4
+    first = dict(word.split("=") for word in rc_view.as_instances(text, copies).splitlines()[0].split()[6:])
+    assert (first["ng"], first["w"], float(first["m"])) == ("4", "2e-05", 0.25)
+    assert float(first["as"]) == pytest.approx(6.8e-12)
+
 
 def test_the_rc_headroom_runs_only_when_asked(slow, monkeypatch, capsys):
     monkeypatch.delenv("RC_HEADROOM", raising=False)
