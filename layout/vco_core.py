@@ -1047,7 +1047,7 @@ def supplies(canvas, channel, pair_buses, spine, column):
     for level in (1, 5):
         canvas.metal(level, left, row, right, pair_buses["top"])
     canvas.metal(5, vss[0], SUPPLY_BAND[0], right, SUPPLY_BAND[1])
-    canvas.metal(5, -30.0, SUPPLY_BAND[1], -8.0, TOP)
+    canvas.metal(5, -34.0, SUPPLY_BAND[1], -8.0, TOP)
     canvas.label(5, "vss", -19.0, TOP - 0.5)
 
     # vss line doubled on Metal5 down to the first foreign stub above metal 4
