@@ -30,9 +30,9 @@ Floorplan
   30 um, TopMetal2's slit-free width (on the vdd side only below the vdd strap). The band
   switches sit on the axis, one strip a unit, each as two halves of five fingers mirrored about
   the axis, with their bias resistors on either side and a substrate tie beside each switch.
-  Both straps of a switch are covered with Via1 onto Metal2, which runs into a 3 um via stack
-  the strip's height, and each link to its cap runs on Metal4 and Metal5. The varactors lie
-  across the axis below the trim, mirrored.
+  Both straps of a switch are covered with Via1 onto Metal2, which runs into a 3 um wide via
+  stack, and each link reaches its cap on Metal5. The varactors lie across the axis below the
+  trim, mirrored.
 - The two trim caps have their bottom plates joined across the axis on Metal2 to Metal5, and
   the two varactors have their vtune straps joined across the axis on Metal1, because the
   differential current of each pair flows from one side to the other.

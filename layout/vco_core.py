@@ -1289,7 +1289,7 @@ def build(schematic, output):
     terminal("XRDEG", "1", last_head)
     terminal("XRDEG", "2", first_head)
     body = resistor_shape(sizes["XRDEG"][2])[1]
-    head_stub(core, channel, "stail", first_head, reach=0.4 * body)
+    head_stub(core, channel, "stail", first_head, reach=0.4 * body, grow=-0.9)
     stub = head_stub(core, channel, "vdd", last_head, level=2, reach=-0.45 * body, double=True, grow=1.6)
     # The tail's 3 mA takes the vdd strap straight down onto the head, past the channel.
     core.stack(3, 7, *stub)
@@ -1319,8 +1319,8 @@ def build(schematic, output):
         terminal("XRDS", "1", first_head)
         terminal("XRDS", "2", last_head)
         body = resistor_shape(sizes["XRDS"][2])[1]
-        head_stub(core, channel, "sslice", first_head, reach=0.4 * body)
-        head_stub(core, channel, "rslice", last_head, level=2, reach=-0.45 * body)
+        head_stub(core, channel, "sslice", first_head, reach=0.4 * body, grow=-0.9)
+        head_stub(core, channel, "rslice", last_head, level=2, reach=-0.45 * body, grow=1.0)
         y = outline[1] - 2.0
         _, model, switch = sizes["XMSW"]
         fingers = int(switch["ng"])
