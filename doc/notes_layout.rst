@@ -325,8 +325,145 @@ the RC view's fingers run as one instance (below):
   0.894 at tt (the same command on 5203c63), and the figures of the CI run at every corner
   in the RC view configuration below.
 
-The next step is the pair itself under the spines, so that every unit reaches its spine
-through a short stack instead of a hub and a link of 0.66 to 2.5 ohm.
+The pair under its straps
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bus layout could not go much further, so the pair was redrawn around short vertical stacks
+(floorplan above): each unit's drains climb straight to a TopMetal1 island over the unit, each
+unit's gates join its partner's stack one unit away, and the islands reach a strap of their
+own net on both top metals beside the row. The band switches were split into mirrored halves
+with their straps on Metal2, and the coil's pins were labelled on TopMetal2. The resistances
+below are read from signoff's RC extraction of commit 5697773 (``signoff extract
+signoff/vco_core_rc.toml``), as before from the first node to the named terminals tied
+together, with the figures of the bus layout in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from
+     - to
+     - ohm
+   * - tkp pin
+     - pair drains
+     - 0.139 (0.42)
+   * - tkp pin
+     - pair gates
+     - 0.199 (0.45)
+   * - tkn pin
+     - pair drains
+     - 0.152 (0.49)
+   * - tkn pin
+     - pair gates
+     - 0.208 (0.50)
+   * - tkp pin
+     - trim cap
+     - 0.025 (0.055)
+   * - tkp pin
+     - varactor coupling cap
+     - 0.033 (0.063)
+   * - tkp pin
+     - first and last band caps
+     - 0.044 and 0.095 (0.075 and 0.126)
+   * - band cap bottom plate
+     - band switch (each unit)
+     - 1.36 and 1.41 (2.4 and 2.6)
+   * - ct pin
+     - enable switch drains
+     - 3.00 (2.46)
+   * - vdd pin
+     - degeneration resistor XRDEG
+     - 1.05 (1.05), of which 0.25 is wiring
+   * - vss pin
+     - pair sources
+     - 0.16 (0.16)
+
+Most of what is left on the pair is contact resistance, which Magic charges at 17 ohm a
+diffusion contact and 15 ohm a poly contact but counts by area. A pair unit's gate bar of 90
+drawn contacts reads 0.73 ohm (about 21 contacts), the bar of 38 contacts on the bus layout
+1.3 to 1.6 ohm, and each drain strip of the pair and of the band switches 2.4 to 7 ohm. With
+every resistor that touches a pair terminal scaled by 0.01 the RC loop gain rose only 1.1% at
+band 0 (tt), so the rest of the loss lies in the tank's own wiring.
+
+To find it we ran the RC view's loop-gain deck at one frequency, the disabled core's resonance,
+and summed the power in every wire resistor against the power that the 1 A probe delivers
+(``ac lin 1`` with every node saved, tt, band 7, commit 2052d3c). The wiring took 4.9% of
+the disabled tank's loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - share of the tank's loss
+   * - tkn
+     - 1.48%
+   * - tkp
+     - 1.00%
+   * - varactor gates (gvp, gvn) and vtune
+     - 0.83%
+   * - band units' links (xu0_a to xu6_b)
+     - about 1.4%
+   * - vss (mostly the trim plates' join)
+     - 0.24%
+
+The largest single resistors were those next to each coil pin, which carry the whole tank
+current, and Magic's mesh feeds each pin from its label point. With the labels on TopMetal1
+the first resistor from the tkn pin took 1.0% of the loss alone. The tkn side loses more than
+tkp because its strap lies below the row, about 20 um further down the spine. The varactors'
+plate-to-gate link (2.3 ohm a side) and vtune strap (2.7 ohm) are left to the varactor's
+redesign. Making the plate-to-gate strip on Metal5 0.9 um taller gave 0.1% at slow, and we
+kept the varactor section as it was.
+
+These changes each raised the RC view's loop gain against the C view's (``signoff sim
+signoff/vco_core_rc.toml rc_view --corner tt`` on each commit, RC over C view, bands 0 and 7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - commit
+     - band 0
+     - band 7
+   * - bus layout, RF-mode pair (RC bench fixed for RF-mode fingers)
+     - d3de85c
+     - 0.898
+     - 0.892
+   * - pair drains stacked over each unit, gates under the partner, straps above and below
+     - 24795e2
+     - 0.934
+     - 0.914
+   * - band switches in mirrored halves, straps on Metal2, wider links
+     - 940e194
+     - 0.937
+     - 0.929
+   * - coil pins labelled on TopMetal2
+     - ae722b6
+     - 0.943
+     - 0.935
+   * - trim plates joined on Metal2 to Metal5, TopMetal2 spines widened past the pair, 6 um straps
+     - d80807f
+     - 0.948
+     - 0.940
+   * - pair row 8 um higher, close under the pins
+     - 2052d3c
+     - 0.956
+     - 0.947
+   * - links' stacks back to 6 um, Metal5 alone (below)
+     - c68aa3e
+     - 0.955
+     - 0.945
+
+On c68aa3e's schematic the band 0 rows were met at every corner and band 7 was 0.944 at slow
+(``make rc-view`` on e419f3d, whose taller links read 0.3% higher on band 7 only because they
+lowered the C view). The figures after main's larger tail slice are in the RC view
+configuration below.
+
+The two supply straps come to 1.05 ohm (vdd pin to XRDEG) and 0.16 ohm (vss pin to the pair's
+sources), 1.21 ohm together against the 1 ohm we aimed at. Of the vdd figure, 0.80 ohm lies in
+the resistor's own head, a single slot contact of the rppd PCell 14 um long, which Magic
+charges about 2.5 times what the kit's rppd model subtracts for an extracted head (rqrc of 4.5
+ohm um, 0.32 ohm at 14 um). Only 0.25 ohm is wiring, so no strap reaches 1 ohm together while
+the head stays 14 um wide. A head twice as long (the same 63 ohm drawn 28 um wide and 6.18 um
+long) would take about 0.4 ohm off.
 
 RC view configuration
 ~~~~~~~~~~~~~~~~~~~~~
@@ -576,7 +713,10 @@ tt, against 2.13 at 9.17 GHz in the C view.
 The bench now runs each finger of the RC view as its share of one instance of the group that
 the C view joins (same model, length and nets): ng of the whole group, w scaled so that the
 finger keeps its width, m its share, and the junction areas and perimeters scaled back by that
-share. The two views then differ only in their wiring. On the same layout at tt
+share. The two views then differ only in their wiring. RF-mode devices are the exception: the
+schematic writes them as copies of a few fingers (the pair as 14 copies of four), and each of
+their fingers runs as its share of one copy, so that the RC view carries the same RF gate terms
+as the C view. On the same layout at tt
 (``signoff sim signoff/vco_core_rc.toml rc_view --corner tt``) the RC view reads 1.9966 at
 10.266 GHz on band 0 and 1.8558 at 9.117 GHz on band 7, ratios 0.863 and 0.873, so the
 wiring still costs about 13% of the loop gain.
@@ -634,9 +774,93 @@ band 7 about 0.7 GHz low in the RC view, which was the fringe capacitance above,
 wiring. Note that the RC view's loop gain on band 7 at slow (1.83) is under the 2 that the C
 view must meet there.
 
+Figures on commit 5697773
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+After main's larger tail slice (1.76 mA) and the pair as 14 RF-mode copies, ``make rc-view``
+on commit 5697773 (the pair under its straps) gives these figures, RC view over C view:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop gain, band 0, C and RC
+     - ratio
+     - loop gain, band 7, C and RC
+     - ratio
+     - supply ratio, band 0 and 7
+     - ngspice CPU (s)
+   * - tt
+     - 1.967, 1.901
+     - 0.967
+     - 2.250, 2.103
+     - 0.935
+     - 1.008, 0.971
+     - 127
+   * - slow
+     - 2.023, 1.950
+     - 0.964
+     - 2.192, 2.042
+     - 0.931
+     - 1.003, 0.966
+     - 321
+   * - fast
+     - 1.871, 1.812
+     - 0.969
+     - 2.216, 2.075
+     - 0.936
+     - 1.012, 0.973
+     - 144
+
+The band 0 rows are met at every corner. Band 7 is missed, and its supply row at slow, because
+the larger slice draws 3% less in the RC view (4.070 against 4.212 mA at slow). Its
+degeneration path carries 3.3 ohm from the vdd pin to the slice switch, 11.3 ohm on sslice and
+17.6 ohm on rslice (stail 7.0 ohm beside the tail's 63 ohm), in series with the slice's 100 ohm,
+and the two heads of XRDS alone read about 5.5 ohm each. On the layout before the merge, with
+the 0.88 mA slice, the band 7 ratio was 0.944 to 0.950 and its supply ratio 0.984 to 0.993. The
+band 0 supply ratio is above 1 because the RC view's rppd runs with postsim = 1, which takes
+the head resistance that the extraction adds out of the model (rqrc), while Magic's heads on
+the degeneration resistors now read less than that. The C view's headroom at slow is 125.0 mV,
+and the RC view's was not run.
+
+In the C view the new layout moved band 0 from 9.959 to 9.912 GHz and band 7 from 8.903 to
+8.896 GHz at tt (rc_view on d3de85c and c68aa3e, both on d3de85c's schematic), mostly from the
+band switches' larger links, so the window's top is about 50 MHz lower for the same trim. The
+loopgain bench at slow reads 2.192 at 8.985 GHz against 2.196 at 8.994 GHz on main.
+
 Failures met
 ------------
 
+- **The RC view read 0.26 to 0.37 of the C view.** Once the pair ran as RF-mode copies, the
+  RC bench still ran every pair finger as its share of one 56-finger instance, which carries one
+  RF gate term for the whole half. The bench now runs each RF-mode finger as its share of one of
+  the schematic's copies, which gave 0.898 and 0.892 at tt on the bus layout.
+- **Wider spines add more capacitance than they save in loss.** TopMetal1 spines widened from
+  12 to 20 um over the tank raised the RC loop gain 0.6% on band 0 but moved band 7 down 0.46%
+  and lowered the C view 1%; TopMetal2 widened 20 um outwards over the whole tank moved both
+  bands down 0.7 to 0.8% and broke the slit rule (30 um). Only the stretch past the pair is
+  widened, on TopMetal2, up to 30 um.
+- **A taller gate bar costs more than it saves.** Eight contact rows instead of five lowered the
+  RC loop gain, because the larger poly bars added tank capacitance (band 0 down 0.7%). The bar
+  has five rows.
+- **Wider or doubled band links.** 5 um link stacks pushed the cap columns, and with them the
+  spines, 2 um apart and lowered both views. Stacks the strip's height, doubled on Metal4, read
+  0.3% higher on band 7 only because they lowered the C view, and moved band 0 down 0.6%. The
+  links keep 3 um stacks 6 um tall on Metal5 alone.
+- **Several labels on a coil pin.** Five labels across the pin lowered the RC loop gain 0.4% at
+  slow: Magic takes one of them as the port, off the spine's centre. Each pin has one label at
+  the centre of its spine.
+- **vdd shorted to tkp.** The TopVia2 array of a TopMetal1 widening ran up under the vdd strap
+  at the top edge. Arrays on the spines now stop below the strap.
+- **Current density at the vss pin.** After the enable switches grew 1.5 times, the disabled
+  core's current into the vss pin crossed a 0.19 um seam between the strap and the pin (0.70 mA
+  against 0.60 mA). The pin is 4 um wider, past the seam.
+- **The centre-tap capacitor is not under the ct pin.** The 36 um cmim would sit between the
+  spines under the pins, where the pair now is, and push the pair and every cap 38 um further
+  down both spines, which carry the whole tank current. It stays beside the enable drivers, and
+  the ct line crosses under the pair's straps on Metal2 to Metal4 (3.0 ohm from the pin to the
+  enable switch, was 2.46). A cap split to fit beside the pin needs a change of XCCT in the
+  schematic.
 - **A 40 pF cmim breaks MIM.g.** The kit allows 5625 um2 per MIM device, so the filter caps are
   split into cmims of 72.7 um (gate filter, ten) and 72.9 um (varactor bias filter, five) in
   the schematic and in the layout.
