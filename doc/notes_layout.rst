@@ -134,7 +134,7 @@ The figures below come from ``signoff sim`` of the core_loop bench on a copy of
 ``signoff/vco_core.toml`` with ``parasitics = "rc"`` under ``[library]``, and on the same
 copy without it (C view), with one operating point added to the deck for the supply current.
 The first cut is the layout of commit 464048a, the wiring rework that of e05b4b2, and the
-present layout that of 213b2af. The CPU time is that of the whole command, extraction included.
+bus layout that of 213b2af. The CPU time is that of the whole command, extraction included.
 
 .. list-table::
    :header-rows: 1
@@ -169,26 +169,26 @@ present layout that of 213b2af. The CPU time is that of the whole command, extra
      - 3.848
      - 8.684
      - 177
-   * - present, C, tt
+   * - bus layout, C, tt
      - 1.886
      - not read
      - 8.572
      - 23
-   * - present, RC, tt
+   * - bus layout, RC, tt
      - 1.681
      - not read
      - 8.538
      - 212
 
-The present runs used the core_loop bench without that operating point, so their supply
-current is taken from the RC view configuration below. In the C view the present layout gives
+The bus layout's runs used the core_loop bench without that operating point, so their supply
+current is taken from the RC view configuration below. In the C view the bus layout gives
 a core loop gain of 1.975 at slow and 1.755 at fast. The trim went from 400 fF to 242 fF a side
-on the wiring rework and to 222 fF (12.1 um) on the present layout, to keep band 7 where it
+on the wiring rework and to 222 fF (12.1 um) on the bus layout, to keep band 7 where it
 was, because the wider spines, buses and their top-metal straps add their own capacitance.
 
 The resistances below are read from the RC netlist of the wiring rework, as the resistance
 from the first node to the named device terminals tied together (the first cut's in brackets).
-Where the present layout differs, its figure comes first. A band unit's link runs from its
+Where the bus layout differs, its figure comes first. A band unit's link runs from its
 cap's bottom plate to the switch.
 
 .. list-table::
@@ -264,7 +264,7 @@ the loss was (RC loop gain 1.44 at that point): the tkp and tkn wiring gave +0.3
 units' links +0.04, and the unnamed nets, the tail and centre-tap nets and the supplies
 nothing that counts.
 
-The present layout takes the pair's connections up as follows:
+The bus layout took the pair's connections up as follows:
 
 - every drain strap is covered with Via1 onto a Metal2 plate (45 vias a unit instead of 18),
 - every gate strap runs 1 um further down on Metal1, so each gate drop takes four rows of Via1,
@@ -281,7 +281,7 @@ budget. In the RC view the disabled core's tank conductance at tt is 7.05 mS aga
 in the C view, 11% more (16% on the wiring rework, 29% before the coil pins were joined to
 TopMetal2 along their length).
 
-The present layout meets the main configuration's rows on the extracted core (C view), with
+The bus layout met the main configuration's rows on the extracted core (C view), with
 the wiring rework's figures in brackets:
 
 .. list-table::
@@ -496,7 +496,7 @@ The headroom counts only while the tank runs. A view whose loop gain on band 7 i
 not simulated for it, and a run that has not settled, or whose swing stays under 0.15 V peak
 differential, gives no figure. In both cases the row fails.
 
-The RC netlist of the present layout holds 1014 MOS fingers (629 PMOS, 385 NMOS), 109 rppd
+The RC netlist of the bus layout holds 1014 MOS fingers (629 PMOS, 385 NMOS), 109 rppd
 segments, 34 cmims, 9116 wire resistors, 109 Rfloat resistors and 3141 capacitors on 2447
 nodes. The C view joins the fingers, so its points take about 1 CPU s each, and the time of
 the configuration is spent on the RC view.
@@ -731,7 +731,7 @@ configuration may take in CI, so the bench runs it only under ``make rc-headroom
 ``make rc-headroom`` on 5203c63 was stopped after 55 CPU minutes in the RC view's transient,
 beside a CI run, so the row has never had a figure.
 
-On the present layout the tank starts in the RC view at every corner. The figures of run 14
+On the bus layout the tank starts in the RC view at every corner. The figures of run 14
 (``.ci/run`` on a clean clone at 5203c63, fingers as one instance, RC headroom not run) are
 RC over C view:
 
@@ -824,9 +824,10 @@ the degeneration resistors now read less than that. The C view's headroom at slo
 and the RC view's was not run.
 
 In the C view the new layout moved band 0 from 9.959 to 9.912 GHz and band 7 from 8.903 to
-8.896 GHz at tt (rc_view on d3de85c and c68aa3e, both on d3de85c's schematic), mostly from the
-band switches' larger links, so the window's top is about 50 MHz lower for the same trim. The
-loopgain bench at slow reads 2.192 at 8.985 GHz against 2.196 at 8.994 GHz on main.
+8.896 GHz at tt (rc_view on d3de85c and c68aa3e, both on d3de85c's schematic), from the pair's
+plates and the band switches' links together, so the window's top is about 50 MHz lower for
+the same trim. The loopgain bench at slow reads 2.192 at 8.985 GHz against 2.196 at 8.994 GHz
+on main.
 
 Failures met
 ------------
