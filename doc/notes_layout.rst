@@ -815,8 +815,10 @@ on commit 5697773 (the pair under its straps) gives these figures, RC view over 
 The band 0 rows are met at every corner. Band 7 is missed, and its supply row at slow, because
 the larger slice draws 3% less in the RC view (4.070 against 4.212 mA at slow). Its
 degeneration path carries 3.3 ohm from the vdd pin to the slice switch, 11.3 ohm on sslice and
-17.6 ohm on rslice (stail 7.0 ohm beside the tail's 63 ohm), in series with the slice's 100 ohm,
-and the two heads of XRDS alone read about 5.5 ohm each. On the layout before the merge, with
+17.6 ohm on rslice (stail 7.0 ohm beside the tail's 63 ohm), in series with the slice's 100 ohm.
+Almost all of it is the first resistor of Magic's mesh at each head of XRDS (9.6 and 15.9 ohm),
+whose slot contacts Magic counts as one or two cuts, where XRDEG's 14 um heads read 0.8 ohm.
+Lengthening the heads' via stacks took 2 ohm off each path. On the layout before the merge, with
 the 0.88 mA slice, the band 7 ratio was 0.944 to 0.950 and its supply ratio 0.984 to 0.993. The
 band 0 supply ratio is above 1 because the RC view's rppd runs with postsim = 1, which takes
 the head resistance that the extraction adds out of the model (rqrc), while Magic's heads on
