@@ -12,18 +12,29 @@ Floorplan
 
 - The tank is symmetric about the vertical axis, with tkp on the left and tkn on the right.
   The coil's three pins (tkp, tkn, ct) and the two supply pins (vdd on TopMetal2 left of tkp,
-  vss on Metal5 between tkp and ct) are at the top edge.
-- The cross-coupled pair is one row of eight units, ABBAABBA, with a dummy at each end and a
-  substrate tie row above. Its source row is stacked up to the vss strap, which runs along the
-  top edge on Metal5. The drains and cross-coupled gates drop on Metal2 to two buses of Metal3
-  to Metal5, 4.5 um tall, which climb to the tank spines.
+  vss on Metal5 between tkp and ct) are at the top edge. The coil's pins are labelled on
+  TopMetal2, where the coil lands.
+- The cross-coupled pair is one row of eight units of 14 fingers, ABBABAAB (A drains on tkp, B
+  on tkn), with a dummy at each end and a substrate tie row above, placed 8 um higher than the
+  tank so that it sits close under the pins. Every drain strip has a column of Via1 onto a
+  Metal2 plate, and each unit's plate climbs on full via arrays to a TopMetal1 island over the
+  unit. The A and B units next to each other are partners: each contacts its own gates on a
+  poly bar of five contact rows, and carries the strap on Metal1 and Metal2 on under its
+  partner, whose drain stack takes it up. The A islands run up into a tkp strap on TopMetal1
+  and TopMetal2 above the row, the B islands down into a tkn strap below it, each strap 6 um
+  tall and joined to its own spine. The centre tap passes under both straps on Metal2 to
+  Metal4, through a 4 um gap in the middle of the row and a gap in the vss stack.
 - Each side has a column of caps under a 12 um TopMetal1 spine and a 20 um TopMetal2 spine,
   joined by TopVia2 along their length up to the pin: the fixed trim, the varactor coupling
-  cap and the seven band caps. The band switches sit on the axis, one strip a unit, with their bias
-  resistors on either side and a substrate tie beside each switch. The varactors lie across
-  the axis below the trim, mirrored.
-- The two trim caps have their bottom plates joined across the axis on Metal5, and the two
-  varactors have their vtune straps joined across the axis on Metal1, because the
+  cap and the seven band caps. Past the pair the TopMetal2 spines are widened outwards to
+  30 um, TopMetal2's slit-free width (on the vdd side only below the vdd strap). The band
+  switches sit on the axis, one strip a unit, each as two halves of five fingers mirrored about
+  the axis, with their bias resistors on either side and a substrate tie beside each switch.
+  Both straps of a switch are covered with Via1 onto Metal2, which runs into a 3 um wide via
+  stack, and each link reaches its cap on Metal5. The varactors lie across the axis below the
+  trim, mirrored.
+- The two trim caps have their bottom plates joined across the axis on Metal2 to Metal5, and
+  the two varactors have their vtune straps joined across the axis on Metal1, because the
   differential current of each pair flows from one side to the other.
 - Vertical Metal3 trunks beside the strips carry vss, vtune, vgf, the band bits and their
   inverses. The band inverters sit under their own trunks.
@@ -123,7 +134,7 @@ The figures below come from ``signoff sim`` of the core_loop bench on a copy of
 ``signoff/vco_core.toml`` with ``parasitics = "rc"`` under ``[library]``, and on the same
 copy without it (C view), with one operating point added to the deck for the supply current.
 The first cut is the layout of commit 464048a, the wiring rework that of e05b4b2, and the
-present layout that of 213b2af. The CPU time is that of the whole command, extraction included.
+bus layout that of 213b2af. The CPU time is that of the whole command, extraction included.
 
 .. list-table::
    :header-rows: 1
@@ -158,26 +169,26 @@ present layout that of 213b2af. The CPU time is that of the whole command, extra
      - 3.848
      - 8.684
      - 177
-   * - present, C, tt
+   * - bus layout, C, tt
      - 1.886
      - not read
      - 8.572
      - 23
-   * - present, RC, tt
+   * - bus layout, RC, tt
      - 1.681
      - not read
      - 8.538
      - 212
 
-The present runs used the core_loop bench without that operating point, so their supply
-current is taken from the RC view configuration below. In the C view the present layout gives
+The bus layout's runs used the core_loop bench without that operating point, so their supply
+current is taken from the RC view configuration below. In the C view the bus layout gives
 a core loop gain of 1.975 at slow and 1.755 at fast. The trim went from 400 fF to 242 fF a side
-on the wiring rework and to 222 fF (12.1 um) on the present layout, to keep band 7 where it
+on the wiring rework and to 222 fF (12.1 um) on the bus layout, to keep band 7 where it
 was, because the wider spines, buses and their top-metal straps add their own capacitance.
 
 The resistances below are read from the RC netlist of the wiring rework, as the resistance
 from the first node to the named device terminals tied together (the first cut's in brackets).
-Where the present layout differs, its figure comes first. A band unit's link runs from its
+Where the bus layout differs, its figure comes first. A band unit's link runs from its
 cap's bottom plate to the switch.
 
 .. list-table::
@@ -253,7 +264,7 @@ the loss was (RC loop gain 1.44 at that point): the tkp and tkn wiring gave +0.3
 units' links +0.04, and the unnamed nets, the tail and centre-tap nets and the supplies
 nothing that counts.
 
-The present layout takes the pair's connections up as follows:
+The bus layout took the pair's connections up as follows:
 
 - every drain strap is covered with Via1 onto a Metal2 plate (45 vias a unit instead of 18),
 - every gate strap runs 1 um further down on Metal1, so each gate drop takes four rows of Via1,
@@ -270,7 +281,7 @@ budget. In the RC view the disabled core's tank conductance at tt is 7.05 mS aga
 in the C view, 11% more (16% on the wiring rework, 29% before the coil pins were joined to
 TopMetal2 along their length).
 
-The present layout meets the main configuration's rows on the extracted core (C view), with
+The bus layout met the main configuration's rows on the extracted core (C view), with
 the wiring rework's figures in brackets:
 
 .. list-table::
@@ -314,8 +325,145 @@ the RC view's fingers run as one instance (below):
   0.894 at tt (the same command on 5203c63), and the figures of the CI run at every corner
   in the RC view configuration below.
 
-The next step is the pair itself under the spines, so that every unit reaches its spine
-through a short stack instead of a hub and a link of 0.66 to 2.5 ohm.
+The pair under its straps
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bus layout could not go much further, so the pair was redrawn around short vertical stacks
+(floorplan above): each unit's drains climb straight to a TopMetal1 island over the unit, each
+unit's gates join its partner's stack one unit away, and the islands reach a strap of their
+own net on both top metals beside the row. The band switches were split into mirrored halves
+with their straps on Metal2, and the coil's pins were labelled on TopMetal2. The resistances
+below are read from signoff's RC extraction of commit 5697773 (``signoff extract
+signoff/vco_core_rc.toml``), as before from the first node to the named terminals tied
+together, with the figures of the bus layout in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from
+     - to
+     - ohm
+   * - tkp pin
+     - pair drains
+     - 0.139 (0.42)
+   * - tkp pin
+     - pair gates
+     - 0.199 (0.45)
+   * - tkn pin
+     - pair drains
+     - 0.152 (0.49)
+   * - tkn pin
+     - pair gates
+     - 0.208 (0.50)
+   * - tkp pin
+     - trim cap
+     - 0.025 (0.055)
+   * - tkp pin
+     - varactor coupling cap
+     - 0.033 (0.063)
+   * - tkp pin
+     - first and last band caps
+     - 0.044 and 0.095 (0.075 and 0.126)
+   * - band cap bottom plate
+     - band switch (each unit)
+     - 1.36 and 1.41 (2.4 and 2.6)
+   * - ct pin
+     - enable switch drains
+     - 3.00 (2.46)
+   * - vdd pin
+     - degeneration resistor XRDEG
+     - 1.05 (1.05), of which 0.25 is wiring
+   * - vss pin
+     - pair sources
+     - 0.16 (0.16)
+
+Most of what is left on the pair is contact resistance, which Magic charges at 17 ohm a
+diffusion contact and 15 ohm a poly contact but counts by area. A pair unit's gate bar of 90
+drawn contacts reads 0.73 ohm (about 21 contacts), the bar of 38 contacts on the bus layout
+1.3 to 1.6 ohm, and each drain strip of the pair and of the band switches 2.4 to 7 ohm. With
+every resistor that touches a pair terminal scaled by 0.01 the RC loop gain rose only 1.1% at
+band 0 (tt), so the rest of the loss lies in the tank's own wiring.
+
+To find it we ran the RC view's loop-gain deck at one frequency, the disabled core's resonance,
+and summed the power in every wire resistor against the power that the 1 A probe delivers
+(``ac lin 1`` with every node saved, tt, band 7, commit 2052d3c). The wiring took 4.9% of
+the disabled tank's loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - share of the tank's loss
+   * - tkn
+     - 1.48%
+   * - tkp
+     - 1.00%
+   * - varactor gates (gvp, gvn) and vtune
+     - 0.83%
+   * - band units' links (xu0_a to xu6_b)
+     - about 1.4%
+   * - vss (mostly the trim plates' join)
+     - 0.24%
+
+The largest single resistors were those next to each coil pin, which carry the whole tank
+current, and Magic's mesh feeds each pin from its label point. With the labels on TopMetal1
+the first resistor from the tkn pin took 1.0% of the loss alone. The tkn side loses more than
+tkp because its strap lies below the row, about 20 um further down the spine. The varactors'
+plate-to-gate link (2.3 ohm a side) and vtune strap (2.7 ohm) are left to the varactor's
+redesign. Making the plate-to-gate strip on Metal5 0.9 um taller gave 0.1% at slow, and we
+kept the varactor section as it was.
+
+These changes each raised the RC view's loop gain against the C view's (``signoff sim
+signoff/vco_core_rc.toml rc_view --corner tt`` on each commit, RC over C view, bands 0 and 7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - commit
+     - band 0
+     - band 7
+   * - bus layout, RF-mode pair (RC bench fixed for RF-mode fingers)
+     - d3de85c
+     - 0.898
+     - 0.892
+   * - pair drains stacked over each unit, gates under the partner, straps above and below
+     - 24795e2
+     - 0.934
+     - 0.914
+   * - band switches in mirrored halves, straps on Metal2, wider links
+     - 940e194
+     - 0.937
+     - 0.929
+   * - coil pins labelled on TopMetal2
+     - ae722b6
+     - 0.943
+     - 0.935
+   * - trim plates joined on Metal2 to Metal5, TopMetal2 spines widened past the pair, 6 um straps
+     - d80807f
+     - 0.948
+     - 0.940
+   * - pair row 8 um higher, close under the pins
+     - 2052d3c
+     - 0.956
+     - 0.947
+   * - links' stacks back to 6 um, Metal5 alone (below)
+     - c68aa3e
+     - 0.955
+     - 0.945
+
+On c68aa3e's schematic the band 0 rows were met at every corner and band 7 was 0.944 at slow
+(``make rc-view`` on e419f3d, whose taller links read 0.3% higher on band 7 only because they
+lowered the C view). The figures after main's larger tail slice are in the RC view
+configuration below.
+
+The two supply straps come to 1.05 ohm (vdd pin to XRDEG) and 0.16 ohm (vss pin to the pair's
+sources), 1.21 ohm together against the 1 ohm we aimed at. Of the vdd figure, 0.80 ohm lies in
+the resistor's own head, a single slot contact of the rppd PCell 14 um long, which Magic
+charges about 2.5 times what the kit's rppd model subtracts for an extracted head (rqrc of 4.5
+ohm um, 0.32 ohm at 14 um). Only 0.25 ohm is wiring, so no strap reaches 1 ohm together while
+the head stays 14 um wide. A head twice as long (the same 63 ohm drawn 28 um wide and 6.18 um
+long) would take about 0.4 ohm off.
 
 RC view configuration
 ~~~~~~~~~~~~~~~~~~~~~
@@ -348,7 +496,7 @@ The headroom counts only while the tank runs. A view whose loop gain on band 7 i
 not simulated for it, and a run that has not settled, or whose swing stays under 0.15 V peak
 differential, gives no figure. In both cases the row fails.
 
-The RC netlist of the present layout holds 1014 MOS fingers (629 PMOS, 385 NMOS), 109 rppd
+The RC netlist of the bus layout holds 1014 MOS fingers (629 PMOS, 385 NMOS), 109 rppd
 segments, 34 cmims, 9116 wire resistors, 109 Rfloat resistors and 3141 capacitors on 2447
 nodes. The C view joins the fingers, so its points take about 1 CPU s each, and the time of
 the configuration is spent on the RC view.
@@ -565,7 +713,10 @@ tt, against 2.13 at 9.17 GHz in the C view.
 The bench now runs each finger of the RC view as its share of one instance of the group that
 the C view joins (same model, length and nets): ng of the whole group, w scaled so that the
 finger keeps its width, m its share, and the junction areas and perimeters scaled back by that
-share. The two views then differ only in their wiring. On the same layout at tt
+share. The two views then differ only in their wiring. RF-mode devices are the exception: the
+schematic writes them as copies of a few fingers (the pair as 14 copies of four), and each of
+their fingers runs as its share of one copy, so that the RC view carries the same RF gate terms
+as the C view. On the same layout at tt
 (``signoff sim signoff/vco_core_rc.toml rc_view --corner tt``) the RC view reads 1.9966 at
 10.266 GHz on band 0 and 1.8558 at 9.117 GHz on band 7, ratios 0.863 and 0.873, so the
 wiring still costs about 13% of the loop gain.
@@ -580,7 +731,7 @@ configuration may take in CI, so the bench runs it only under ``make rc-headroom
 ``make rc-headroom`` on 5203c63 was stopped after 55 CPU minutes in the RC view's transient,
 beside a CI run, so the row has never had a figure.
 
-On the present layout the tank starts in the RC view at every corner. The figures of run 14
+On the bus layout the tank starts in the RC view at every corner. The figures of run 14
 (``.ci/run`` on a clean clone at 5203c63, fingers as one instance, RC headroom not run) are
 RC over C view:
 
@@ -623,9 +774,96 @@ band 7 about 0.7 GHz low in the RC view, which was the fringe capacitance above,
 wiring. Note that the RC view's loop gain on band 7 at slow (1.83) is under the 2 that the C
 view must meet there.
 
+Figures on commit 5697773
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+After main's larger tail slice (1.76 mA) and the pair as 14 RF-mode copies, ``make rc-view``
+on commit 5697773 (the pair under its straps) gives these figures, RC view over C view:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop gain, band 0, C and RC
+     - ratio
+     - loop gain, band 7, C and RC
+     - ratio
+     - supply ratio, band 0 and 7
+     - ngspice CPU (s)
+   * - tt
+     - 1.967, 1.901
+     - 0.967
+     - 2.250, 2.103
+     - 0.935
+     - 1.008, 0.971
+     - 127
+   * - slow
+     - 2.023, 1.950
+     - 0.964
+     - 2.192, 2.042
+     - 0.931
+     - 1.003, 0.966
+     - 321
+   * - fast
+     - 1.871, 1.812
+     - 0.969
+     - 2.216, 2.075
+     - 0.936
+     - 1.012, 0.973
+     - 144
+
+The band 0 rows are met at every corner. Band 7 is missed, and its supply row at slow, because
+the larger slice draws 3% less in the RC view (4.070 against 4.212 mA at slow). Its
+degeneration path carries 3.3 ohm from the vdd pin to the slice switch, 11.3 ohm on sslice and
+17.6 ohm on rslice (stail 7.0 ohm beside the tail's 63 ohm), in series with the slice's 100 ohm.
+Almost all of it is the first resistor of Magic's mesh at each head of XRDS (9.6 and 15.9 ohm),
+whose slot contacts Magic counts as one or two cuts, where XRDEG's 14 um heads read 0.8 ohm.
+Lengthening the heads' via stacks took 2 ohm off each path. On the layout before the merge, with
+the 0.88 mA slice, the band 7 ratio was 0.944 to 0.950 and its supply ratio 0.984 to 0.993. The
+band 0 supply ratio is above 1 because the RC view's rppd runs with postsim = 1, which takes
+the head resistance that the extraction adds out of the model (rqrc), while Magic's heads on
+the degeneration resistors now read less than that. The C view's headroom at slow is 125.0 mV,
+and the RC view's was not run.
+
+In the C view the new layout moved band 0 from 9.959 to 9.912 GHz and band 7 from 8.903 to
+8.896 GHz at tt (rc_view on d3de85c and c68aa3e, both on d3de85c's schematic), from the pair's
+plates and the band switches' links together, so the window's top is about 50 MHz lower for
+the same trim. The loopgain bench at slow reads 2.192 at 8.985 GHz against 2.196 at 8.994 GHz
+on main.
+
 Failures met
 ------------
 
+- **The RC view read 0.26 to 0.37 of the C view.** Once the pair ran as RF-mode copies, the
+  RC bench still ran every pair finger as its share of one 56-finger instance, which carries one
+  RF gate term for the whole half. The bench now runs each RF-mode finger as its share of one of
+  the schematic's copies, which gave 0.898 and 0.892 at tt on the bus layout.
+- **Wider spines add more capacitance than they save in loss.** TopMetal1 spines widened from
+  12 to 20 um over the tank raised the RC loop gain 0.6% on band 0 but moved band 7 down 0.46%
+  and lowered the C view 1%; TopMetal2 widened 20 um outwards over the whole tank moved both
+  bands down 0.7 to 0.8% and broke the slit rule (30 um). Only the stretch past the pair is
+  widened, on TopMetal2, up to 30 um.
+- **A taller gate bar costs more than it saves.** Eight contact rows instead of five lowered the
+  RC loop gain, because the larger poly bars added tank capacitance (band 0 down 0.7%). The bar
+  has five rows.
+- **Wider or doubled band links.** 5 um link stacks pushed the cap columns, and with them the
+  spines, 2 um apart and lowered both views. Stacks the strip's height, doubled on Metal4, read
+  0.3% higher on band 7 only because they lowered the C view, and moved band 0 down 0.6%. The
+  links keep 3 um stacks 6 um tall on Metal5 alone.
+- **Several labels on a coil pin.** Five labels across the pin lowered the RC loop gain 0.4% at
+  slow: Magic takes one of them as the port, off the spine's centre. Each pin has one label at
+  the centre of its spine.
+- **vdd shorted to tkp.** The TopVia2 array of a TopMetal1 widening ran up under the vdd strap
+  at the top edge. Arrays on the spines now stop below the strap.
+- **Current density at the vss pin.** After the enable switches grew 1.5 times, the disabled
+  core's current into the vss pin crossed a 0.19 um seam between the strap and the pin (0.70 mA
+  against 0.60 mA). The pin is 4 um wider, past the seam.
+- **The centre-tap capacitor is not under the ct pin.** The 36 um cmim would sit between the
+  spines under the pins, where the pair now is, and push the pair and every cap 38 um further
+  down both spines, which carry the whole tank current. It stays beside the enable drivers, and
+  the ct line crosses under the pair's straps on Metal2 to Metal4 (3.0 ohm from the pin to the
+  enable switch, was 2.46). A cap split to fit beside the pin needs a change of XCCT in the
+  schematic.
 - **A 40 pF cmim breaks MIM.g.** The kit allows 5625 um2 per MIM device, so the filter caps are
   split into cmims of 72.7 um (gate filter, ten) and 72.9 um (varactor bias filter, five) in
   the schematic and in the layout.
