@@ -82,8 +82,8 @@ XCA tkp a cap_cmim w=7u l=7u                            ; 75 fF a side, 27 fF di
 XCB tkn b cap_cmim w=7u l=7u
 * The switch is two halves mirrored about the tank's axis, each with one end strip on a and one on b,
 * so that both ends carry the same junction.
-XMSA a on b vss sg13_lv_nmos w=25u l=0.13u ng=5         ; 13 ohm on with its twin, unit Q near 33
-XMSB a on b vss sg13_lv_nmos w=25u l=0.13u ng=5
+XMSA a on b vss sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1 ; 13 ohm on with its twin, unit Q near 33; RF mode as drawn
+XMSB a on b vss sg13_lv_nmos w=25u l=0.13u ng=5 rfmode=1
 XRA a off vss rppd w=0.5u l=38u                         ; 20 kohm, drives the switch ends to vdd when off
 XRB b off vss rppd w=0.5u l=38u
 .ends
