@@ -957,7 +957,7 @@ def head_stub(canvas, channel, name, head, level=3, reach=0.0, double=False, gro
 CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "band0", "band1", "band2", "bn2", "en", "en_n", "en_b",
                 "dummy", "dtail", "tgate", "stail", "iref", "sref", "rslice", "sslice"]
 PORTS = ["vtune", "band0", "band1", "band2", "en", "iref"]
-CHANNEL_WIDTHS = {"vdd": 6.0, "vss": 6.0, "dtail": 3.0, "stail": 2.4, "dummy": 3.0, "rslice": 1.2, "sslice": 1.2}
+CHANNEL_WIDTHS = {"vdd": 6.0, "vss": 6.0, "dtail": 3.0, "stail": 2.4, "dummy": 3.0, "rslice": 2.4, "sslice": 2.4}
 CAPS_A_ROW = 5
 
 
@@ -1320,7 +1320,7 @@ def build(schematic, output):
         terminal("XRDS", "2", last_head)
         body = resistor_shape(sizes["XRDS"][2])[1]
         head_stub(core, channel, "sslice", first_head, reach=0.4 * body, grow=-0.9)
-        head_stub(core, channel, "rslice", last_head, level=2, reach=-0.45 * body, grow=1.0)
+        head_stub(core, channel, "rslice", last_head, level=2, reach=-0.45 * body, double=True, grow=1.6)
         y = outline[1] - 2.0
         _, model, switch = sizes["XMSW"]
         fingers = int(switch["ng"])
