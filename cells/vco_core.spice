@@ -68,8 +68,8 @@ XMSL dtail tgate rslice vdd sg13_lv_pmos w=880u l=1u ng=88  ; 1.76 mA on bands 4
 * The enable PMOS and its twin sit in their own n-well on the tail drain.
 XIE1 en en_n vdd vss inv_drive
 XIE2 en_n en_b vdd vss inv_drive
-XMEN ct en_n dtail dtail sg13_lv_pmos w=1680u l=0.13u ng=168  ; bulk on the tail drain drops the threshold, tail 0.12 V out of triode at slow
-XMST dummy en_b dtail dtail sg13_lv_pmos w=1680u l=0.13u ng=168 ; matches the enable switch, so the tail drain stays put
+XMEN ct en_n dtail dtail sg13_lv_pmos w=1400u l=0.13u ng=140  ; bulk on the tail drain drops the threshold, tail 0.11 V out of triode at slow; its overlap kicks the tail gate
+XMST dummy en_b dtail dtail sg13_lv_pmos w=1400u l=0.13u ng=140 ; matches the enable switch, so the tail drain stays put
 XMDUM dummy dummy vss vss sg13_lv_nmos w=840u l=0.13u ng=168 ; VGS near the running ct at 2.8 mA
 XRPRE dummy ct vss rppd w=0.5u l=9.6u                    ; 5 kohm, holds ct while disabled and leaks 30 to 50 uA while enabled
 
