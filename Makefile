@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots varactor-q carrier-loss rc-view rc-headroom clean
+.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots varactor-q kvco-study carrier-loss rc-view rc-headroom clean
 
 all: rtl model extract
 
@@ -100,6 +100,18 @@ model-sweep: model
 # VARACTOR CANDIDATES AT 10 GHZ, TT
 varactor-q:
 	$(PYTHON) benches/varactor_q.py
+
+# TUNING GAIN OF ONE BAND AT ONE CORNER: make kvco-study BAND=4 CORNER=tt VIEW=schematic
+# The schematic view is a copy of the configuration without the core's extracted netlist.
+BAND ?= 4
+VIEW ?= extracted
+SETTLE_NS ?= 20
+KVCO_CONFIG = $(if $(filter schematic,$(VIEW)),build/kvco_study_schematic.toml,benches/kvco_study.toml)
+kvco-study: rtl model $(if $(filter schematic,$(VIEW)),,extract)
+	mkdir -p build
+	sed '/^extracted = /d' signoff/oditankvco.toml > build/oditankvco_schematic.toml
+	sed 's#signoff/oditankvco.toml#build/oditankvco_schematic.toml#' benches/kvco_study.toml > build/kvco_study_schematic.toml
+	KVCO_BAND=$(BAND) KVCO_SETTLE_NS=$(SETTLE_NS) signoff sim $(KVCO_CONFIG) kvco_study --corner $(CORNER)
 
 # PAIR AND VARACTORS IN THE KIT'S RF MODE, LOOP GAIN AT SLOW
 carrier-loss: rtl model extract

@@ -4,8 +4,10 @@ small-signal loop gain of the drawn core alone with its coil on band 7
 * SUPPLY, REFERENCE AND CONTROLS
 Vdd vdd 0 {vdd}
 Iref iref 0 200u
-Vgvar vgvar_src 0 0.9
+Vgvar vgvar_src 0 1.0
 Rgvar vgvar_src vgvar 10k
+Vglow vglow_src 0 0.75
+Rglow vglow_src vglow 10k
 Ven en 0 {vdd}
 Vtune vtune_src 0 0.2
 Rtune vtune_src vtune 1k
@@ -14,7 +16,7 @@ Vb1 band1 0 {vdd}
 Vb0 band0 0 {vdd}
 
 * CORE AND COIL
-Xcore vdd 0 tkp tkn ct vtune band2 band1 band0 en iref vgvar vco_core
+Xcore vdd 0 tkp tkn ct vtune band2 band1 band0 en iref vgvar vglow vco_core
 Xcoil tkp tkn ct coil
 
 * PROBE

@@ -19,8 +19,8 @@ Vtm tm_en 0 {vdd}
 
 * BLOCKS
 * Blocks as in the assembly, with the first divider and the converter inside the prescaler.
-Xbias vdd_bias 0 ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar bias
-Xcore vdd_core 0 tkp tkn ct vtune band2 band1 band0 en iref_core vgvar vco_core
+Xbias vdd_bias 0 ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar vglow bias
+Xcore vdd_core 0 tkp tkn ct vtune band2 band1 band0 en iref_core vgvar vglow vco_core
 Xcoil tkp tkn ct coil
 Xbuf vdd_buf 0 tkp tkn outp outn ibuf cml_buffer
 Xdet vdd_det 0 tkp tkn det_out det_ref idet peak_detector

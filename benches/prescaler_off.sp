@@ -8,7 +8,7 @@ prescaler_off: prescaler supply current and activity with en or tm_en low, and i
 Vdd vdd 0 {vdd}
 Vpre vdd_pre 0 {vdd}
 Ibias vdd ibias 50u
-Xbias vdd 0 ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar bias
+Xbias vdd 0 ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar vglow bias
 XRcore vdd iref_core 0 rppd w=0.5u l=20u
 XRdet idet 0 0 rppd w=0.5u l=80u
 XRvg vgvar 0 0 rppd w=0.5u l=80u

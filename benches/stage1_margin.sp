@@ -4,7 +4,7 @@ stage1_margin: input amplitude of prescaler stage 1 over its sensitivity, behind
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Xbias vdd 0 ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar bias
+Xbias vdd 0 ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar vglow bias
 * Stand-ins for the core reference, the detector and the varactor bias, each near its own level.
 XRcore vdd iref_core 0 rppd w=0.5u l=20u
 XRdet idet 0 0 rppd w=0.5u l=80u

@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar
+.subckt bias vdd vss ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar vglow
 * INPUT DIODE
 XMIN ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2       ; 50 uA, L 1 um for matching and output resistance
 
@@ -18,6 +18,7 @@ XMDET idet pdiode vdd vdd sg13_lv_pmos w=4u l=1u ng=1       ; 10 uA, detector an
 
 * VARACTOR GATE BIAS
 XMVG vgvar pdiode vdd vdd sg13_lv_pmos w=8u l=2u ng=2       ; 10 uA, long for flicker on the varactor bias
-XRVG vgvar vgd vss rppd w=0.5u l=106u                       ; 55 kohm, places the C-V step near vtune 0.5 V
-XMVD vgd vgd vss vss sg13_lv_nmos w=8u l=1u ng=2            ; same L as the varactors, so the level tracks their threshold
+XRVG vgvar vglow vss rppd w=0.5u l=48u                      ; 25 kohm between the two slices' levels
+XRVL vglow vgd vss rppd w=0.5u l=68u                        ; 35 kohm, lower slice's step near vtune 0.35 V
+XMVD vgd vgd vss vss sg13_lv_nmos w=2u l=0.25u ng=2         ; same L as the varactors, so both levels track their threshold
 .ends

@@ -1,4 +1,4 @@
-.subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
+.subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar vglow
 * CROSS-COUPLED PAIR
 * Each half is drawn as 56 fingers of 5 um and simulated as 56 RF-mode copies of one finger,
 * because the kit's RF gate term belongs to each instance. Its gate then sees about 1.2 ohm,
@@ -11,18 +11,35 @@ XCFP tkp vss cap_cmim w=12.1u l=12.1u                   ; 222 fF a side centres 
 XCFN tkn vss cap_cmim w=12.1u l=12.1u
 
 * VARACTORS
-XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
-XCVN tkn gvn cap_cmim w=21u l=21u
-XMVP vtune gvp vtune vss sg13_lv_nmos w=10u l=1u ng=10  ; inversion mode, 125 to 20 fF a side
-XMVN vtune gvn vtune vss sg13_lv_nmos w=10u l=1u ng=10
-XRGP gvp vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
-XRGN gvn vgf vss rppd w=0.5u l=9.6u
-XRVF vgvar vgf vss rppd w=0.5u l=1520u                  ; 800 kohm with 40 pF, corner near 5 kHz for FM noise at 100 kHz
+* Two slices a side, each a row of 1 um fingers simulated as RF-mode copies of one finger. The
+* upper slice's gates sit on vgf and the lower slice's on vgfl, 0.25 V below, so their C-V
+* steps fall 0.25 V apart on vtune and the gain holds over a wider range than one step gives.
+XCVPH tkp gvph cap_cmim w=19u l=19u                       ; 0.55 pF, five times the upper slice's peak
+XCVNH tkn gvnh cap_cmim w=19u l=19u
+XMVPH vtune gvph vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=24 rfmode=1   ; 120 to 41 fF, step near vtune 0.6 V
+XMVNH vtune gvnh vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=24 rfmode=1
+XRGPH gvph vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
+XRGNH gvnh vgf vss rppd w=0.5u l=9.6u
+XCVPL tkp gvpl cap_cmim w=15u l=15u                       ; 0.34 pF, five times the lower slice's peak
+XCVNL tkn gvnl cap_cmim w=15u l=15u
+XMVPL vtune gvpl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=14 rfmode=1   ; 70 to 24 fF, step near vtune 0.35 V
+XMVNL vtune gvnl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=14 rfmode=1
+XRGPL gvpl vgfl vss rppd w=0.5u l=9.6u
+XRGNL gvnl vgfl vss rppd w=0.5u l=9.6u
+
+* Each level has its own filter, so the two slices' bias noise is uncorrelated.
+XRVF vgvar vgf vss rppd w=0.5u l=1520u                    ; 800 kohm with 40 pF, corner near 5 kHz for FM noise at 100 kHz
 XCVF1 vgf vss cap_cmim w=73u l=73u
 XCVF2 vgf vss cap_cmim w=73u l=73u
 XCVF3 vgf vss cap_cmim w=73u l=73u
 XCVF4 vgf vss cap_cmim w=73u l=73u
 XCVF5 vgf vss cap_cmim w=73u l=73u
+XRVL vglow vgfl vss rppd w=0.5u l=1520u
+XCVL1 vgfl vss cap_cmim w=73u l=73u
+XCVL2 vgfl vss cap_cmim w=73u l=73u
+XCVL3 vgfl vss cap_cmim w=73u l=73u
+XCVL4 vgfl vss cap_cmim w=73u l=73u
+XCVL5 vgfl vss cap_cmim w=73u l=73u
 
 * BAND BANK
 XBI0 band0 bn0 vdd vss inv_core

@@ -42,8 +42,8 @@ Cw_run run vss 40f
 * Bias, core, coil, buffer and detector, shared with the tuning bench so that both see the same tank loads.
 .subckt oditankvco_front vdd vss ibias en vtune band2 band1 band0 outp outn det_out det_ref
 + idiv1 idiv2 idiv3 idiv4 icnv tkp tkn
-Xbias vdd vss ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar bias
-Xcore vdd vss tkp tkn ct vtune band2 band1 band0 en iref_core vgvar vco_core
+Xbias vdd vss ibias iref_core ibuf idiv1 idiv2 idiv3 idiv4 icnv idet vgvar vglow bias
+Xcore vdd vss tkp tkn ct vtune band2 band1 band0 en iref_core vgvar vglow vco_core
 Xcoil tkp tkn ct coil
 Xbuf vdd vss tkp tkn outp outn ibuf cml_buffer
 Xdet vdd vss tkp tkn det_out det_ref idet peak_detector
@@ -62,6 +62,7 @@ Cw_iref iref_core vss 30f
 Cw_ibuf ibuf vss 30f
 Cw_idet idet vss 30f
 Cw_vgvar vgvar vss 30f
+Cw_vglow vglow vss 30f
 Cw_vtune vtune vss 20f
 Cw_en en vss 20f
 .ends

@@ -1,0 +1,149 @@
+import os
+import pathlib
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pnoise.errors import PnoiseError  # noqa: E402
+from benches import ngjob  # noqa: E402
+
+TEMPLATE = ROOT / "benches" / "kvco_study.sp"
+WORKERS = 2
+LEVELS = [round(0.2 + 0.1 * step, 1) for step in range(9)]
+GAIN_RANGE = (0.3, 0.9)
+SLOW_NODES = ["tgate", "vgf", "dtail", "ct"]
+START_TOLERANCE_V = 1e-3
+FREQ_SETTLE_GHZ = 1e-3
+SWING_SETTLE = 0.01
+SWING_MIN = 0.15
+
+
+def fail(message):
+    raise SystemExit(f"kvco_study: {message}")
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set; run this through signoff")
+    return value
+
+
+def slow_nodes(netlist_text):
+    # Every slice bias tap (vgs1, vgs2, ...) is a slow node as well.
+    taps = sorted(set(re.findall(r"\b(vgs\d+)\b", netlist_text)))
+    return SLOW_NODES + taps
+
+
+def core_node(node):
+    return "xfront.ct" if node == "ct" else f"xfront.xcore.{node}"
+
+
+def deck_text(header, netlist, code, level, settle_s, nodes):
+    text = TEMPLATE.read_text().replace("$ROOT", str(ROOT)).replace("SETTLE_S", f"{settle_s:g}")
+    at_dc = "\n".join(f"let dc_{node} = v({core_node(node)})\necho \"dcpoint {node} $&dc_{node}\""
+                      for node in nodes)
+    at_start = "\n".join(
+        f"let start_{node} = v({core_node(node)})[0]\necho \"startpoint {node} $&start_{node}\"\n"
+        f"let end_{node} = v({core_node(node)})[length(v({core_node(node)})) - 1]\n"
+        f"echo \"endpoint {node} $&end_{node}\""
+        for node in nodes)
+    saved = " ".join(f"v({core_node(node)})" for node in nodes)
+    text = text.replace("SLOW_NODES_DC", at_dc).replace("SLOW_NODES_START", at_start)
+    text = text.replace("SLOW_NODES_SAVE", saved)
+    lines = text.splitlines()
+    bits = [(code >> shift) & 1 for shift in (2, 1, 0)]
+    return "\n".join([
+        lines[0],
+        header.strip("\n"),
+        f".include {netlist}",
+        f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]} level={level}",
+        *lines[1:],
+        "",
+    ])
+
+
+def run_point(folder, deck):
+    try:
+        return ngjob.run_job(folder, deck, ROOT)
+    except PnoiseError as error:
+        fail(str(error))
+
+
+def read_point(level, status, text, nodes):
+    reason = ngjob.failure(status, text)
+    if reason:
+        fail(f"vtune {level} failed ({reason})")
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] in ("dcpoint", "startpoint", "endpoint"):
+            values[(fields[0], fields[1])] = float(fields[2])
+        elif fields and fields[0] == "tunepoint":
+            point = [float(field) for field in fields[1:6]]
+    for node in nodes:
+        offset = values[("startpoint", node)] - values[("dcpoint", node)]
+        if abs(offset) > START_TOLERANCE_V:
+            fail(f"vtune {level} starts with {node} {1000 * offset:+.2f} mV off its DC value")
+    freq_a, freq_b, swing_a, swing_b, _ = point
+    if min(swing_a, swing_b) < SWING_MIN:
+        fail(f"vtune {level} swings {min(swing_a, swing_b):.3f} V, under {SWING_MIN} V")
+    if abs(freq_b - freq_a) > FREQ_SETTLE_GHZ:
+        fail(f"vtune {level} has not settled: {freq_a:.5f} then {freq_b:.5f} GHz")
+    if abs(swing_b - swing_a) > SWING_SETTLE * swing_b:
+        fail(f"vtune {level} has not settled: swing {swing_a:.4f} then {swing_b:.4f} V")
+    drift = {node: values[("endpoint", node)] - values[("dcpoint", node)] for node in nodes}
+    return freq_b, swing_b, drift
+
+
+def main():
+    header = pathlib.Path(setting("SIGNOFF_HEADER")).read_text()
+    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
+    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
+    code = int(os.environ.get("KVCO_BAND", "4"))
+    settle_s = float(os.environ.get("KVCO_SETTLE_NS", "20")) * 1e-9
+    nodes = slow_nodes(netlist.read_text())
+
+    # ONE NGSPICE JOB PER LEVEL
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for level in LEVELS:
+            folder = run_dir / f"band{code}_vtune{level:.1f}"
+            if folder.exists():
+                shutil.rmtree(folder)
+            jobs[level] = pool.submit(run_point, folder, deck_text(header, netlist, code, level, settle_s, nodes))
+    results = {level: job.result() for level, job in jobs.items()}
+
+    # TABLE AND SECANT GAINS
+    cpu_s = sum(result[2] for result in results.values())
+    points = {level: read_point(level, *results[level][:2], nodes) for level in LEVELS}
+    print(f"band {code}, settled over {settle_s * 1e9:g} ns")
+    print("vtune (V)  freq (GHz)  swing (V)  step gain (MHz/V)  slow-node drift at the end (mV)")
+    gains = []
+    for index, level in enumerate(LEVELS):
+        freq, swing, drift = points[level]
+        gain = ""
+        if index:
+            previous = points[LEVELS[index - 1]][0]
+            step = (freq - previous) / (level - LEVELS[index - 1]) * 1000
+            gain = f"{step:.0f}"
+            if GAIN_RANGE[0] - 1e-6 <= LEVELS[index - 1] and level <= GAIN_RANGE[1] + 1e-6:
+                gains.append(step)
+        moved = " ".join(f"{node} {1000 * value:+.1f}" for node, value in drift.items() if abs(value) >= 1e-4)
+        print(f"{level:9.1f}  {freq:10.4f}  {swing:9.3f}  {gain:>17}  {moved}")
+    low = points[GAIN_RANGE[0]][0]
+    high = points[GAIN_RANGE[1]][0]
+    print(f"f_03_ghz = {low:.4f}")
+    print(f"f_09_ghz = {high:.4f}")
+    print(f"f_02_ghz = {points[LEVELS[0]][0]:.4f}")
+    print(f"f_10_ghz = {points[LEVELS[-1]][0]:.4f}")
+    print(f"kvco_min_mhz_v = {min(gains):.1f}")
+    print(f"kvco_max_mhz_v = {max(gains):.1f}")
+    print(f"kvco_study_cpu_s = {cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    main()
