@@ -101,17 +101,18 @@ model-sweep: model
 varactor-q:
 	$(PYTHON) benches/varactor_q.py
 
-# TUNING GAIN OF ONE BAND AT ONE CORNER: make kvco-study BAND=4 CORNER=tt VIEW=schematic
+# TUNING GAIN BY TRANSISTOR SECANTS: make kvco-study BANDS="0 4 7" CORNER=tt VIEW=schematic
 # The schematic view is a copy of the configuration without the core's extracted netlist.
-BAND ?= 4
+BANDS ?= 4
+LEVELS ?=
 VIEW ?= extracted
 SETTLE_NS ?= 20
 KVCO_CONFIG = $(if $(filter schematic,$(VIEW)),build/kvco_study_schematic.toml,benches/kvco_study.toml)
 kvco-study: rtl model $(if $(filter schematic,$(VIEW)),,extract)
 	mkdir -p build
-	sed '/^extracted = /d' signoff/oditankvco.toml > build/oditankvco_schematic.toml
+	sed '/^extracted = /d; /^layout = /d' signoff/oditankvco.toml > build/oditankvco_schematic.toml
 	sed 's#signoff/oditankvco.toml#build/oditankvco_schematic.toml#' benches/kvco_study.toml > build/kvco_study_schematic.toml
-	KVCO_BAND=$(BAND) KVCO_SETTLE_NS=$(SETTLE_NS) signoff sim $(KVCO_CONFIG) kvco_study --corner $(CORNER)
+	KVCO_BANDS="$(BANDS)" KVCO_LEVELS="$(LEVELS)" KVCO_SETTLE_NS=$(SETTLE_NS) signoff sim $(KVCO_CONFIG) kvco_study --corner $(CORNER)
 
 # PAIR AND VARACTORS IN THE KIT'S RF MODE, LOOP GAIN AT SLOW
 carrier-loss: rtl model extract

@@ -12,9 +12,9 @@ from benches import ngjob  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "kvco_study.sp"
 WORKERS = 2
-LEVELS = [round(0.2 + 0.1 * step, 1) for step in range(9)]
+FULL_LEVELS = [round(0.2 + 0.1 * step, 1) for step in range(9)]
 GAIN_RANGE = (0.3, 0.9)
-SLOW_NODES = ["tgate", "vgf", "dtail", "ct"]
+SLOW_NODES = ["tgate", "vgf", "vgfl", "dtail"]
 START_TOLERANCE_V = 1e-3
 FREQ_SETTLE_GHZ = 1e-3
 SWING_SETTLE = 0.01
@@ -33,9 +33,7 @@ def setting(name):
 
 
 def slow_nodes(netlist_text):
-    # Every slice bias tap (vgs1, vgs2, ...) is a slow node as well.
-    taps = sorted(set(re.findall(r"\b(vgs\d+)\b", netlist_text)))
-    return SLOW_NODES + taps
+    return [node for node in SLOW_NODES if re.search(rf"\b{node}\b", netlist_text)] + ["ct"]
 
 
 def core_node(node):
@@ -99,49 +97,61 @@ def read_point(level, status, text, nodes):
     return freq_b, swing_b, drift
 
 
+def band_table(code, levels, points):
+    print(f"band {code}")
+    print("vtune (V)  freq (GHz)  swing (V)  step gain (MHz/V)  slow-node drift at the end (mV)")
+    gains = []
+    for index, level in enumerate(levels):
+        freq, swing, drift = points[(code, level)]
+        gain = ""
+        if index:
+            previous = points[(code, levels[index - 1])][0]
+            step = (freq - previous) / (level - levels[index - 1]) * 1000
+            gain = f"{step:.0f}"
+            if GAIN_RANGE[0] - 1e-6 <= levels[index - 1] and level <= GAIN_RANGE[1] + 1e-6:
+                gains.append(step)
+        moved = " ".join(f"{node} {1000 * value:+.1f}" for node, value in drift.items() if abs(value) >= 1e-4)
+        print(f"{level:9.1f}  {freq:10.4f}  {swing:9.3f}  {gain:>17}  {moved}")
+    return gains
+
+
 def main():
     header = pathlib.Path(setting("SIGNOFF_HEADER")).read_text()
     netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
     run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
-    code = int(os.environ.get("KVCO_BAND", "4"))
+    codes = [int(code) for code in os.environ.get("KVCO_BANDS", "4").split()]
+    levels = [float(level) for level in os.environ.get("KVCO_LEVELS", "").split()] or FULL_LEVELS
     settle_s = float(os.environ.get("KVCO_SETTLE_NS", "20")) * 1e-9
     nodes = slow_nodes(netlist.read_text())
 
-    # ONE NGSPICE JOB PER LEVEL
+    # ONE NGSPICE JOB PER BAND AND LEVEL
     jobs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for level in LEVELS:
-            folder = run_dir / f"band{code}_vtune{level:.1f}"
-            if folder.exists():
-                shutil.rmtree(folder)
-            jobs[level] = pool.submit(run_point, folder, deck_text(header, netlist, code, level, settle_s, nodes))
-    results = {level: job.result() for level, job in jobs.items()}
+        for code in codes:
+            for level in levels:
+                folder = run_dir / f"band{code}_vtune{level:.1f}"
+                if folder.exists():
+                    shutil.rmtree(folder)
+                deck = deck_text(header, netlist, code, level, settle_s, nodes)
+                jobs[(code, level)] = pool.submit(run_point, folder, deck)
+    results = {key: job.result() for key, job in jobs.items()}
 
-    # TABLE AND SECANT GAINS
+    # TABLES AND SECANT GAINS
     cpu_s = sum(result[2] for result in results.values())
-    points = {level: read_point(level, *results[level][:2], nodes) for level in LEVELS}
-    print(f"band {code}, settled over {settle_s * 1e9:g} ns")
-    print("vtune (V)  freq (GHz)  swing (V)  step gain (MHz/V)  slow-node drift at the end (mV)")
-    gains = []
-    for index, level in enumerate(LEVELS):
-        freq, swing, drift = points[level]
-        gain = ""
-        if index:
-            previous = points[LEVELS[index - 1]][0]
-            step = (freq - previous) / (level - LEVELS[index - 1]) * 1000
-            gain = f"{step:.0f}"
-            if GAIN_RANGE[0] - 1e-6 <= LEVELS[index - 1] and level <= GAIN_RANGE[1] + 1e-6:
-                gains.append(step)
-        moved = " ".join(f"{node} {1000 * value:+.1f}" for node, value in drift.items() if abs(value) >= 1e-4)
-        print(f"{level:9.1f}  {freq:10.4f}  {swing:9.3f}  {gain:>17}  {moved}")
-    low = points[GAIN_RANGE[0]][0]
-    high = points[GAIN_RANGE[1]][0]
-    print(f"f_03_ghz = {low:.4f}")
-    print(f"f_09_ghz = {high:.4f}")
-    print(f"f_02_ghz = {points[LEVELS[0]][0]:.4f}")
-    print(f"f_10_ghz = {points[LEVELS[-1]][0]:.4f}")
-    print(f"kvco_min_mhz_v = {min(gains):.1f}")
-    print(f"kvco_max_mhz_v = {max(gains):.1f}")
+    points = {key: read_point(key[1], *results[key][:2], nodes) for key in results}
+    print(f"settled over {settle_s * 1e9:g} ns")
+    every = []
+    for code in codes:
+        gains = band_table(code, levels, points)
+        every += gains
+        for level in levels:
+            print(f"f_b{code}_{int(round(level * 10)):02d}_ghz = {points[(code, level)][0]:.4f}")
+        if gains:
+            print(f"kvco_min_b{code}_mhz_v = {min(gains):.1f}")
+            print(f"kvco_max_b{code}_mhz_v = {max(gains):.1f}")
+    if every:
+        print(f"kvco_min_mhz_v = {min(every):.1f}")
+        print(f"kvco_max_mhz_v = {max(every):.1f}")
     print(f"kvco_study_cpu_s = {cpu_s:.1f}")
 
 

@@ -18,7 +18,7 @@ XMDET idet pdiode vdd vdd sg13_lv_pmos w=4u l=1u ng=1       ; 10 uA, detector an
 
 * VARACTOR GATE BIAS
 XMVG vgvar pdiode vdd vdd sg13_lv_pmos w=8u l=2u ng=2       ; 10 uA, long for flicker on the varactor bias
-XRVG vgvar vglow vss rppd w=0.5u l=48u                      ; 25 kohm between the two slices' levels
-XRVL vglow vgd vss rppd w=0.5u l=68u                        ; 35 kohm, lower slice's step near vtune 0.35 V
+XRVG vgvar vglow vss rppd w=0.5u l=53u                      ; 27 kohm between the two slices' levels
+XRVL vglow vgd vss rppd w=0.5u l=63u                        ; 33 kohm, lower slice's step near vtune 0.32 V
 XMVD vgd vgd vss vss sg13_lv_nmos w=2u l=0.25u ng=2         ; same L as the varactors, so both levels track their threshold
 .ends
