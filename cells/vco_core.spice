@@ -7,23 +7,23 @@ XMP tkp tkn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1   ; wide for gm
 XMN tkn tkp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=5.4u l=5.4u                     ; 44 fF a side centres the window near 10 GHz
-XCFN tkn vss cap_cmim w=5.4u l=5.4u
+XCFP tkp vss cap_cmim w=5.8u l=5.8u                     ; 50 fF a side centres the window near 10 GHz
+XCFN tkn vss cap_cmim w=5.8u l=5.8u
 
 * VARACTORS
 * Two slices a side, each a row of 1 um fingers simulated as RF-mode copies of one finger. The
 * upper slice's gates sit on vgf and the lower slice's on vgfl, 0.27 V below, so their C-V
 * steps fall 0.27 V apart on vtune and the gain holds over a wider range than one step gives.
-XCVPH tkp gvph cap_cmim w=20u l=20u                       ; 0.6 pF, five times the upper slice's peak
-XCVNH tkn gvnh cap_cmim w=20u l=20u
-XMVPH vtune gvph vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=24 rfmode=1   ; 120 to 41 fF, step near vtune 0.6 V
-XMVNH vtune gvnh vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=24 rfmode=1
+XCVPH tkp gvph cap_cmim w=19.3u l=19.3u                   ; 0.56 pF, five times the upper slice's peak
+XCVNH tkn gvnh cap_cmim w=19.3u l=19.3u
+XMVPH vtune gvph vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=22 rfmode=1   ; 110 to 37 fF, step near vtune 0.6 V
+XMVNH vtune gvnh vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=22 rfmode=1
 XRGPH gvph vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
 XRGNH gvnh vgf vss rppd w=0.5u l=9.6u
-XCVPL tkp gvpl cap_cmim w=18.5u l=18.5u                   ; 0.51 pF, five times the lower slice's peak
-XCVNL tkn gvnl cap_cmim w=18.5u l=18.5u
-XMVPL vtune gvpl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=20 rfmode=1   ; 100 to 34 fF, step near vtune 0.32 V
-XMVNL vtune gvnl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=20 rfmode=1
+XCVPL tkp gvpl cap_cmim w=17.5u l=17.5u                   ; 0.46 pF, five times the lower slice's peak
+XCVNL tkn gvnl cap_cmim w=17.5u l=17.5u
+XMVPL vtune gvpl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=18 rfmode=1   ; 90 to 31 fF, step near vtune 0.33 V
+XMVNL vtune gvnl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=18 rfmode=1
 XRGPL gvpl vgfl vss rppd w=0.5u l=9.6u
 XRGNL gvnl vgfl vss rppd w=0.5u l=9.6u
 

@@ -361,8 +361,9 @@ def top_plate(canvas, params):
 
 
 # TANK
-LEFT_TRUNKS = ["vss", "vtune", "vgf", "band0", "band1", "band2", "bn0", "bn1", "bn2"]
-RIGHT_TRUNKS = ["vss", "vtune", "vgf", "bn0", "bn1", "bn2"]
+LEFT_TRUNKS = ["vss", "vtune", "vgf", "vgfl", "band0", "band1", "band2", "bn0", "bn1", "bn2"]
+RIGHT_TRUNKS = ["vss", "vtune", "vgf", "vgfl", "bn0", "bn1", "bn2"]
+SLICES = (("H", "vgf"), ("L", "vgfl"))  # varactor slices from the top, and their gate levels
 
 
 class Tank:
@@ -394,7 +395,7 @@ class Tank:
         self.tap_x = outer + 1.7
         self.gate_resistor_x = outer + 0.6
         self.plate = outer + 4.0
-        caps = [sizes["XCFP"][2], sizes["XCVP"][2], units["XCA"][2]]
+        caps = [sizes["XCFP"][2], units["XCA"][2]] + [sizes["XCVP" + suffix][2] for suffix, _ in SLICES]
         self.column = max(value(c["w"]) * 1e6 for c in caps) + 1.2
         self.trunk_top = {}
         self.trunk_bottom = top
@@ -444,29 +445,36 @@ class Tank:
         return bottom
 
     def varactors(self, y_top):
-        height = value(self.sizes["XCVP"][2]["w"]) * 1e6
+        for suffix, level in SLICES:
+            y_top = self.slice(y_top, suffix, level)
+        return y_top
+
+    def slice(self, y_top, slice_name, level):
+        """One varactor slice: its coupling caps in the columns, the varactors on the axis and
+        their gate resistors to the trunks of `level`."""
+        height = value(self.sizes["XCVP" + slice_name][2]["w"]) * 1e6
         bottom = y_top - height - 2.2
-        varactor = self.sizes["XMVP"]
+        varactor = self.sizes["XMVP" + slice_name]
         fingers = int(varactor[2]["ng"])
         finger = value(varactor[2]["w"]) * 1e6 / fingers
         length = value(varactor[2]["l"]) * 1e6
-        unit, straps = mos_unit(self.canvas.layout, varactor[1], finger, length, fingers, "varactor")
+        unit, straps = mos_unit(self.canvas.layout, varactor[1], finger, length, fingers, "varactor_" + slice_name.lower())
         width = fingers * (length + 0.38) + 0.3
         ties = []
         for side, suffix in ((-1, "P"), (1, "N")):
-            plate = self.cap(side, self.sizes["XCV" + suffix][2], bottom + 1.2)
+            plate = self.cap(side, self.sizes["XCV" + suffix + slice_name][2], bottom + 1.2)
 
             # GATE RESISTOR AND LINK
             x_gate = side * self.gate_resistor_x
-            first, last, _ = resistor(self.canvas, self.sizes["XRG" + suffix][2],
+            first, last, _ = resistor(self.canvas, self.sizes["XRG" + suffix + slice_name][2],
                                       x_gate if side > 0 else x_gate, bottom + 1.5, mirror_x=side < 0)
-            terminal("XRG" + suffix, "1", first)
-            terminal("XRG" + suffix, "2", last)
+            terminal("XRG" + suffix + slice_name, "1", first)
+            terminal("XRG" + suffix + slice_name, "2", last)
             stack_x = first[0] - 0.12 if side < 0 else first[2] + 0.12
             self.link(side, plate, stack_x, bottom + 0.9, bottom + 1.5, 1)
             self.canvas.metal(1, min(first[0], stack_x), bottom + 0.9, max(first[2], stack_x), bottom + 1.5)
             self.canvas.vias(1, last[0] - 0.05, last[1], last[2] + 0.05, last[3])
-            self.to_trunk(side, "vgf", (last[0] + last[2]) / 2, last[1] - 0.05, last[3] + 0.05)
+            self.to_trunk(side, level, (last[0] + last[2]) / 2, last[1] - 0.05, last[3] + 0.05)
 
             # VARACTOR
             origin = side * 1.0 - (width if side < 0 else 0)
@@ -474,7 +482,7 @@ class Tank:
             gate = moved(straps["g"], trans)
             drain = moved(straps["d"], trans)
             source = moved(straps["s"], trans)
-            mos_terminals("XMV" + suffix, {"d": drain, "s": source})
+            mos_terminals("XMV" + suffix + slice_name, {"d": drain, "s": source})
             far_x = stack_x + (0.7 if side < 0 else -0.7)
             via = (gate[0], gate[0] + 0.4) if side < 0 else (gate[2] - 0.4, gate[2])
             self.canvas.vias(1, via[0], gate[1], via[1], gate[3])
@@ -856,7 +864,7 @@ def head_stub(canvas, channel, name, head, level=3, reach=0.0, double=False, gro
 
 
 # ASSEMBLY
-CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "band0", "band1", "band2", "bn2", "en", "en_n", "en_b",
+CHANNEL_NETS = ["vdd", "vss", "vtune", "vgf", "vgfl", "band0", "band1", "band2", "bn2", "en", "en_n", "en_b",
                 "dummy", "dtail", "tgate", "stail", "iref", "sref", "rslice", "sslice"]
 PORTS = ["vtune", "band0", "band1", "band2", "en", "iref"]
 CHANNEL_WIDTHS = {"vdd": 6.0, "vss": 6.0, "dtail": 2.4, "stail": 2.4, "dummy": 2.4, "rslice": 1.2, "sslice": 1.2}
@@ -1063,7 +1071,7 @@ def build(schematic, output):
         y -= height
 
     # TANK TRUNKS INTO THE CHANNEL
-    for index, name in enumerate(["vss", "vtune", "vgf", "band0", "band1", "band2", "bn2"]):
+    for index, name in enumerate(["vss", "vtune", "vgf", "vgfl", "band0", "band1", "band2", "bn2"]):
         trunk = tank.trunk_x[(-1, name)]
         level = y - 0.5 - index * 0.8
         core.vias(2, trunk[0], level - 0.4, trunk[1], level)
@@ -1086,6 +1094,18 @@ def build(schematic, output):
     core.vias(1, last_head[0] - 0.05, last_head[1], last_head[2] + 0.05, last_head[3])
     core.metal(2, vgf_trunk[0], last_head[1], last_head[2] + 0.05, last_head[3])
     core.vias(2, vgf_trunk[0], last_head[1], vgf_trunk[1], last_head[3])
+
+    # The lower slice's filter resistor stands right of the upper one's, its heads 1.2 um lower so
+    # that its Metal2 line to the trunk passes under the first resistor.
+    low_x = filter_x + 2 * far + 4.0
+    first_head, last_head, _ = resistor(core, sizes["XRVL"][2], low_x, head_y - 1.2, mirror_x=True, longest=50.0)
+    core.label(1, "vglow", (first_head[0] + first_head[2]) / 2, (first_head[1] + first_head[3]) / 2)
+    terminal("XRVL", "1", first_head)
+    terminal("XRVL", "2", last_head)
+    vgfl_trunk = tank.trunk_x[(1, "vgfl")]
+    core.vias(1, last_head[0] - 0.05, last_head[1], last_head[2] + 0.05, last_head[3])
+    core.metal(2, vgfl_trunk[0], last_head[1], last_head[2] + 0.05, last_head[3])
+    core.vias(2, vgfl_trunk[0], last_head[1], vgfl_trunk[1], last_head[3])
 
     # ENABLE DRIVERS
     drivers = subckts["inv_drive"]
@@ -1184,7 +1204,7 @@ def build(schematic, output):
         y = row.bus(1)[0] - 3.0
 
     # GATE FILTER AND VARACTOR BIAS FILTER CAPACITORS
-    for prefix in ("XCF", "XCVF"):
+    for prefix in ("XCF", "XCVF", "XCVL"):
         parts = sorted(name for name in sizes if re.fullmatch(prefix + r"\d+", name))
         top_net, bottom_net = sizes[parts[0]][0][:2]
         for start in range(0, len(parts), CAPS_A_ROW):
