@@ -509,6 +509,14 @@ class Tank:
 
         # Varactor pair joined on vtune across the axis, for the same reason as the trim plates
         self.canvas.metal(1, ties[0][0], drain[1], ties[1][1], source[3])
+
+        # A slice strip lies farther than the tie reach from the column ties, so a substrate tie
+        # runs over both varactors, taken to the vss trunks on Metal2.
+        y1 = snap(source[3] + 0.8)
+        tap(self.canvas, "p", -width - 1.0, y1, width + 1.0, y1 + 0.8)
+        self.canvas.vias(1, -width - 1.0, y1, width + 1.0, y1 + 0.8)
+        for side in (-1, 1):
+            self.to_trunk(side, "vss", side * (width + 0.6), y1, y1 + 0.8)
         return bottom
 
     def band_strip(self, name, on, off, y_top):
@@ -971,7 +979,8 @@ def supplies(canvas, channel, pair_buses, spine, column):
     canvas.metal(7, vdd[1] - VDD_WIDTH, low, vdd[1], TOP)
     canvas.metal(7, vdd[1] - VDD_WIDTH, VDD_BAND[0], -spine - column / 2 - 5.0, TOP)
     canvas.label(7, "vdd", -spine - column / 2 - 12.0, TOP - 0.5)
-    blocked = [(y1 - 1.0, y2 + 1.0) for y1, y2, _ in channel.crossings] + [(SUPPLY_BAND[0] - 1.0, SUPPLY_BAND[1] + 1.0)]
+    # The stacks keep 1.7 um from the stubs above metal 4, the TopMetal1 space being 1.64 um.
+    blocked = [(y1 - 1.7, y2 + 1.7) for y1, y2, _ in channel.crossings] + [(SUPPLY_BAND[0] - 1.0, SUPPLY_BAND[1] + 1.0)]
     y = high - 2.4
     while y >= low:
         if not any(y < b2 and y + 2.4 > b1 for b1, b2 in blocked):
@@ -1076,7 +1085,7 @@ def build(schematic, output):
         level = y - 0.5 - index * 0.8
         core.vias(2, trunk[0], level - 0.4, trunk[1], level)
         channel.reach(name, level - 0.4, level, 2, trunk[1])
-    y -= 6.5
+    y -= 7.3
     tank.finish(y - 6.5, strips_top, bank_bottom + 0.5)
     y -= 8.0
 
