@@ -17,8 +17,8 @@ Vtm tm_en 0 0
 
 * VTUNE LEVELS
 * 1.0 V first and 0.6 V last: the varactor gates recover from start-up and from each step over
-* about 10 ns, and only the middle of the C-V step is sensitive to that.
-Vtune vtune_src 0 pwl(0 1.0 8n 1.0 8.5n 0.2 15n 0.2 15.5n 0.6)
+* about 10 ns. The lower slice keeps a gain at 0.2 V, so that level is held 8.5 ns.
+Vtune vtune_src 0 pwl(0 1.0 8n 1.0 8.5n 0.2 17n 0.2 17.5n 0.6)
 Rtune vtune_src vtune 1k
 
 * FRONT END AND LOADS
@@ -32,23 +32,27 @@ set num_threads=1
 op
 let tgate = v(xfront.xcore.tgate)
 let vgf = v(xfront.xcore.vgf)
+let vgfl = v(xfront.xcore.vgfl)
 let dtail = v(xfront.xcore.dtail)
 let ct = v(xfront.ct)
 echo "dcpoint tgate $&tgate"
 echo "dcpoint vgf $&vgf"
+echo "dcpoint vgfl $&vgfl"
 echo "dcpoint dtail $&dtail"
 echo "dcpoint ct $&ct"
 
-save v(tkp) v(tkn) v(xfront.xcore.tgate) v(xfront.xcore.vgf) v(xfront.xcore.dtail) v(xfront.ct)
-tran 1p 28n 0 1p
+save v(tkp) v(tkn) v(xfront.xcore.tgate) v(xfront.xcore.vgf) v(xfront.xcore.vgfl) v(xfront.xcore.dtail) v(xfront.ct)
+tran 1p 32n 0 1p
 
 * SLOW NODES AT T = 0
 let tgate = v(xfront.xcore.tgate)[0]
 let vgf = v(xfront.xcore.vgf)[0]
+let vgfl = v(xfront.xcore.vgfl)[0]
 let dtail = v(xfront.xcore.dtail)[0]
 let ct = v(xfront.ct)[0]
 echo "startpoint tgate $&tgate"
 echo "startpoint vgf $&vgf"
+echo "startpoint vgfl $&vgfl"
 echo "startpoint dtail $&dtail"
 echo "startpoint ct $&ct"
 
@@ -62,10 +66,10 @@ foreach level $levels
     let read_from = 6.0e-9
   end
   if index = 2
-    let read_from = 13.0e-9
+    let read_from = 15.0e-9
   end
   if index = 3
-    let read_from = 26.0e-9
+    let read_from = 30.0e-9
   end
   meas tran t_a when vd=0 rise=1 td=$&read_from
   meas tran t_b when vd=0 rise=9 td=$&read_from

@@ -8,12 +8,12 @@ TUNES = (0.2, 0.6, 1.0)
 BAND_LOW_GHZ = 9.6
 BAND_HIGH_GHZ = 10.4
 SWING_MIN = 0.15
-SLOW_NODES = ("tgate", "vgf", "dtail", "ct")
+SLOW_NODES = ("tgate", "vgf", "vgfl", "dtail", "ct")
 START_TOLERANCE_V = 1e-3
 FREQ_SETTLE_GHZ = 1e-3
 SWING_SETTLE = 0.01
 # Read windows of each vtune level, as timed by the PWL source in tuning.sp.
-WINDOWS = {1.0: (6e-9, 8e-9), 0.2: (13e-9, 15e-9), 0.6: (26e-9, 28e-9)}
+WINDOWS = {1.0: (6e-9, 8e-9), 0.2: (15e-9, 17e-9), 0.6: (30e-9, 32e-9)}
 
 
 def fail(message):

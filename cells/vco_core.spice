@@ -7,8 +7,8 @@ XMP tkp tkn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1   ; wide for gm
 XMN tkn tkp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=56 rfmode=1
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=5.8u l=5.8u                     ; 50 fF a side centres the window near 10 GHz
-XCFN tkn vss cap_cmim w=5.8u l=5.8u
+XCFP tkp vss cap_cmim w=6.6u l=6.6u                     ; 65 fF a side centres the window near 10 GHz
+XCFN tkn vss cap_cmim w=6.6u l=6.6u
 
 * VARACTORS
 * Two slices a side, each a row of 1 um fingers simulated as RF-mode copies of one finger. The

@@ -10,7 +10,7 @@ tuning_cover = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tuning_cover)
 
 CASES = ROOT / "tests" / "cases"
-DC = {"tgate": 0.4997, "vgf": 0.9089, "dtail": 0.6784, "ct": 0.4739}
+DC = {"tgate": 0.4997, "vgf": 1.0236, "vgfl": 0.7491, "dtail": 0.6784, "ct": 0.4739}
 
 
 def write_log(path, freqs, swing=0.4, start_offset=None, drift_ghz=0.0, read_at=None):
