@@ -72,12 +72,12 @@ def test_smallest_overlap_in_both_orders():
 
 
 def test_recorded_run_reads_back():
-    # Log of the bench at tt on the first cut, cut down to its collected lines.
-    freqs = tuning_cover.read_points(CASES / "tuning_first_cut_tt.log")
-    assert freqs[0, 2] == pytest.approx(11.0967, abs=1e-9)
-    assert freqs[7, 0] == pytest.approx(9.09846, abs=1e-9)
+    # Collected lines of the bench at tt on the extracted core with the varactor slices.
+    freqs = tuning_cover.read_points(CASES / "tuning_slices_tt.log")
+    assert freqs[0, 2] == pytest.approx(10.8662, abs=1e-9)
+    assert freqs[7, 0] == pytest.approx(9.315, abs=1e-9)
     spans = [tuning_cover.monotonic_span(row) for row in freqs]
-    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(36.3, abs=0.05)
+    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(98.7, abs=0.05)
 
 
 @pytest.mark.parametrize("node", tuning_cover.SLOW_NODES)
