@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots varactor-q kvco-study carrier-loss rc-view rc-headroom clean
+.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots varactor-q kvco-study tank-loss carrier-loss rc-view rc-headroom clean
 
 all: rtl model extract
 
@@ -113,6 +113,10 @@ kvco-study: rtl model $(if $(filter schematic,$(VIEW)),,extract)
 	sed '/^extracted = /d; /^layout = /d' signoff/oditankvco.toml > build/oditankvco_schematic.toml
 	sed 's#signoff/oditankvco.toml#build/oditankvco_schematic.toml#' benches/kvco_study.toml > build/kvco_study_schematic.toml
 	KVCO_BANDS="$(BANDS)" KVCO_LEVELS="$(LEVELS)" KVCO_SETTLE_NS=$(SETTLE_NS) signoff sim $(KVCO_CONFIG) kvco_study --corner $(CORNER)
+
+# TANK RESISTANCE ON BANDS 0 AND 7, VARACTORS IN RF MODE AND QUASI-STATIC: make tank-loss CORNER=tt
+tank-loss: rtl model extract
+	signoff sim benches/tank_loss.toml tank_loss --corner $(CORNER)
 
 # PAIR AND VARACTORS IN THE KIT'S RF MODE, LOOP GAIN AT SLOW
 carrier-loss: rtl model extract
