@@ -8,8 +8,8 @@ XMP tkp tkn vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1  ; wide for gm
 XMN tkn tkp vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=3.75u l=3.75u                   ; 21 fF a side centres the window between slow and fast
-XCFN tkn vss cap_cmim w=3.75u l=3.75u
+XCFP tkp vss cap_cmim w=8.55u l=8.55u                   ; 110 fF a side centres the window between slow and fast
+XCFN tkn vss cap_cmim w=8.55u l=8.55u
 
 * VARACTORS
 * Two slices a side, each a row of 1 um fingers simulated as RF-mode copies of one finger. The
