@@ -1,4 +1,4 @@
-.subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar
+.subckt vco_core vdd vss tkp tkn ct vtune band2 band1 band0 en iref vgvar vglow
 * CROSS-COUPLED PAIR
 * Each half is drawn as 56 fingers of 5 um and simulated as 14 RF-mode copies of four fingers,
 * because the kit's RF gate term belongs to each instance and its RF card adds 40 nm to the
@@ -8,22 +8,39 @@ XMP tkp tkn vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1  ; wide for gm
 XMN tkn tkp vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=14 rfmode=1
 
 * FIXED TANK TRIM
-XCFP tkp vss cap_cmim w=10.8u l=10.8u                   ; 178 fF a side centres the window between slow and fast with the RF-mode pair
-XCFN tkn vss cap_cmim w=10.8u l=10.8u
+XCFP tkp vss cap_cmim w=8.55u l=8.55u                   ; 110 fF a side centres the window between slow and fast
+XCFN tkn vss cap_cmim w=8.55u l=8.55u
 
 * VARACTORS
-XCVP tkp gvp cap_cmim w=21u l=21u                       ; 0.66 pF, five times the varactor's peak
-XCVN tkn gvn cap_cmim w=21u l=21u
-XMVP vtune gvp vtune vss sg13_lv_nmos w=10u l=1u ng=10  ; inversion mode, 125 to 20 fF a side
-XMVN vtune gvn vtune vss sg13_lv_nmos w=10u l=1u ng=10
-XRGP gvp vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
-XRGN gvn vgf vss rppd w=0.5u l=9.6u
-XRVF vgvar vgf vss rppd w=0.5u l=1520u                  ; 800 kohm with 40 pF, corner near 5 kHz for FM noise at 100 kHz
+* Two slices a side, each a row of 1 um fingers simulated as RF-mode copies of one finger. The
+* upper slice's gates sit on vgf and the lower slice's on vgfl, 0.27 V below, so their C-V
+* steps fall 0.27 V apart on vtune and the gain holds over a wider range than one step gives.
+XCVPH tkp gvph cap_cmim w=19.3u l=19.3u                   ; 0.56 pF, five times the upper slice's peak
+XCVNH tkn gvnh cap_cmim w=19.3u l=19.3u
+XMVPH vtune gvph vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=22 rfmode=1   ; 110 to 37 fF, step near vtune 0.6 V
+XMVNH vtune gvnh vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=22 rfmode=1
+XRGPH gvph vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 kohm for FM noise
+XRGNH gvnh vgf vss rppd w=0.5u l=9.6u
+XCVPL tkp gvpl cap_cmim w=17.5u l=17.5u                   ; 0.46 pF, five times the lower slice's peak
+XCVNL tkn gvnl cap_cmim w=17.5u l=17.5u
+XMVPL vtune gvpl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=18 rfmode=1   ; 90 to 31 fF, step near vtune 0.33 V
+XMVNL vtune gvnl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=18 rfmode=1
+XRGPL gvpl vgfl vss rppd w=0.5u l=9.6u
+XRGNL gvnl vgfl vss rppd w=0.5u l=9.6u
+
+* Each level has its own filter, so the two slices' bias noise is uncorrelated.
+XRVF vgvar vgf vss rppd w=0.5u l=1520u                    ; 800 kohm with 40 pF, corner near 5 kHz for FM noise at 100 kHz
 XCVF1 vgf vss cap_cmim w=73u l=73u
 XCVF2 vgf vss cap_cmim w=73u l=73u
 XCVF3 vgf vss cap_cmim w=73u l=73u
 XCVF4 vgf vss cap_cmim w=73u l=73u
 XCVF5 vgf vss cap_cmim w=73u l=73u
+XRVL vglow vgfl vss rppd w=0.5u l=1520u
+XCVL1 vgfl vss cap_cmim w=73u l=73u
+XCVL2 vgfl vss cap_cmim w=73u l=73u
+XCVL3 vgfl vss cap_cmim w=73u l=73u
+XCVL4 vgfl vss cap_cmim w=73u l=73u
+XCVL5 vgfl vss cap_cmim w=73u l=73u
 
 * BAND BANK
 XBI0 band0 bn0 vdd vss inv_core
