@@ -11,8 +11,8 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py"
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-DC = {"tgate": 0.43, "vgf": 0.91, "dtail": 0.53, "ct": 0.48}
-READ_AT = {1.0: 7.6e-9, 0.2: 14.6e-9, 0.6: 27.6e-9}
+DC = {"tgate": 0.43, "vgf": 0.91, "vgfl": 0.64, "dtail": 0.53, "ct": 0.48}
+READ_AT = {1.0: 7.6e-9, 0.2: 16.6e-9, 0.6: 31.6e-9}
 
 
 def dbc(value):
