@@ -309,9 +309,10 @@ list until then.
      - critical
      - vdd and vss pins at the top edge beside the coil's pins, wide TopMetal spines and pair
        buses, via arrays on every stack that carries milliamps or tank current, the trim plates
-       joined across the axis, a guard ring around the pair. Pins to the caps now 54 to
-       126 mOhm a side, to the pair 0.42 ohm, vss to the pair 0.16 ohm. The RC view still
-       reads 0.89 to 0.90 of the C view's loop gain at tt, so its rows stay open.
+       joined across the axis, a guard ring around the pair, and then the pair redrawn under
+       its own straps with the band switches in mirrored halves. Pins to the caps now 25 to
+       95 mOhm a side, to the pair's drains 0.15 ohm. The RC view reads 0.96 to 0.97 of the C
+       view's loop gain on band 0, met, and about 0.94 on band 7, still open.
      - ``em_violations`` and the planted fault ``vss_strap_narrow`` in the core's configuration;
        the RC view's configuration (loop gain and supply current against the C view, tail
        headroom at slow)
@@ -319,11 +320,13 @@ list until then.
      - The 1 um varactors ran on the quasi-static card. With the RF card their Q is 1.1 to
        3.4 at 10 GHz, and no bench saw the loss of any device at the carrier.
      - high
-     - Open. The varactor is chosen (0.25 um, 2 um instances, Q 6.5 to 19) and the pair's
-       RF-mode loss measured, but with both the loop gain at slow is 1.81, so the core needs
-       more loop gain before these devices go into the benches.
-     - ``make varactor-q``, ``make carrier-loss``; the rows ``carrier_devices`` and
-       ``varactor_choice`` in the pending list
+     - Every device at the carrier now runs in the kit's RF mode in every bench: the pair as
+       14 copies of four fingers, the 0.25 um varactor slices, the band switch halves, the
+       buffer's pair, the detector's followers and stage 1's clock pairs. The tail slice was
+       doubled to 1.76 mA and the enable switches widened to 1400 um, so the C view reads a
+       loop gain of 2.13 at slow on band 7 with all of these losses in.
+     - ``loop_gain_slow`` and ``loop_gain_fast``; ``make varactor-q``, ``make tank-loss``;
+       the design notes (Pair, tail slice and trim in RF mode, Varactor slices)
    * - D3
      - The estimator reads a stationary source's DC term at the carrier, so the enable
        switch's noise, which rises with frequency, reads 15 dB high.
@@ -339,7 +342,9 @@ list until then.
      - The tuning gain falls to 4 to 36 MHz/V at the ends of vtune, and adjacent bands barely
        overlap where the gain is at least 350 MHz/V.
      - high
-     - Open: the slices wait on the RF-mode varactor.
+     - Partly: two slices of the 0.25 um varactor at levels 0.27 V apart hold the gain in
+       range from vtune 0.3 to 0.7 V (0.6 V at slow), but an inversion-mode step sits a
+       threshold under its gate, so 0.9 V needs another device or a level above vdd.
      - The rows ``kvco_low``, ``kvco_high`` and ``usable_cover`` in the pending list; the
        datasheet's tuning plot shows the gain against vtune
    * - D6
@@ -374,8 +379,8 @@ list until then.
    * - S4
      - The band switches were not mirrored about the tank's axis.
      - low
-     - Open: each switch is still one device on the axis.
-     - The row ``band_switch_halves`` in the pending list
+     - Each switch is two halves mirrored about the axis.
+     - LVS of the core; the layout notes
    * - S5
      - The datasheet's output swing at outp and outn is not the measured one.
      - low

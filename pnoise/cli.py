@@ -166,7 +166,7 @@ def main(argv=None):
             point_path = root / point_path
         point = point_file.load(point_path)
         simulator = Simulator(root, arguments.corner, point.cells, arguments.workers,
-                              arguments.folder)
+                              arguments.folder, point.quasi_static)
         note(f"runs in {simulator.folder}")
         fragment = load_fragment(point.fragment, root)
         for device in netlist.resolve_devices(point, fragment, simulator.includes, root):

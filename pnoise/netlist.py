@@ -99,6 +99,14 @@ def parse(text, where):
     return subckts, top
 
 
+RF_MODE = re.compile(r"[ \t]+rfmode=1\b", re.IGNORECASE)
+
+
+def quasi_static(text):
+    """The same netlist with every device on the kit's quasi-static card."""
+    return RF_MODE.sub("", text)
+
+
 class Netlist:
     """Subcircuits and top-level instances of a fragment and the files that it includes."""
 
@@ -112,9 +120,10 @@ class Netlist:
             self.top.update(top)
 
     @classmethod
-    def of_files(cls, fragment, paths):
+    def of_files(cls, fragment, paths, edit=None):
+        edit = edit or (lambda text: text)
         return cls([(fragment, "the fragment")]
-                   + [(Path(path).read_text(), str(path)) for path in paths])
+                   + [(edit(Path(path).read_text()), str(path)) for path in paths])
 
     def resolve(self, path):
         parts = path.lower().split(".")
@@ -198,8 +207,10 @@ def resolve_devices(point, fragment, includes, root):
     parameter the schematic gives (rfmode counted as 0 where it is not given) and in its
     flattened terminals, and its terminals must be those that the point file samples.
     """
-    run = Netlist.of_files(fragment, includes)
-    schematic = Netlist.of_files(fragment, schematic_paths(root, point.cells))
+    # A point on the quasi-static cards reads the runs and the schematic on those cards.
+    edit = quasi_static if point.quasi_static else None
+    run = Netlist.of_files(fragment, includes, edit)
+    schematic = Netlist.of_files(fragment, schematic_paths(root, point.cells), edit)
     for device in point.devices:
         found = run.resolve(device.instance)
         drawn = schematic.resolve(device.instance)

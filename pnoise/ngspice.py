@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import netlist as netlist_text
 from .errors import PnoiseError
 
 KIT = "ihp-sg13g2"
@@ -86,7 +87,7 @@ def load_fragment(path, root, depth=0):
 class Simulator:
     """Runs ngspice decks in their own folders, at most `workers` at a time."""
 
-    def __init__(self, root, corner="tt", cells=(), workers=2, folder=None):
+    def __init__(self, root, corner="tt", cells=(), workers=2, folder=None, quasi_static=False):
         self.root = Path(root).resolve()
         self.workers = workers
         self.cpu_s = 0.0
@@ -158,7 +159,10 @@ class Simulator:
         self.includes = []
         for index, source in enumerate(sources):
             copy = self.folder / f"netlist{index}_{source.name}"
-            shutil.copy(source, copy)
+            if quasi_static:
+                copy.write_text(netlist_text.quasi_static(source.read_text()))
+            else:
+                shutil.copy(source, copy)
             self.includes.append(str(copy))
 
     def deck(self, title, body, control):

@@ -75,6 +75,7 @@ class Point:
     kick_nodes: list
     white_hz: float | None
     options: str
+    quasi_static: bool = False
     devices: list = field(default_factory=list)
     stationary: list = field(default_factory=list)
     modulation: list = field(default_factory=list)
@@ -201,13 +202,16 @@ def load(path):
         raise PnoiseError(f"noise.phases must be a multiple of kick.phases ({phases})")
     simulation = _Table(top.get("simulation", dict, default={}), "simulation")
     options = simulation.get("options", str, "method=gear reltol=1e-4")
+    cards = simulation.get("cards", str, "as drawn")
+    if cards not in ("as drawn", "quasi-static"):
+        raise PnoiseError(f"simulation.cards is '{cards}', expected 'as drawn' or 'quasi-static'")
     simulation.done()
 
     point = Point(path, fragment, cells, tank_nodes, centre_tap, tail_gate, settle_s, window,
                   envelope_tolerance, tail_gate_tolerance, settle_step, start_node,
                   start_capacitance, phases, noise_phases, fraction, width, wait, recover, measure,
                   sign_tolerance, restart_tolerance, window_tolerance, kick_nodes, white,
-                  options)
+                  options, quasi_static=cards == "quasi-static")
 
     # CYCLOSTATIONARY DEVICES
     source_names = set()

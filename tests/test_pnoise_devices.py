@@ -29,8 +29,9 @@ def instance_line(path, subckt, name):
     raise AssertionError(f"no instance {name} in {subckt} of {path}")
 
 
-def resolved(bench, root=ROOT, includes=None):
+def resolved(bench, root=ROOT, includes=None, cards="as drawn"):
     point = point_file.load(ROOT / "benches" / f"{bench}.toml")
+    point.quasi_static = cards == "quasi-static"
     fragment = load_fragment(point.fragment, ROOT)
     if includes is None:
         includes = netlist.schematic_paths(root, point.cells)
@@ -167,3 +168,40 @@ def test_spice_values():
     assert netlist.value_of("2mil") == pytest.approx(50.8e-6, rel=1e-12)
     assert netlist.value_of("56") == 56
     assert netlist.value_of("sg13_lv_nmos") == "sg13_lv_nmos"
+
+
+# QUASI-STATIC CARDS
+@pytest.mark.parametrize("bench", BENCHES)
+def test_point_files_run_the_quasi_static_cards(bench):
+    assert point_file.load(ROOT / "benches" / f"{bench}.toml").quasi_static
+
+
+def test_quasi_static_point_drops_rfmode_from_the_noise_device():
+    line = density.device_line(resolved("pnoise_top", cards="quasi-static")["pair_p"])
+    assert line == "Xpndut pnd png pns pnb sg13_lv_nmos w=20u l=0.13u ng=4 m=14"
+
+
+def test_quasi_static_point_still_compares_sizes(tmp_path):
+    runs = copy_cells(tmp_path / "runs", widen_pair)
+    cells = point_file.load(ROOT / "benches/pnoise_top.toml").cells
+    with pytest.raises(PnoiseError, match=r"w=16u against 20u"):
+        resolved("pnoise_top", ROOT, [runs / "cells" / f"{cell}.spice" for cell in cells],
+                 cards="quasi-static")
+
+
+def test_quasi_static_runs_include_no_rfmode(tmp_path, monkeypatch):
+    from pnoise.ngspice import Simulator
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    simulator = Simulator(ROOT, "tt", ["vco_core"], 1, tmp_path, quasi_static=True)
+    text = Path(simulator.includes[0]).read_text()
+    assert "rfmode" not in text
+    assert "m=14" in text
+
+
+def test_unknown_cards_fail(tmp_path):
+    text = (ROOT / "benches" / "pnoise_top.toml").read_text().replace(
+        'cards = "quasi-static"', 'cards = "nqs"')
+    (tmp_path / "cards.toml").write_text(text)
+    with pytest.raises(PnoiseError, match="simulation.cards"):
+        point_file.load(tmp_path / "cards.toml")
