@@ -266,6 +266,9 @@ key                                    meaning
 ``noise.phases``                       phases of the pair's bias for ``.noise``, a multiple of
                                        ``kick.phases`` (``kick.phases``)
 ``simulation.options``                 ``.option`` line of every run (``method=gear reltol=1e-4``)
+``simulation.cards``                   ``as drawn``, or ``quasi-static`` to drop every ``rfmode=1``
+                                       from the runs' netlists and from the schematic that the
+                                       devices are compared with (``as drawn``)
 =====================================  =========================================================
 
 The values in brackets are the defaults. Source names become the names of the share
@@ -525,3 +528,13 @@ Failures met
   device of the stationary runs must now be claimed, and the point files list them.
 - ``pytest.approx`` keeps an absolute tolerance of 1e-12, so comparisons of densities near
   1e-12 passed whatever they held. Densities are compared in dB or with ``abs=0``.
+- With the pair in the kit's RF mode the kicks of both signs disagreed by more than the 1%
+  sign check: 6.0% on pnoise_mid and 8.2% on pnoise_top at fast with the 56-copy pair, and
+  3.3% on pnoise_mid at fast and 1.8% at the tank node and 9.4% at the centre tap on
+  pnoise_bottom at slow with the 14-copy pair and the 1.76 mA slice. A tighter reltol of
+  1e-5 doubled the CPU time and still read 8.0%. With every carrier device in RF mode,
+  pnoise_mid at fast did not finish within the bench's 30 minutes with kicks of 2.5e-3 or
+  1e-2 of the tank's charge, on a machine running other benches beside it, so neither
+  answered whether the disagreement is the kick's second-order part or the integration. The
+  point files now run on the quasi-static cards (``simulation.cards``), and the RF-mode
+  estimate stays open.
