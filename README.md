@@ -61,8 +61,10 @@ row says schematic, model or RTL. Phase noise is an estimate. The specification'
 the second column, and open rows stand in signoff/pending. CI runs band 4's phase noise at
 fast only, its worst corner; its tt and slow figures come from run 2, which ran it at every
 corner, and `make pnoise-mid` gives them again. The prescaler rows are from run 10, because
-the prescaler is unchanged and run 14's div_range stops at slow. Every device still runs on
-the kit's quasi-static cards (design notes, "Losses at the carrier in the core"). The datasheet
+the prescaler is unchanged and run 14's div_range stops at slow. Every device that carries the
+carrier runs in the kit's RF mode (pair, varactor slices, band switches, the buffer's pair, the
+detector's followers and stage 1's clock pairs), except in the three phase-noise estimates,
+which still run the quasi-static cards (signoff/pending, carrier_devices). The datasheet
 (doc/datasheet.rst) gives the same figures as minimum, typical and maximum, with its plots.
 
 | figure | limit | tt | slow | fast | bench |
@@ -131,8 +133,11 @@ negative conductance -i_lim tanh(g_neg v / i_lim) that limits the swing. OpenVAF
 (`make model`). The model bench fits it at each corner and checks it against transistors at
 vtune points that the fit did not use; `make model-params` writes the fitted values to
 model/params/CORNER.toml, which the counter's testbench and `make model-sweep` read. The model
-is meant for frequency: its swing is one figure for every code, up to 20% off the
-transistors'.
+is meant for frequency: its swing is one figure for every code, up to 38% off the
+transistors' now that the tail slice adds its current on codes 4 to 7. Its one C-V step is
+fitted across the two varactor slices' steps, so it reads the gain at band 4 and vtune 0.6 V
+between the transistors' secants on either side (456 MHz/V at tt against 534 and 393, model
+bench, run 20, and the design notes' "Varactor slices"); a step a slice is still to come.
 
 | parameter | what it is | where it comes from |
 |---|---|---|
