@@ -13,8 +13,11 @@ Every figure below names its run and its view. The runs are listed in the design
 (section "Runs behind these figures"): run 14 is the last run of CI on a clean clone, on the
 rewired core, in which the core is the extracted layout (C only) and every other block its
 schematic; figures marked run 8 come from the CI run before the rewiring, for blocks that it
-did not change. Every device runs on the kit's quasi-static cards, which leave out the loss of
-the devices at the carrier (design notes, "Losses at the carrier in the core"). Phase noise is
+did not change. In those runs every device ran on the kit's quasi-static cards, which leave
+out the loss of the devices at the carrier (design notes, "Losses at the carrier in the
+core"). The core has since been rebuilt with those devices in RF mode and two varactor slices
+(design notes, "Pair, tail slice and trim in RF mode" and "Varactor slices"), and this sheet
+has not yet been refreshed from a CI run of it. Phase noise is
 an estimate: ngspice has no periodic noise analysis, so it combines an impulse sensitivity
 from charge kicks with .noise densities at the sampled bias.
 
