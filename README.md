@@ -60,7 +60,7 @@ finished when this table was last written, so the table below is still run 14's,
 before that change. The rebuilt core's figures so far are in the design notes (runs 17 and 19):
 loop gain at slow on band 7 2.13, tail headroom at slow 115 mV, tuning 9.30 to 10.80 GHz at tt
 with 97 MHz of band overlap, and phase noise at 1 MHz of -110.2 (band 0) and -112.1 dBc/Hz
-(band 7) at tt. The figures below are from `signoff run signoff/oditankvco.toml` in `.ci/run`
+(band 7) at tt, and every detector row met at every corner. The figures below are from `signoff run signoff/oditankvco.toml` in `.ci/run`
 on a clean clone (run 14 in the design notes), at tt, slow and fast, on the extracted core (Magic's C-only extraction
 of the drawn core, fingers joined) with every other block from its schematic, except where a
 row says schematic, model or RTL. Phase noise is an estimate. The specification's limit is in
