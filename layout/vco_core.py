@@ -1250,27 +1250,19 @@ def build(schematic, output):
     width, segment, count = resistor_shape(sizes["XRVF"][2], 50.0)
     far = (count - 1) * max(2.0, width + 1.5) + width
     head_y = y + 12.0
-    first_head, last_head, _ = resistor(core, sizes["XRVF"][2], filter_x + far, head_y,
-                                        mirror_x=True, longest=50.0)
-    core.label(1, "vgvar", (first_head[0] + first_head[2]) / 2, (first_head[1] + first_head[3]) / 2)
-    terminal("XRVF", "1", first_head)
-    terminal("XRVF", "2", last_head)
-    vgf_trunk = tank.trunk_x[(1, "vgf")]
-    core.vias(1, last_head[0] - 0.05, last_head[1], last_head[2] + 0.05, last_head[3])
-    core.metal(2, vgf_trunk[0], last_head[1], last_head[2] + 0.05, last_head[3])
-    core.vias(2, vgf_trunk[0], last_head[1], vgf_trunk[1], last_head[3])
-
     # The lower slice's filter resistor stands right of the upper one's, its heads 1.2 um lower so
     # that its Metal2 line to the trunk passes under the first resistor.
     low_x = filter_x + 2 * far + 4.0
-    first_head, last_head, _ = resistor(core, sizes["XRVL"][2], low_x, head_y - 1.2, mirror_x=True, longest=50.0)
-    core.label(1, "vglow", (first_head[0] + first_head[2]) / 2, (first_head[1] + first_head[3]) / 2)
-    terminal("XRVL", "1", first_head)
-    terminal("XRVL", "2", last_head)
-    vgfl_trunk = tank.trunk_x[(1, "vgfl")]
-    core.vias(1, last_head[0] - 0.05, last_head[1], last_head[2] + 0.05, last_head[3])
-    core.metal(2, vgfl_trunk[0], last_head[1], last_head[2] + 0.05, last_head[3])
-    core.vias(2, vgfl_trunk[0], last_head[1], vgfl_trunk[1], last_head[3])
+    for name, pin, trunk_net, x, head in (("XRVF", "vgvar", "vgf", filter_x + far, head_y),
+                                          ("XRVL", "vglow", "vgfl", low_x, head_y - 1.2)):
+        first_head, last_head, _ = resistor(core, sizes[name][2], x, head, mirror_x=True, longest=50.0)
+        core.label(1, pin, (first_head[0] + first_head[2]) / 2, (first_head[1] + first_head[3]) / 2)
+        terminal(name, "1", first_head)
+        terminal(name, "2", last_head)
+        trunk = tank.trunk_x[(1, trunk_net)]
+        core.vias(1, last_head[0] - 0.05, last_head[1], last_head[2] + 0.05, last_head[3])
+        core.metal(2, trunk[0], last_head[1], last_head[2] + 0.05, last_head[3])
+        core.vias(2, trunk[0], last_head[1], trunk[1], last_head[3])
 
     # ENABLE DRIVERS
     drivers = subckts["inv_drive"]
