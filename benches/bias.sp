@@ -1,4 +1,6 @@
 bias network settling from power-up with the oscillator disabled
+* Run by benches/quasi_static_run.py on the quasi-static cards: with the core disabled no device
+* carries the carrier.
 .include $ROOT/circuit/oditankvco.spice
 .option method=gear reltol=1e-4
 

@@ -1,5 +1,7 @@
-peak detector line against swing and bias, read after 50 ns of settling
-.option method=gear reltol=1e-4
+peak detector line against swing and bias, read after 35 ns of settling
+* Trapezoidal steps with trtol 20: at tt, 0.5 V and 10 uA the level reads within 0.001% of a run
+* at reltol 1e-5 and 0.5 ps steps, where gear at trtol 7 reads 0.087% low, in a third less CPU.
+.option method=trap reltol=1e-4 trtol=20
 .param amp=0.5
 Vdd vdd 0 {vdd}
 
@@ -17,7 +19,10 @@ Cout out 0 1p
 Cref ref 0 1p
 
 .control
-set amps = ( 0 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 )
+* The line is fitted over 0.3 to 0.8 V; 0 and 0.15 V give the dead and live readings. The output
+* is within 0.4 mV of its end value 25 ns after the tone starts and moves under 0.1 mV from 35
+* to 55 ns (tt, 0.5 V), so each point is read over 35 to 40 ns against 30 to 35 ns.
+set amps = ( 0 0.15 0.3 0.4 0.5 0.6 0.7 0.8 )
 set ibs = ( 9u 10u 11u )
 foreach ib $ibs
   foreach a $amps
@@ -38,7 +43,7 @@ foreach ib $ibs
     set dcgrp = "$&dc_grp"
     set dcbias = "$&dc_bias"
 
-    tran 2p 55n 0 2p
+    tran 2p 40n 0 2p
     let err_out = abs(v(out)[0] - $dcout)
     let err_ref = abs(v(ref)[0] - $dcref)
     let err_gp = abs(v(xdet.gp)[0] - $dcgp)
@@ -46,9 +51,9 @@ foreach ib $ibs
     let err_bias = abs(v(xdet.bdiode)[0] - $dcbias)
     let vdiff = v(inp) - v(inn)
     let vdet = v(out) - v(ref)
-    meas tran swing max vdiff from=50n to=55n
-    meas tran level avg vdet from=50n to=55n
-    meas tran early avg vdet from=45n to=50n
+    meas tran swing max vdiff from=35n to=40n
+    meas tran level avg vdet from=35n to=40n
+    meas tran early avg vdet from=30n to=35n
     echo "detpoint $ib $a $&swing $&level $&early $&err_out $&err_ref $&err_gp $&err_grp $&err_bias"
     destroy all
   end

@@ -10,7 +10,7 @@ import numpy as np
 SLOPE = 0.3359
 OFFSET = -0.00053
 
-AMPLITUDES = (0.0, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+AMPLITUDES = (0.0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 BIASES = 3
 SWING_MIN = 0.3
 SWING_MAX = 0.8

@@ -38,7 +38,7 @@ Cpclk pclk 0 10f
 * stage and the converter, fixture B a stage loaded by the converter alone. Each has its own bias
 * block.
 .param fa=4.25e9 amp_a=0 cm_a=0.9 fb=1.0625e9 amp_b=0 cm_b=0.9
-Xbias_a vdd 0 ibias_a nc_a1 nc_a2 nc_a3 ia_dut ia_next nc_a4 ia_cnv nc_a5 nc_a6 bias
+Xbias_a vdd 0 ibias_a nc_a1 nc_a2 nc_a3 ia_dut ia_next nc_a4 ia_cnv nc_a5 nc_a6 nc_a7 bias
 Ibias_a vdd ibias_a 50u
 Va_p a_src_p 0 pulse({cm_a-amp_a/2} {cm_a+amp_a/2} 0 80p 80p {0.5/fa-80p} {1/fa})
 Va_n a_src_n 0 pulse({cm_a+amp_a/2} {cm_a-amp_a/2} 0 80p 80p {0.5/fa-80p} {1/fa})
@@ -56,7 +56,7 @@ Ca_4 a_out_n 0 4f
 Ca_5 a_next_p 0 4f
 Ca_6 a_next_n 0 4f
 Ca_7 a_pclk 0 10f
-Xbias_b vdd 0 ibias_b nc_b1 nc_b2 nc_b3 nc_b4 nc_b5 ib_dut ib_cnv nc_b6 nc_b7 bias
+Xbias_b vdd 0 ibias_b nc_b1 nc_b2 nc_b3 nc_b4 nc_b5 ib_dut ib_cnv nc_b6 nc_b7 nc_b8 bias
 Ibias_b vdd ibias_b 50u
 Vb_p b_src_p 0 pulse({cm_b-amp_b/2} {cm_b+amp_b/2} 0 80p 80p {0.5/fb-80p} {1/fb})
 Vb_n b_src_n 0 pulse({cm_b+amp_b/2} {cm_b-amp_b/2} 0 80p 80p {0.5/fb-80p} {1/fb})

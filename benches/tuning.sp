@@ -1,5 +1,8 @@
 tuning curve of one band code
 .include $ROOT/circuit/oditankvco.spice
+* Trapezoidal steps with trtol 20: at tt, band 4, vtune 0.6 V the frequency reads 4.4 MHz under a
+* run at reltol 1e-5 and 0.5 ps steps, as close as gear at trtol 7 (4.7 MHz), in 26% less CPU.
+.option method=trap trtol=20
 * Tank noise current, 4kT/Rp in 10 ps steps for 300 ohm differential, the band 0 end of the tank
 * resistance that the loopgain bench reads (about 170 ohm on band 7 gives a larger current).
 .param inoise=1.66u
@@ -17,8 +20,10 @@ Vtm tm_en 0 0
 
 * VTUNE LEVELS
 * 1.0 V first and 0.6 V last: the varactor gates recover from start-up and from each step over
-* about 10 ns. The lower slice keeps a gain at 0.2 V, so that level is held 8.5 ns.
-Vtune vtune_src 0 pwl(0 1.0 8n 1.0 8.5n 0.2 17n 0.2 17.5n 0.6)
+* several nanoseconds. Each level ends 2 ns after its read starts: 1.0 V at 7 ns, 0.2 V, where the
+* lower slice still tunes, after 8.5 ns at 16 ns, and 0.6 V, where the gain is highest, at 26 ns.
+* Read 6.5 ns after its step, 0.2 V moved by up to 1.1 MHz between its two windows at slow.
+Vtune vtune_src 0 pwl(0 1.0 7n 1.0 7.5n 0.2 16n 0.2 16.5n 0.6)
 Rtune vtune_src vtune 1k
 
 * FRONT END AND LOADS
@@ -42,7 +47,7 @@ echo "dcpoint dtail $&dtail"
 echo "dcpoint ct $&ct"
 
 save v(tkp) v(tkn) v(xfront.xcore.tgate) v(xfront.xcore.vgf) v(xfront.xcore.vgfl) v(xfront.xcore.dtail) v(xfront.ct)
-tran 1p 32n 0 1p
+tran 1p 26n 0 1p
 
 * SLOW NODES AT T = 0
 let tgate = v(xfront.xcore.tgate)[0]
@@ -63,13 +68,13 @@ let index = 1
 foreach level $levels
   let read_from = 0
   if index = 1
-    let read_from = 6.0e-9
+    let read_from = 5.0e-9
   end
   if index = 2
-    let read_from = 15.0e-9
+    let read_from = 14.0e-9
   end
   if index = 3
-    let read_from = 30.0e-9
+    let read_from = 24.0e-9
   end
   meas tran t_a when vd=0 rise=1 td=$&read_from
   meas tran t_b when vd=0 rise=9 td=$&read_from

@@ -4,7 +4,9 @@ XRB idet bdiode vss rppd w=0.5u l=38u                   ; 20 kohm, lifts the fol
 XMB bdiode bdiode vss vss sg13_lv_nmos w=2u l=1u        ; 10 uA reference for all four sinks
 
 * RECTIFIER
-* The replica's followers run in RF mode like the rectifier's, so that the two stay matched.
+* The rectifier's followers carry the carrier and run in RF mode. The replica's gates are held at
+* AC ground, so it runs on the quasi-static card, whose DC currents are the RF card's (the level
+* at 0.5 V, tt, moves by 0.3 uV between the two).
 XCP inp gp cap_cmim w=8.2u l=8.2u                       ; 100 fF, the tank sees 12.9 fF and 42 kohm a side
 XCN inn gn cap_cmim w=8.2u l=8.2u
 XRP gp idet vss rppd w=0.5u l=96u                       ; 50 kohm, corner near 30 MHz
@@ -20,8 +22,8 @@ XCRP vss grp cap_cmim w=8.2u l=8.2u                     ; matches the input coup
 XCRN vss grn cap_cmim w=8.2u l=8.2u
 XRRP grp idet vss rppd w=0.5u l=96u
 XRRN grn idet vss rppd w=0.5u l=96u
-XM3 vdd grp ref vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4 vdd grn ref vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM3 vdd grp ref vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM4 vdd grn ref vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMS2 ref bdiode vss vss sg13_lv_nmos w=2u l=1u
 XMS3 ref bdiode vss vss sg13_lv_nmos w=2u l=1u
 XMS4 ref bdiode vss vss sg13_lv_nmos w=2u l=1u

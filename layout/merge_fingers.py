@@ -252,14 +252,21 @@ def copies(lines, schematic):
     A schematic device written as m copies of a finger unit (w, ng, m) becomes m copies of
     the extracted unit: widths, fingers, junction areas and perimeters divided by m. The kit's
     RF gate term belongs to each instance, so an RF-mode device joined into one instance of
-    all its fingers would carry a gate resistance that the drawn device does not have."""
+    all its fingers would carry a gate resistance that the drawn device does not have.
+
+    Every transistor takes the schematic's mode: the extraction marks some devices rfmode=1
+    that carry no carrier (the band inverters), and their NQS states would only slow every
+    transient."""
     wanted = {name: params for name, model, _, params in schematic if model in MOS_MODELS}
     result = []
     for line in lines:
         words = line.split()
         params = wanted.get(words[0]) if words else None
-        if params is None or ("m" not in params and "rfmode" not in params):
+        if params is None:
             result.append(line)
+            continue
+        if "m" not in params and "rfmode" not in params:
+            result.append(" ".join(word for word in words if not word.startswith("rfmode=")))
             continue
         count = int(number(params.get("m", "1")))
         given = [w.split("=", 1) for w in words[6:]]

@@ -107,7 +107,7 @@ def test_unsettled_point_fails(tmp_path):
 
 def test_short_log_fails(tmp_path):
     write_log(tmp_path / "run.log", rows()[:-1])
-    with pytest.raises(SystemExit, match="expected 27"):
+    with pytest.raises(SystemExit, match="expected 24"):
         detector_line.read_points(tmp_path / "run.log")
 
 

@@ -208,6 +208,14 @@ def test_parallel_schematic_instances_share_the_joined_device():
     assert devices["XMA"]["ad"] == pytest.approx(1e-12) and devices["XMB"]["ad"] == pytest.approx(1e-12)
 
 
+def test_devices_without_rf_mode_in_the_schematic_run_quasi_static():
+    schematic = merge_fingers.read_cell(COPIES_SCHEMATIC.replace(" rfmode=1", "").splitlines(), "core")
+    extracted = COPIES_EXTRACTED.replace("pre_layout=0", "pre_layout=0 rfmode=1")
+    named, _ = merge_fingers.rename(extracted.splitlines(), schematic)
+    devices = split(merge_fingers.copies(named, schematic))
+    assert devices and all("rfmode" not in params for params in devices.values())
+
+
 def test_copies_that_do_not_divide_the_fingers_fail():
     schematic = merge_fingers.read_cell(COPIES_SCHEMATIC.replace("m=4", "m=3").splitlines(), "core")
     named, _ = merge_fingers.rename(COPIES_EXTRACTED.splitlines(), schematic)

@@ -12,7 +12,7 @@ plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 DC = {"tgate": 0.43, "vgf": 0.91, "vgfl": 0.64, "dtail": 0.53, "ct": 0.48}
-READ_AT = {1.0: 7.6e-9, 0.2: 16.6e-9, 0.6: 31.6e-9}
+READ_AT = {1.0: 6.6e-9, 0.2: 15.6e-9, 0.6: 25.6e-9}
 
 
 def dbc(value):
@@ -203,7 +203,7 @@ def write_detector(folder, post="line_err_pct = 1.0\nzero_swing_mv = 39.4\nlow_s
     folder.mkdir(parents=True, exist_ok=True)
     lines = []
     for bias in (9e-6, 10e-6, 11e-6):
-        for amplitude in (0.0, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8):
+        for amplitude in (0.0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8):
             swing = 0.995 * amplitude
             level = 0.33 * swing + 0.04
             errors = " ".join(["1e-7"] * 5)
@@ -216,7 +216,7 @@ def test_detector_corners(tmp_path):
     for corner in plots.CORNERS:
         write_detector(tmp_path / "detector" / corner)
     points, figures = plots.read_detector(tmp_path)
-    assert points["slow"].shape == (27, 4)
+    assert points["slow"].shape == (24, 4)
     assert figures["fast"]["zero_swing_mv"] == 39.4
 
 
