@@ -3,7 +3,7 @@ whole circuit from enable with the test-mode counter
 .include $ROOT/benches/counter_cosim.inc
 * Trapezoidal steps with trtol 20, also for the counter's XSPICE devices (xtrtol), for which
 * ngspice would otherwise drop trtol to 1 for the whole circuit: at tt the figures move by
-* 0.11% at most against gear with trtol 20, in 20% less CPU (628 s against 779 s).
+* 0.07% at most against gear with trtol 1, in 39% of its CPU (628 s against 1629 s).
 .option method=trap trtol=20
 * Tank noise current, 4kT/Rp in 10 ps steps for 300 ohm differential, the band 0 end of the tank
 * resistance that the loopgain bench reads (about 170 ohm on band 7 gives a larger current).
