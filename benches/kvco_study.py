@@ -25,13 +25,6 @@ def fail(message):
     raise SystemExit(f"kvco_study: {message}")
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
-
-
 def slow_nodes(netlist_text):
     return [node for node in SLOW_NODES if re.search(rf"\b{node}\b", netlist_text)] + ["ct"]
 
@@ -52,16 +45,9 @@ def deck_text(header, netlist, code, level, settle_s, nodes):
     saved = " ".join(f"v({core_node(node)})" for node in nodes)
     text = text.replace("SLOW_NODES_DC", at_dc).replace("SLOW_NODES_START", at_start)
     text = text.replace("SLOW_NODES_SAVE", saved)
-    lines = text.splitlines()
     bits = [(code >> shift) & 1 for shift in (2, 1, 0)]
-    return "\n".join([
-        lines[0],
-        header.strip("\n"),
-        f".include {netlist}",
-        f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]} level={level}",
-        *lines[1:],
-        "",
-    ])
+    return ngjob.deck_text(text, header, netlist, ROOT,
+                           [f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]} level={level}"])
 
 
 def run_point(folder, deck):
@@ -116,9 +102,7 @@ def band_table(code, levels, points):
 
 
 def main():
-    header = pathlib.Path(setting("SIGNOFF_HEADER")).read_text()
-    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
+    header, netlist, run_dir = ngjob.signoff_inputs("kvco_study")
     codes = [int(code) for code in os.environ.get("KVCO_BANDS", "4").split()]
     levels = [float(level) for level in os.environ.get("KVCO_LEVELS", "").split()] or FULL_LEVELS
     settle_s = float(os.environ.get("KVCO_SETTLE_NS", "20")) * 1e-9

@@ -1,5 +1,4 @@
 import argparse
-import os
 import pathlib
 import shutil
 import sys
@@ -54,13 +53,6 @@ def fail(message):
     raise SystemExit(f"model_run: {message}")
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
-
-
 # TRANSISTOR DECKS
 def level_times(levels, first_ns=FIRST_HOLD_NS, hold_ns=HOLD_NS):
     """(start, end) of each level in ns; a level ramps in over RAMP_NS from its start."""
@@ -101,20 +93,11 @@ def reads_text(levels, times):
 
 def core_deck(header, netlist, code, levels, times):
     text = (TEMPLATE.read_text()
-            .replace("$ROOT", str(ROOT))
             .replace("$PWL", pwl_text(levels, times))
             .replace("$STOP", f"{times[-1][1]:g}n")
             .replace("$READS", reads_text(levels, times)))
-    lines = text.splitlines()
     bits = [(code >> shift) & 1 for shift in (2, 1, 0)]
-    return "\n".join([
-        lines[0],
-        header.strip("\n"),
-        f".include {netlist}",
-        f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]}",
-        *lines[1:],
-        "",
-    ])
+    return ngjob.deck_text(text, header, netlist, ROOT, [f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]}"])
 
 
 def run_ngspice(folder, deck, kit, cpu_limit_s=ngjob.CPU_LIMIT_S):
@@ -231,16 +214,9 @@ def main():
     parser.add_argument("--hold-ns", type=float, default=HOLD_NS, help="hold of each later level")
     args = parser.parse_args()
 
-    header_path = pathlib.Path(setting("SIGNOFF_HEADER"))
-    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
-    corner = setting("SIGNOFF_CORNER")
-    if not header_path.is_file():
-        fail(f"SIGNOFF_HEADER {header_path} names no file")
-    if not netlist.is_file():
-        fail(f"SIGNOFF_NETLIST {netlist} is missing")
+    header, netlist, run_dir = ngjob.signoff_inputs("model_run")
+    corner = ngjob.setting("SIGNOFF_CORNER", "model_run")
     check_osdi()
-    header = header_path.read_text()
     cpu_s = 0.0
 
     # TRANSISTORS, ONE JOB A CODE

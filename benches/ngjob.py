@@ -4,6 +4,7 @@ A second run in one ngspice process can start from a false operating point, so e
 its own process with its own operating point.
 """
 import os
+import pathlib
 import re
 import resource
 import shutil
@@ -59,3 +60,30 @@ def failure(status, text):
     if status != 0:
         return f"exit status {status}"
     return None
+
+
+def setting(name, tool):
+    """A setting that signoff gives a command bench; without it `tool` stops."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{tool}: {name} is not set; run this through signoff")
+    return value
+
+
+def signoff_inputs(tool):
+    """(header text, netlist path, run folder) of a command bench run by signoff."""
+    header_path = pathlib.Path(setting("SIGNOFF_HEADER", tool))
+    netlist = pathlib.Path(setting("SIGNOFF_NETLIST", tool))
+    run_dir = pathlib.Path(setting("SIGNOFF_DIR", tool))
+    if not header_path.is_file():
+        raise SystemExit(f"{tool}: SIGNOFF_HEADER {header_path} names no file")
+    if not netlist.is_file():
+        raise SystemExit(f"{tool}: SIGNOFF_NETLIST {netlist} is missing")
+    return header_path.read_text(), netlist, run_dir
+
+
+def deck_text(template_text, header, netlist, root, extra=()):
+    """A job's deck: the template's title line, signoff's header, the netlist, `extra` lines and
+    the rest of the template, with $ROOT filled in."""
+    lines = template_text.replace("$ROOT", str(root)).splitlines()
+    return "\n".join([lines[0], header.strip("\n"), f".include {netlist}", *extra, *lines[1:], ""])

@@ -7,7 +7,6 @@ The deck's own figures ("name = value" lines) are printed as they are.
 
 usage: quasi_static_run.py DECK
 """
-import os
 import pathlib
 import re
 import shutil
@@ -26,13 +25,6 @@ def fail(message):
     raise SystemExit(f"quasi_static_run: {message}")
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
-
-
 def quasi_static(netlist_text):
     """The netlist with every rfmode=1 taken out; a netlist with none is refused, as it is not the one meant."""
     text, count = RF_MODE.subn("", netlist_text)
@@ -41,23 +33,13 @@ def quasi_static(netlist_text):
     return text
 
 
-def deck_text(template, header, netlist):
-    lines = template.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    return "\n".join([lines[0], header.strip("\n"), f".include {netlist}", *lines[1:], ""])
-
-
 def main(argv):
     if len(argv) != 1:
         fail("usage: quasi_static_run.py DECK")
     template = ROOT / argv[0]
     if not template.is_file():
         fail(f"no deck {template}")
-    header_path = pathlib.Path(setting("SIGNOFF_HEADER"))
-    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
-    for path in (header_path, netlist):
-        if not path.is_file():
-            fail(f"{path} is missing")
+    header, netlist, run_dir = ngjob.signoff_inputs("quasi_static_run")
     run_dir.mkdir(parents=True, exist_ok=True)
     quiet = run_dir / "quasi_static.spice"
     quiet.write_text(quasi_static(netlist.read_text()))
@@ -65,7 +47,7 @@ def main(argv):
     if job.exists():
         shutil.rmtree(job)
     try:
-        status, text, cpu_s = ngjob.run_job(job, deck_text(template, header_path.read_text(), quiet), ROOT)
+        status, text, cpu_s = ngjob.run_job(job, ngjob.deck_text(template.read_text(), header, quiet, ROOT), ROOT)
     except PnoiseError as error:
         fail(str(error))
     reason = ngjob.failure(status, text)

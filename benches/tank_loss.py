@@ -1,4 +1,3 @@
-import os
 import pathlib
 import re
 import shutil
@@ -21,13 +20,6 @@ def fail(message):
     raise SystemExit(f"tank_loss: {message}")
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
-
-
 def quasi_static(text):
     # The varactors without their RF card's channel, gate and bulk loss.
     text, count = re.subn(r"^(XMV[PN][HL] .*\brfmode=)1\b", r"\g<1>0", text, flags=re.MULTILINE)
@@ -46,8 +38,7 @@ def deck_text(header, netlist, code, level):
         count += found
     if count != 4:
         fail("the loopgain deck no longer sets vtune and the band bits as this bench expects")
-    lines = text.splitlines()
-    return "\n".join([lines[0], header.strip("\n"), f".include {netlist}", *lines[1:], ""])
+    return ngjob.deck_text(text, header, netlist, ROOT)
 
 
 def run(folder, deck):
@@ -58,9 +49,7 @@ def run(folder, deck):
 
 
 def main():
-    header = pathlib.Path(setting("SIGNOFF_HEADER")).read_text()
-    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
+    header, netlist, run_dir = ngjob.signoff_inputs("tank_loss")
     lossless = run_dir / "netlist_quasi_static.spice"
     lossless.write_text(quasi_static(netlist.read_text()))
 

@@ -1,4 +1,3 @@
-import os
 import pathlib
 import shutil
 import sys
@@ -20,24 +19,10 @@ def fail(message):
     raise SystemExit(f"tuning_run: {message}")
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
-
-
 def deck_text(header, netlist, code):
-    lines = TEMPLATE.read_text().replace("$ROOT", str(ROOT)).splitlines()
     bits = [(code >> shift) & 1 for shift in (2, 1, 0)]
-    return "\n".join([
-        lines[0],
-        header.strip("\n"),
-        f".include {netlist}",
-        f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]}",
-        *lines[1:],
-        "",
-    ])
+    return ngjob.deck_text(TEMPLATE.read_text(), header, netlist, ROOT,
+                           [f".param bit2={bits[0]} bit1={bits[1]} bit0={bits[2]}"])
 
 
 def run_code(folder, deck):
@@ -48,14 +33,7 @@ def run_code(folder, deck):
 
 
 def main():
-    header_path = pathlib.Path(setting("SIGNOFF_HEADER"))
-    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
-    if not header_path.is_file():
-        fail(f"SIGNOFF_HEADER {header_path} names no file")
-    if not netlist.is_file():
-        fail(f"SIGNOFF_NETLIST {netlist} is missing")
-    header = header_path.read_text()
+    header, netlist, run_dir = ngjob.signoff_inputs("tuning_run")
 
     # ONE NGSPICE JOB PER CODE
     # A second run in one ngspice process can start from a false operating point, so every

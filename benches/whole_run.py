@@ -5,7 +5,6 @@ benches/whole.sp enables the core at 2 ns and takes the tester's window on the r
 oscillator; benches/whole_disabled.sp keeps en low and takes a window that must count nothing.
 This script reads both logs and prints the bench's figures.
 """
-import os
 import pathlib
 import re
 import shutil
@@ -36,20 +35,11 @@ def fail(message):
     raise SystemExit(f"whole_run: {message}")
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
-
-
 def deck_text(template, header, netlist):
-    """The template with its $ROOT paths filled in and the counter's include written out, since
-    ngspice does not fill in $ROOT inside the d_cosim model's sim_args."""
-    text = template.read_text()
-    text = text.replace(f".include $ROOT/{COSIM.relative_to(ROOT)}", COSIM.read_text())
-    lines = text.replace("$ROOT", str(ROOT)).splitlines()
-    return "\n".join([lines[0], header.strip("\n"), f".include {netlist}", *lines[1:], ""])
+    """The template with the counter's include written out, since ngspice does not fill in $ROOT
+    inside the d_cosim model's sim_args."""
+    text = template.read_text().replace(f".include $ROOT/{COSIM.relative_to(ROOT)}", COSIM.read_text())
+    return ngjob.deck_text(text, header, netlist, ROOT)
 
 
 def job_failure(status, text):
@@ -127,15 +117,8 @@ def figures(enabled, disabled, vdd):
 
 
 def main():
-    header_path = pathlib.Path(setting("SIGNOFF_HEADER"))
-    netlist = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    run_dir = pathlib.Path(setting("SIGNOFF_DIR"))
-    vdd = float(setting("SIGNOFF_VDD"))
-    if not header_path.is_file():
-        fail(f"SIGNOFF_HEADER {header_path} names no file")
-    if not netlist.is_file():
-        fail(f"SIGNOFF_NETLIST {netlist} is missing")
-    header = header_path.read_text()
+    header, netlist, run_dir = ngjob.signoff_inputs("whole_run")
+    vdd = float(ngjob.setting("SIGNOFF_VDD", "whole_run"))
 
     jobs = {}
     with ThreadPoolExecutor(max_workers=len(TEMPLATES)) as pool:
