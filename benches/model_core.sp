@@ -32,23 +32,27 @@ set num_threads=1
 op
 let tgate = v(xfront.xcore.tgate)
 let vgf = v(xfront.xcore.vgf)
+let vgfl = v(xfront.xcore.vgfl)
 let dtail = v(xfront.xcore.dtail)
 let ct = v(xfront.ct)
 echo "dcpoint tgate $&tgate"
 echo "dcpoint vgf $&vgf"
+echo "dcpoint vgfl $&vgfl"
 echo "dcpoint dtail $&dtail"
 echo "dcpoint ct $&ct"
 
-save v(tkp) v(tkn) v(xfront.xcore.tgate) v(xfront.xcore.vgf) v(xfront.xcore.dtail) v(xfront.ct)
+save v(tkp) v(tkn) v(xfront.xcore.tgate) v(xfront.xcore.vgf) v(xfront.xcore.vgfl) v(xfront.xcore.dtail) v(xfront.ct)
 tran 1p $STOP 0 1p
 
 * SLOW NODES AT T = 0
 let tgate = v(xfront.xcore.tgate)[0]
 let vgf = v(xfront.xcore.vgf)[0]
+let vgfl = v(xfront.xcore.vgfl)[0]
 let dtail = v(xfront.xcore.dtail)[0]
 let ct = v(xfront.ct)[0]
 echo "startpoint tgate $&tgate"
 echo "startpoint vgf $&vgf"
+echo "startpoint vgfl $&vgfl"
 echo "startpoint dtail $&dtail"
 echo "startpoint ct $&ct"
 

@@ -37,7 +37,7 @@ WINDOW_NS = 2.0
 KVCO_CODE, KVCO_TUNE = 4, 0.6
 
 # SETTLING
-SLOW_NODES = ("tgate", "vgf", "dtail", "ct")
+SLOW_NODES = ("tgate", "vgf", "vgfl", "dtail", "ct")
 START_TOLERANCE_V = 1e-3
 # The tank noise source moves an 8-period window by up to 1.3e-4 once settled.
 FREQ_SETTLE = 3e-4
