@@ -31,7 +31,9 @@ JOBS = {
 }
 FIT_CODES = (0, 7)
 FIRST_HOLD_NS = 8.0
-HOLD_NS = 4.5
+# With both varactor slices on one level the gain near 0.5 V reaches about 1000 MHz/V on code 3,
+# where the gates' recovery from a step moved a 4.5 ns hold by 4 MHz between its windows.
+HOLD_NS = 7.0
 RAMP_NS = 0.5
 WINDOW_NS = 2.0
 KVCO_CODE, KVCO_TUNE = 4, 0.6

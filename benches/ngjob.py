@@ -11,7 +11,7 @@ import shutil
 import signal
 import subprocess
 
-from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, kit_models
+from pnoise.ngspice import FATAL as NGSPICE_FATAL, KIT, RESOLVED_OP, kit_models
 
 # The estimator's fatal messages, and a measure that failed or read outside its interval.
 FATAL = re.compile(NGSPICE_FATAL.pattern + r"|\bmeas(?:ure)?\b.*(?:failed|not found)|out of interval",
@@ -52,7 +52,7 @@ def run_job(folder, deck, root, kit=True, cpu_limit_s=CPU_LIMIT_S):
 
 def failure(status, text):
     """Why a job failed, from its exit code and log, or None when it did not."""
-    match = FATAL.search(text)
+    match = FATAL.search(RESOLVED_OP.sub("", text))
     if match:
         return match.group(0).strip()
     if status in (-signal.SIGXCPU, -signal.SIGKILL):

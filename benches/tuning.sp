@@ -20,9 +20,10 @@ Vtm tm_en 0 0
 
 * VTUNE LEVELS
 * 1.0 V first and 0.6 V last: the varactor gates recover from start-up and from each step over
-* several nanoseconds. Each level ends 2 ns after its read starts: 1.0 V at 7 ns, 0.2 V, where the
-* lower slice still tunes, after 8.5 ns at 16 ns, and 0.6 V, where the gain is highest, at 26 ns.
-* Read 6.5 ns after its step, 0.2 V moved by up to 1.1 MHz between its two windows at slow.
+* several nanoseconds. Each level ends 2 ns after its read starts: 1.0 V at 7 ns, 0.2 V after
+* 8.5 ns at 16 ns, and 0.6 V, where the gain is highest, after 11.5 ns at 28 ns. Read 6.5 ns after
+* its step, 0.2 V moved by up to 1.1 MHz between its two windows at slow, and read 7.5 ns after
+* its step, 0.6 V moved by 0.9 MHz at tt once both slices sat on one level.
 Vtune vtune_src 0 pwl(0 1.0 7n 1.0 7.5n 0.2 16n 0.2 16.5n 0.6)
 Rtune vtune_src vtune 1k
 
@@ -47,7 +48,7 @@ echo "dcpoint dtail $&dtail"
 echo "dcpoint ct $&ct"
 
 save v(tkp) v(tkn) v(xfront.xcore.tgate) v(xfront.xcore.vgf) v(xfront.xcore.vgfl) v(xfront.xcore.dtail) v(xfront.ct)
-tran 1p 26n 0 1p
+tran 1p 28n 0 1p
 
 * SLOW NODES AT T = 0
 let tgate = v(xfront.xcore.tgate)[0]
@@ -74,7 +75,7 @@ foreach level $levels
     let read_from = 14.0e-9
   end
   if index = 3
-    let read_from = 24.0e-9
+    let read_from = 26.0e-9
   end
   meas tran t_a when vd=0 rise=1 td=$&read_from
   meas tran t_b when vd=0 rise=9 td=$&read_from

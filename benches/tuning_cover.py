@@ -13,7 +13,7 @@ START_TOLERANCE_V = 1e-3
 FREQ_SETTLE_GHZ = 1e-3
 SWING_SETTLE = 0.01
 # Read windows of each vtune level, as timed by the PWL source in tuning.sp.
-WINDOWS = {1.0: (5e-9, 7e-9), 0.2: (14e-9, 16e-9), 0.6: (24e-9, 26e-9)}
+WINDOWS = {1.0: (5e-9, 7e-9), 0.2: (14e-9, 16e-9), 0.6: (26e-9, 28e-9)}
 
 
 def fail(message):

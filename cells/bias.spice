@@ -18,7 +18,10 @@ XMDET idet pdiode vdd vdd sg13_lv_pmos w=4u l=1u ng=1       ; 10 uA, detector an
 
 * VARACTOR GATE BIAS
 XMVG vgvar pdiode vdd vdd sg13_lv_pmos w=8u l=2u ng=2       ; 10 uA, long for flicker on the varactor bias
-XRVG vgvar vglow vss rppd w=0.5u l=53u                      ; 27 kohm between the two slices' levels
-XRVL vglow vgd vss rppd w=0.5u l=63u                        ; 33 kohm, lower slice's step near vtune 0.32 V
+* Both slices sit on one level: with the lower slice 0.27 V under the upper one, band 4's gain at
+* vtune 0.6 V fell to 223 MHz/V at slow, where vdd leaves the upper level no room to rise
+* (design notes, Varactor slices). The two taps stay, 10 mV apart, each behind its own filter.
+XRVG vgvar vglow vss rppd w=0.5u l=2u                       ; about 1.6 kohm, the lower slice 10 mV under the upper
+XRVL vglow vgd vss rppd w=0.5u l=115u                       ; about 58 kohm, both steps near vtune 0.6 V at tt
 XMVD vgd vgd vss vss sg13_lv_nmos w=2u l=0.25u ng=2         ; same L as the varactors, so both levels track their threshold
 .ends

@@ -13,8 +13,8 @@ XCFN tkn vss cap_cmim w=8.55u l=8.55u
 
 * VARACTORS
 * Two slices a side, each a row of 1 um fingers simulated as RF-mode copies of one finger. The
-* upper slice's gates sit on vgf and the lower slice's on vgfl, 0.27 V below, so their C-V
-* steps fall 0.27 V apart on vtune and the gain holds over a wider range than one step gives.
+* upper slice's gates sit on vgf and the lower slice's on vgfl, which the bias block now holds
+* 10 mV under vgf: 0.27 V apart, band 4's gain at vtune 0.6 V fell to 223 MHz/V at slow.
 XCVPH tkp gvph cap_cmim w=19.3u l=19.3u                   ; 0.56 pF, five times the upper slice's peak
 XCVNH tkn gvnh cap_cmim w=19.3u l=19.3u
 XMVPH vtune gvph vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=22 rfmode=1   ; 110 to 37 fF, step near vtune 0.6 V
@@ -23,7 +23,7 @@ XRGPH gvph vgf vss rppd w=0.5u l=9.6u                     ; 5 kohm, at most 10 k
 XRGNH gvnh vgf vss rppd w=0.5u l=9.6u
 XCVPL tkp gvpl cap_cmim w=17.5u l=17.5u                   ; 0.46 pF, five times the lower slice's peak
 XCVNL tkn gvnl cap_cmim w=17.5u l=17.5u
-XMVPL vtune gvpl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=18 rfmode=1   ; 90 to 31 fF, step near vtune 0.33 V
+XMVPL vtune gvpl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=18 rfmode=1   ; 90 to 31 fF, step with the upper slice's
 XMVNL vtune gvnl vtune vss sg13_lv_nmos w=1u l=0.25u ng=1 m=18 rfmode=1
 XRGPL gvpl vgfl vss rppd w=0.5u l=9.6u
 XRGNL gvnl vgfl vss rppd w=0.5u l=9.6u

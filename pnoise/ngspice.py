@@ -23,6 +23,12 @@ FATAL = re.compile(
     r"no simulations run|transient op started|ic on non-existent node|"
     r"unable to find definition|unknown subckt",
     re.IGNORECASE | re.MULTILINE)
+# A singular matrix at the operating point's first Newton attempt that ngspice's gmin stepping
+# then resolves leaves a valid operating point; it is taken out before FATAL is searched.
+RESOLVED_OP = re.compile(
+    r"^Warning: singular matrix:[^\n]*\n(?:\s*\n)*Note: Starting dynamic gmin stepping\n(?:\s*\n)*"
+    r"Note: Dynamic gmin stepping completed$",
+    re.IGNORECASE | re.MULTILINE)
 ANALYSES = re.compile(r"^\s*\.(tran|ac|dc|op|noise|tf|sens|pz|four|meas|measure|control|endc|end)\b",
                       re.IGNORECASE)
 SOURCE = re.compile(r"^\s*[vi]\S*\s.*\b(pulse|pwl|sin|exp|sffm|am|trrandom|trnoise)\s*\(",
@@ -219,9 +225,10 @@ class Simulator:
             with open(self.folder / "runs.tsv", "a") as table:
                 table.write(f"{name}\t{cpu:.2f}\n")
         text = log_path.read_text(errors="replace")
-        fatal = FATAL.search(text)
+        kept = RESOLVED_OP.sub("", text)
+        fatal = FATAL.search(kept)
         if fatal:
-            line = text[text.rfind("\n", 0, fatal.start()) + 1:text.find("\n", fatal.end())]
+            line = kept[kept.rfind("\n", 0, fatal.start()) + 1:kept.find("\n", fatal.end())]
             raise PnoiseError(f"ngspice run {name} failed ('{line.strip()}'), see {log_path}")
         if process.returncode != 0:
             raise PnoiseError(f"ngspice run {name} exited with {process.returncode}, see {log_path}")

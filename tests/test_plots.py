@@ -12,7 +12,7 @@ plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 DC = {"tgate": 0.43, "vgf": 0.91, "vgfl": 0.64, "dtail": 0.53, "ct": 0.48}
-READ_AT = {1.0: 6.6e-9, 0.2: 15.6e-9, 0.6: 25.6e-9}
+READ_AT = {1.0: 6.6e-9, 0.2: 15.6e-9, 0.6: 27.6e-9}
 
 
 def dbc(value):

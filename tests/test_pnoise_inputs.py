@@ -196,6 +196,19 @@ def test_log_filter(line, fatal):
     assert bool(FATAL.search(f"Note: fine\n{line}\nmore\n")) == fatal
 
 
+RESOLVED = ("Warning: singular matrix:  check nodes xfront.xbuf.gate_p and xfront.xbuf.gate_n\n\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_a_singular_matrix_that_gmin_stepping_resolves_is_not_fatal():
+    from pnoise.ngspice import FATAL, RESOLVED_OP
+    assert not FATAL.search(RESOLVED_OP.sub("", f"Note: fine\n{RESOLVED}more\n"))
+    unresolved = RESOLVED.replace("Dynamic gmin stepping completed", "Dynamic gmin stepping failed")
+    assert FATAL.search(RESOLVED_OP.sub("", f"Note: fine\n{unresolved}more\n"))
+    later = RESOLVED + "Warning: singular matrix:  check node ln#branch\n"
+    assert FATAL.search(RESOLVED_OP.sub("", f"Note: fine\n{later}more\n"))
+
+
 def noise_plot(**devices):
     vectors = {"onoise_spectrum": np.ones(1)}
     vectors.update({f"onoise_{name}": np.array([value]) for name, value in devices.items()})

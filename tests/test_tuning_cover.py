@@ -72,13 +72,13 @@ def test_smallest_overlap_in_both_orders():
 
 
 def test_recorded_run_reads_back():
-    # Collected lines of the bench at tt on the extracted core with the varactor slices, with the
-    # 26 ns schedule of the levels and trapezoidal steps.
+    # Collected lines of the bench at tt on the extracted core with both varactor slices on one
+    # level, the 28 ns schedule of the levels and trapezoidal steps.
     freqs = tuning_cover.read_points(CASES / "tuning_slices_tt.log")
-    assert freqs[0, 2] == pytest.approx(10.803, abs=1e-9)
-    assert freqs[7, 0] == pytest.approx(9.30276, abs=1e-9)
+    assert freqs[0, 2] == pytest.approx(10.8024, abs=1e-9)
+    assert freqs[7, 0] == pytest.approx(9.27644, abs=1e-9)
     spans = [tuning_cover.monotonic_span(row) for row in freqs]
-    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(96.7, abs=0.05)
+    assert tuning_cover.smallest_overlap_mhz(spans) == pytest.approx(124.0, abs=0.05)
 
 
 @pytest.mark.parametrize("node", tuning_cover.SLOW_NODES)
