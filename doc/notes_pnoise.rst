@@ -538,3 +538,10 @@ Failures met
   answered whether the disagreement is the kick's second-order part or the integration. The
   point files now run on the quasi-static cards (``simulation.cards``), and the RF-mode
   estimate stays open.
+- In CI run 22 the settle of the lower slice's FM run (fm_varactor_gate_lower_plus, band 7 at
+  slow) logged "Warning: singular matrix" at the operating point's first Newton attempt, after
+  which ngspice's gmin stepping completed and the run went on. The log filter refused the run
+  on the warning, so pnoise_bottom gave no figure at slow. A singular-matrix warning followed
+  at once by a completed gmin stepping is now taken out before the filter looks (RESOLVED_OP
+  in pnoise/ngspice.py, also used by benches/ngjob.py); any other singular-matrix warning,
+  and one whose gmin stepping fails, still stops the run (tests/test_pnoise_inputs.py).
