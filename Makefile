@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots varactor-q kvco-study tank-loss carrier-loss rc-view rc-headroom clean
+.PHONY: all rtl model layout extract layout-png crossings pnoise-mid sim test pytest signoff pending bench detector-fit model-params model-sweep power-split plots varactor-q kvco-study tank-loss rc-view rc-headroom clean
 
 all: rtl model extract
 
@@ -117,10 +117,6 @@ kvco-study: rtl model $(if $(filter schematic,$(VIEW)),,extract)
 # TANK RESISTANCE ON BANDS 0 AND 7, VARACTORS IN RF MODE AND QUASI-STATIC: make tank-loss CORNER=tt
 tank-loss: rtl model extract
 	signoff sim benches/tank_loss.toml tank_loss --corner $(CORNER)
-
-# PAIR AND VARACTORS IN THE KIT'S RF MODE, LOOP GAIN AT SLOW
-carrier-loss: rtl model extract
-	$(PYTHON) benches/carrier_loss.py
 
 # DETECTOR LINE FIT AT TYPICAL
 detector-fit:
