@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pnoise.errors import PnoiseError  # noqa: E402
-from benches import ngjob  # noqa: E402
+from benches import ngjob, tuning_cover  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "kvco_study.sp"
 WORKERS = 2
@@ -16,9 +16,6 @@ FULL_LEVELS = [round(0.2 + 0.1 * step, 1) for step in range(9)]
 GAIN_RANGE = (0.3, 0.9)
 SLOW_NODES = ["tgate", "vgf", "vgfl", "dtail"]
 START_TOLERANCE_V = 1e-3
-FREQ_SETTLE_GHZ = 1e-3
-SWING_SETTLE = 0.01
-SWING_MIN = 0.15
 
 
 def fail(message):
@@ -73,12 +70,7 @@ def read_point(level, status, text, nodes):
         if abs(offset) > START_TOLERANCE_V:
             fail(f"vtune {level} starts with {node} {1000 * offset:+.2f} mV off its DC value")
     freq_a, freq_b, swing_a, swing_b, _ = point
-    if min(swing_a, swing_b) < SWING_MIN:
-        fail(f"vtune {level} swings {min(swing_a, swing_b):.3f} V, under {SWING_MIN} V")
-    if abs(freq_b - freq_a) > FREQ_SETTLE_GHZ:
-        fail(f"vtune {level} has not settled: {freq_a:.5f} then {freq_b:.5f} GHz")
-    if abs(swing_b - swing_a) > SWING_SETTLE * swing_b:
-        fail(f"vtune {level} has not settled: swing {swing_a:.4f} then {swing_b:.4f} V")
+    tuning_cover.check_settled(f"vtune {level}", freq_a, freq_b, swing_a, swing_b, stop=fail)
     drift = {node: values[("endpoint", node)] - values[("dcpoint", node)] for node in nodes}
     return freq_b, swing_b, drift
 

@@ -55,17 +55,22 @@ def check_start(dc, start):
                 fail(f"code {code} starts with {node} {1000 * offset:+.2f} mV off its DC value")
 
 
+def check_settled(label, freq_early, freq_late, swing_early, swing_late, stop=fail):
+    """Stops through `stop` unless the tank swings and a point's two windows agree."""
+    if min(swing_early, swing_late) < SWING_MIN:
+        stop(f"{label} swings {min(swing_early, swing_late):.3f} V, under {SWING_MIN} V")
+    if abs(freq_late - freq_early) > FREQ_SETTLE_GHZ:
+        stop(f"{label} has not settled: {freq_early:.5f} then {freq_late:.5f} GHz")
+    if abs(swing_late - swing_early) > SWING_SETTLE * swing_late:
+        stop(f"{label} has not settled: swing {swing_early:.4f} then {swing_late:.4f} V")
+
+
 def settled_frequency(code, tune, point):
     freq_early, freq_late, swing_early, swing_late, end = point
     low, high = WINDOWS[tune]
     if not low < end <= high:
         fail(f"code {code} at vtune {tune} was read at {end * 1e9:.2f} ns, outside its window")
-    if min(swing_early, swing_late) < SWING_MIN:
-        fail(f"code {code} at vtune {tune} swings {min(swing_early, swing_late):.3f} V, under {SWING_MIN} V")
-    if abs(freq_late - freq_early) > FREQ_SETTLE_GHZ:
-        fail(f"code {code} at vtune {tune} has not settled: {freq_early:.5f} then {freq_late:.5f} GHz")
-    if abs(swing_late - swing_early) > SWING_SETTLE * swing_late:
-        fail(f"code {code} at vtune {tune} has not settled: swing {swing_early:.4f} then {swing_late:.4f} V")
+    check_settled(f"code {code} at vtune {tune}", freq_early, freq_late, swing_early, swing_late)
     return freq_late
 
 
