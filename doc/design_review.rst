@@ -326,7 +326,9 @@ list until then.
        doubled to 1.76 mA and the enable switches widened to 1400 um, so the C view reads a
        loop gain of 2.13 at slow on band 7 with all of these losses in.
      - ``loop_gain_slow`` and ``loop_gain_fast``; ``make varactor-q``, ``make tank-loss``;
-       the design notes (Pair, tail slice and trim in RF mode, Varactor slices)
+       the design notes (Pair, tail slice and trim in RF mode, Varactor slices). The
+       phase-noise estimates still run the quasi-static cards (``carrier_devices`` in the
+       pending list), and the bias bench, where the core is disabled, runs them too
    * - D3
      - The estimator reads a stationary source's DC term at the carrier, so the enable
        switch's noise, which rises with frequency, reads 15 dB high.
@@ -342,9 +344,11 @@ list until then.
      - The tuning gain falls to 4 to 36 MHz/V at the ends of vtune, and adjacent bands barely
        overlap where the gain is at least 350 MHz/V.
      - high
-     - Partly: two slices of the 0.25 um varactor at levels 0.27 V apart hold the gain in
-       range from vtune 0.3 to 0.7 V (0.6 V at slow), but an inversion-mode step sits a
-       threshold under its gate, so 0.9 V needs another device or a level above vdd.
+     - Not fixed. Two slices of the 0.25 um varactor at levels 0.27 V apart held the gain in
+       range from vtune 0.3 to 0.7 V (0.6 V at slow), but at slow the upper level, capped by
+       vdd, put band 4's gain at vtune 0.6 V at 223 MHz/V against kvco_band4's 350 (CI run 22),
+       so both slices now sit on one level again. An inversion-mode step sits a threshold under
+       its gate, so 0.3 to 0.9 V needs another device or a level above vdd.
      - The rows ``kvco_low``, ``kvco_high`` and ``usable_cover`` in the pending list; the
        datasheet's tuning plot shows the gain against vtune
    * - D6
