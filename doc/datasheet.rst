@@ -10,15 +10,11 @@ frequency as a serial count over a 64 ns window, and a peak detector with a matc
 gives the tank's amplitude.
 
 Every figure below names its run and its view. The runs are listed in the design notes
-(section "Runs behind these figures"): run 14 is the last run of CI on a clean clone, on the
-rewired core, in which the core is the extracted layout (C only) and every other block its
-schematic; figures marked run 8 come from the CI run before the rewiring, for blocks that it
-did not change. In those runs every device ran on the kit's quasi-static cards, which leave
-out the loss of the devices at the carrier (design notes, "Losses at the carrier in the
-core"). The core has since been rebuilt with those devices in RF mode and two varactor slices
-(design notes, "Pair, tail slice and trim in RF mode" and "Varactor slices"), and this sheet
-has not yet been refreshed from a CI run of it. Phase noise is
-an estimate: ngspice has no periodic noise analysis, so it combines an impulse sensitivity
+(section "Runs behind these figures"): run 23 is the last run of CI on a clean clone, in which
+the core is the extracted layout (C only) and every other block its schematic. Every device
+that carries the carrier runs in the kit's RF mode there, with its channel, gate and bulk
+loss, except in the phase-noise estimates, which still run the quasi-static cards. Phase noise
+is an estimate: ngspice has no periodic noise analysis, so it combines an impulse sensitivity
 from charge kicks with .noise densities at the sampled bias.
 
 Ports
@@ -69,43 +65,47 @@ Verilog-A model fitted to X at the same corner.
 =======================================  ======  ======  ======  ======  ======================  ============================
 parameter                                min     typ     max     unit    limit                   bench, run, view
 =======================================  ======  ======  ======  ======  ======================  ============================
-frequency, band 4, vtune 0.6 V, from en  9.698   9.799   9.908   GHz     9.6 to 10.4 at tt       whole, 14, X
-lowest frequency over codes and vtune    9.051   9.221   9.380   GHz     at most 9.6             tuning, 14, X
-highest frequency over codes and vtune   10.585  10.665  10.715  GHz     at least 10.4           tuning, 14, X
-smallest overlap of adjacent bands       54.7    73.7    73.7    MHz     above 0                 tuning, 14, X
-smallest step between bands              140.2   151.3   163.5   MHz     at least 100            band_plan, 14, X
-tuning gain, band 4, vtune 0.6 V         501     671     671     MHz/V   350 to 1050             model, 14, M
-phase noise at 1 MHz, band 0             -111.0  -110.2  -107.6  dBc/Hz  at most -102            pnoise_top, 14, X, est.
-phase noise at 1 MHz, band 7             -111.1  -111.1  -109.3  dBc/Hz  at most -102            pnoise_bottom, 14, X, est.
-phase noise at 1 MHz, band 4             -109.3  -108.5  -106.8  dBc/Hz  at most -102            pnoise_mid, 2 and 14, X, est.
-phase noise at 100 kHz, band 0           -89.3   -87.4   -83.6   dBc/Hz  at most -80             pnoise_top, 14, X, est.
-phase noise at 100 kHz, band 7           -89.9   -89.9   -86.6   dBc/Hz  at most -80             pnoise_bottom, 14, X, est.
-phase noise at 100 kHz, band 4           -87.1   -84.1   -81.7   dBc/Hz  at most -80             pnoise_mid, 2 and 14, X, est.
-start-up, en to 90% of the swing         2.87    3.00    3.13    ns      at most 20 at slow      whole, 14, X
-swing, band 4 (peak differential)        0.503   0.564   0.564   V       at least 0.15           whole, 14, X
-supply power while oscillating           10.49   14.64   18.57   mW      at most 24 at tt        whole, 14, X
-loop gain, band 7                        2.05    \-      2.11            2 at slow, 1.5 at fast  loopgain, 14, X
-tail headroom, band 7                    115     294     481     mV      at least 100            headroom, 14, X
-tail gate step in 30 ns after en         0.617   0.659   0.764   mV      at most 1               whole, 14, X
-tail gate settling from power-up         49.7    65.2    85.1    us      at most 100             bias, 14, S
-tank over pclk frequency                 16.00   16.00   16.00           15.98 to 16.02          whole, 14, X
-count error, 64 ns window                0.20    0.20    0.37    counts  at most 1               whole, 14, X
-count with en low                        0       0       0       counts  0                       whole, 14, X
-detector line error                      0.95    0.95    2.77    %       at most 10              detector, 8, S
-detector, dead tank                      34.3    39.4    45.9    mV      at most 50              detector, 8, S
-detector, smallest live swing            55.5    58.1    61.9    mV      at least 50             detector, 8, S
-pclk duty cycle                          51.1    52.4    53.5    %       45 to 55                cml2cmos_duty, 8, S
-buffer load on the tank                  18.6    19.2    19.2    fF      at most 20              buffer_band, 8, S
-prescaler current with tm_en low         0.67    0.77    1.55    uA      at most 20              prescaler_off, 8, S
-stage 1 margin at 8.5 GHz                1.31    3.08    3.10            at least 2 (not met)    div_range, 8, S
-stage 1 margin at 11.5 GHz               1.31    2.27    2.27            at least 2 (not met)    div_range, 8, S
-model frequency error off the fit        0.106   0.106   0.212   %       at most 1               model, 14, M
+frequency, band 4, vtune 0.6 V, from en  9.861   9.881   9.935   GHz     9.6 to 10.4 at tt       whole, 23, X
+lowest frequency over codes and vtune    9.145   9.276   9.402   GHz     at most 9.6             tuning, 23, X
+highest frequency over codes and vtune   10.758  10.802  10.834  GHz     at least 10.4           tuning, 23, X
+smallest overlap of adjacent bands       95.7    124.0   124.0   MHz     above 0                 tuning, 23, X
+smallest step between bands              137.9   152.2   167.8   MHz     at least 100            band_plan, 23, X
+tuning gain, band 4, vtune 0.6 V         410     865     865     MHz/V   350 to 1050             model, 23, M
+phase noise at 1 MHz, band 0             -110.8  -110.2  -107.7  dBc/Hz  at most -102            pnoise_top, 23, X, est.
+phase noise at 1 MHz, band 7             -112.8  -112.2  -109.8  dBc/Hz  at most -102            pnoise_bottom, 23, X, est.
+phase noise at 1 MHz, band 4, fast       \-      \-      -108.6  dBc/Hz  at most -102            pnoise_mid, 23, X, est.
+phase noise at 100 kHz, band 0           -89.2   -87.7   -83.9   dBc/Hz  at most -80             pnoise_top, 23, X, est.
+phase noise at 100 kHz, band 7           -91.6   -89.4   -85.9   dBc/Hz  at most -80             pnoise_bottom, 23, X, est.
+phase noise at 100 kHz, band 4, fast     \-      \-      -83.5   dBc/Hz  at most -80             pnoise_mid, 23, X, est.
+start-up, en to 90% of the swing         2.32    2.53    2.61    ns      at most 20 at slow      whole, 23, X
+swing, band 4 (peak differential)        0.544   0.590   0.590   V       at least 0.15           whole, 23, X
+supply power while oscillating           11.3    15.6    19.8    mW      at most 24 at tt        whole, 23, X
+loop gain, band 7                        2.14    \-      2.14            2 at slow, 1.5 at fast  loopgain, 23, X
+tail headroom, band 7                    115     293     475     mV      at least 100            headroom, 23, X
+tail gate step in 30 ns after en         0.68    0.74    0.86    mV      at most 1               whole, 23, X
+tail gate settling from power-up         50.3    65.9    86.0    us      at most 100             bias, 23, X (QS cards)
+tank over pclk frequency                 16.00   16.00   16.00           15.98 to 16.02          whole, 23, X
+count error, 64 ns window                0.26    0.52    0.52    counts  at most 1               whole, 23, X
+count with en low                        0       0       0       counts  0                       whole, 23, X
+detector line error                      0.98    0.98    2.66    %       at most 10              detector, 23, S
+detector, dead tank                      34.5    39.5    46.0    mV      at most 50              detector, 23, S
+detector, smallest live swing            55.5    58.0    61.8    mV      at least 50             detector, 23, S
+pclk duty cycle                          51.1    52.4    53.5    %       45 to 55                cml2cmos_duty, 23, S
+buffer load on the tank                  18.7    19.4    19.4    fF      at most 20              buffer_band, 23, S
+prescaler current with tm_en low         0.68    0.77    1.55    uA      at most 20              prescaler_off, 23, S
+stage 1 margin at 8.5 GHz                1.17    2.79    2.80            at least 2 (not met)    stage1_margin, 23, S
+stage 1 margin at 11.5 GHz               1.18    1.93    1.93            at least 2 (not met)    stage1_margin, 23, S
+model frequency error off the fit        0.088   0.225   0.353   %       at most 1               model, 23, M
 =======================================  ======  ======  ======  ======  ======================  ============================
 
 Phase noise (est.) is an estimate, band 0 at vtune 1.0 V, band 7 at 0.2 V and band 4 at
-0.6 V. CI runs band 4 at fast only; its tt and slow figures come from run 2, which ran it at
-every corner and read every other phase-noise figure as run 8 does. The loop gain is read at slow and fast only, where its limits
-stand. Power is that of the transistor blocks; the counter is RTL here.
+0.6 V. CI runs band 4 at fast only, its worst corner; its tt and slow figures have not been run
+on this core (make pnoise-mid). The loop gain is read at slow and fast only, where its limits
+stand. Power is that of the transistor blocks; the counter is RTL here. The detector's,
+prescaler's and converter's figures are from their schematics (S). The bias bench runs the
+quasi-static cards, since the core is disabled there. The stage 1 margins are not met at slow
+(signoff/pending), and at slow the prescaler's stage 2 does not divide at 11.5 GHz, above the
+tank's highest frequency at that corner (10.76 GHz).
 
 Tuning
 ------

@@ -54,68 +54,63 @@ falling edges, so seven falling edges give the count MSB first.
 
 ## Results
 
-The core has since been rebuilt with every carrier device in the kit's RF mode, a 1.76 mA tail
-slice, wider enable switches and two varactor slices, and the CI run on it (run 19) had not
-finished when this table was last written, so the table below is still run 14's, on the core
-before that change. The rebuilt core's figures so far are in the design notes (runs 17 and 19):
-loop gain at slow on band 7 2.13, tail headroom at slow 115 mV, tuning 9.30 to 10.80 GHz at tt
-with 97 MHz of band overlap, and phase noise at 1 MHz of -110.2 (band 0) and -112.1 dBc/Hz
-(band 7) at tt, and every detector row met at every corner. The figures below are from `signoff run signoff/oditankvco.toml` in `.ci/run`
-on a clean clone (run 14 in the design notes), at tt, slow and fast, on the extracted core (Magic's C-only extraction
-of the drawn core, fingers joined) with every other block from its schematic, except where a
-row says schematic, model or RTL. Phase noise is an estimate. The specification's limit is in
-the second column, and open rows stand in signoff/pending. CI runs band 4's phase noise at
-fast only, its worst corner; its tt and slow figures come from run 2, which ran it at every
-corner, and `make pnoise-mid` gives them again. The prescaler rows are from run 10, because
-the prescaler is unchanged and run 14's div_range stops at slow. Every device that carries the
-carrier runs in the kit's RF mode (pair, varactor slices, band switches, the buffer's pair, the
-detector's followers and stage 1's clock pairs), except in the three phase-noise estimates,
-which still run the quasi-static cards (signoff/pending, carrier_devices). The datasheet
-(doc/datasheet.rst) gives the same figures as minimum, typical and maximum, with its plots.
+The figures below are from `signoff run signoff/oditankvco.toml` in `.ci/run` on a clean clone
+(run 23 in the design notes, commit b29fde3), at tt, slow and fast, on the extracted core
+(Magic's C-only extraction of the drawn core, fingers and resistor segments joined) with every
+other block from its schematic, except where a row says model or RTL. Every device that carries
+the carrier runs in the kit's RF mode (the pair, the varactor slices, the band switch halves,
+the buffer's pair, the detector's followers and stage 1's clock pairs), except in the three
+phase-noise estimates, which still run the quasi-static cards (signoff/pending,
+carrier_devices), and in the bias bench, where the core is disabled and no device carries the
+carrier. Phase noise is an estimate. The specification's limit is in the second column, and
+open rows stand in signoff/pending. CI runs band 4's phase noise at fast only, its worst
+corner; `make pnoise-mid` gives tt and slow, which have not been run on this core. The
+datasheet (doc/datasheet.rst) gives the same figures as minimum, typical and maximum.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.80 | | | whole |
-| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.22 to 10.67 | 9.05 to 10.59 | 9.38 to 10.71 | tuning |
+| frequency at band 4, vtune 0.6 V (GHz) | 9.6 to 10.4 at tt | 9.881 | 9.861 | 9.935 | whole |
+| tuning range over codes and vtune (GHz) | below 9.6, above 10.4 | 9.28 to 10.80 | 9.14 to 10.76 | 9.40 to 10.83 | tuning |
 | share of 9.6 to 10.4 GHz covered (%) | 100 | 100 | 100 | 100 | tuning |
-| smallest band overlap (MHz) | above 0 | 73.7 | 54.7 | 67.4 | tuning |
-| smallest band step (MHz) | 100 | 151.3 | 163.5 | 140.2 | band_plan |
-| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -110.2 / -111.1 / -108.5 | -111.0 / -110.7 / -109.3 | -107.6 / -109.3 / -106.8 | pnoise_top, pnoise_bottom, pnoise_mid |
-| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -87.4 / -89.9 / -84.1 | -89.3 / -89.6 / -87.1 | -83.6 / -86.6 / -81.7 | pnoise_top, pnoise_bottom, pnoise_mid |
-| tail path's share at 100 kHz, band 0 / band 7 / band 4 (%) | 25 | 43.1 / 8.3 / 21.9 | 2.1 / 1.3 / 7.5 | 65.7 / 45.0 / 35.6 | pnoise_* |
-| tail path's share at 1 MHz, band 0 / band 7 / band 4 (%) | 25 | 13.7 / 2.5 / 7.9 | 1.3 / 1.2 / 2.6 | 24.3 / 10.3 / 13.5 | pnoise_* |
-| start-up, enable to 90% of the swing (ns) | 20 at slow | | 3.1 | | whole |
-| swing at band 4 (V peak differential) | 0.15 | 0.564 | 0.503 | 0.559 | whole |
-| loop gain on band 7 | 2 at slow, 1.5 at fast | | 2.05 | 2.11 | loopgain |
-| tail headroom on band 7 (mV) | 100 | 294 | 115 | 481 | headroom |
-| tail gate step after enable (mV) | 1 | 0.66 | 0.62 | 0.76 | whole |
+| smallest band overlap (MHz) | above 0 | 124.0 | 95.7 | 105.9 | tuning |
+| smallest band step (MHz) | 100 | 152.2 | 167.8 | 137.9 | band_plan |
+| phase noise at 1 MHz, band 0 / band 7 / band 4 (dBc/Hz) | -102 | -110.2 / -112.2 / not run | -110.8 / -112.8 / not run | -107.7 / -109.8 / -108.6 | pnoise_top, pnoise_bottom, pnoise_mid |
+| phase noise at 100 kHz, band 0 / band 7 / band 4 (dBc/Hz) | -80 | -87.7 / -89.4 / not run | -89.2 / -91.6 / not run | -83.9 / -85.9 / -83.5 | pnoise_top, pnoise_bottom, pnoise_mid |
+| tail path's share at 100 kHz, band 0 / band 7 / band 4 (%) | 25 | 35.8 / 46.0 / not run | 1.7 / 2.0 / not run | 62.9 / 64.6 / 62.0 | pnoise_* (open) |
+| tail path's share at 1 MHz, band 0 / band 7 / band 4 (%) | 25 | 11.2 / 11.1 / not run | 1.2 / 1.9 / not run | 23.4 / 17.4 / 21.2 | pnoise_* |
+| start-up, enable to 90% of the swing (ns) | 20 at slow | 2.53 | 2.61 | 2.32 | whole |
+| swing at band 4 (V peak differential) | 0.15 | 0.590 | 0.544 | 0.574 | whole |
+| loop gain on band 7 | 2 at slow, 1.5 at fast | | 2.14 | 2.14 | loopgain |
+| tail headroom on band 7 (mV) | 100 | 293 | 115 | 475 | headroom |
+| tail gate step after enable (mV) | 1 | 0.74 | 0.68 | 0.86 | whole |
 | divide ratio | 15.98 to 16.02 | 16.00 | 16.00 | 16.00 | whole |
-| count error (counts) | 1 | 0.20 | 0.21 | 0.37 | whole |
+| count error (counts) | 1 | 0.52 | 0.44 | 0.26 | whole |
 | count with the core disabled | 0 | 0 | 0 | 0 | whole |
-| supply power of the transistor blocks (mW) | 24 at tt | 14.6 | | | whole |
-| detector line error (%) | 10 | 0.95 | 2.77 | 2.05 | detector |
-| detector line error over 10 mismatch samples (%) | 10 | 6.8 at most | | | detector |
-| detector reading of a dead / the smallest live tank (mV) | 50 at most / 50 at least | 39.4 / 58.1 | 34.3 / 55.5 | 45.9 / 61.9 | detector |
-| tail gate settling from power-up (us) | 100 | 65.2 | 85.1 | 49.7 | bias |
-| stage 1 margin at 8.5 / 11.5 GHz | 2 | 3.08 / 2.27 | 1.31 / 1.31 | 3.10 / 1.55 | div_range |
-| stages 2, 3, 4 margin at 11.5 GHz | 2 | 1.28, 1.54, 1.70 | 0.44, 1.24, 1.34 | 1.42, 2.99, 2.29 | div_range |
-| disabled prescaler current (uA) | 20 | 0.77 | 0.67 | 1.55 | prescaler_off |
-| buffer load on the tank (fF) | 20 | 19.2 | 19.0 | 18.6 | buffer_band |
+| supply power of the transistor blocks (mW) | 24 at tt | 15.6 | 11.3 | 19.8 | whole |
+| detector line error (%) | 10 | 0.98 | 2.66 | 2.06 | detector |
+| detector line error over 10 mismatch samples (%) | 10 | 6.19 at most | | | detector |
+| detector reading of a dead / the smallest live tank (mV) | 50 at most / 50 at least | 39.5 / 58.0 | 34.5 / 55.5 | 46.0 / 61.8 | detector |
+| the same over 10 mismatch samples (mV) | 50 at most / 50 at least | 42.9 at most / 51.4 at least | | | detector |
+| tail gate settling from power-up (us) | 100 | 65.9 | 86.0 | 50.3 | bias (quasi-static cards) |
+| stage 1 margin at 8.5 / 11.5 GHz | 2 (open) | 2.79 / 1.93 | 1.17 / 1.18 | 2.80 / 1.40 | stage1_margin |
+| stages 2, 3, 4 margin at 11.5 GHz | 2 (open) | 1.22, 1.51, 1.69 | 0.40, 1.29, 1.42 | 1.34, 2.91, 2.28 | div_range |
+| prescaler ratio at 8.5 / 11.5 GHz | 15.984 to 16.016 | 16.00 / 16.00 | 16.00 / 14.20 (open) | 16.00 / 16.00 | div_range |
+| disabled prescaler current (uA) | 20 | 0.77 | 0.68 | 1.55 | prescaler_off |
+| buffer load on the tank (fF) | 20 | 19.4 | 19.4 | 18.7 | buffer_band |
 | pclk duty (%) | 45 to 55 | 52.4 | 53.5 | 51.1 | cml2cmos_duty |
-| model against transistors on frequency, points outside the fit (%) | 1 | 0.106 | 0.119 | 0.212 | model |
-| tuning gain at band 4, vtune 0.6 V, from the fitted model (MHz/V) | 350 to 1050 (project) | 671 | 501 | 657 | model |
+| model against transistors on frequency, points outside the fit (%) | 1 | 0.225 | 0.088 | 0.353 | model |
+| tuning gain at band 4, vtune 0.6 V, from the fitted model (MHz/V) | 350 to 1050 (project) | 865 | 410 | 844 | model |
 | counter bench failures, reset unknowns | 0 | 0, 0 | | | counter (RTL in Icarus, pclk from the model) |
 | counter setup / hold slack, slow and fast Liberty (ns) | 0 | 0.099 / 0.298 slow, 0.875 / 0.125 fast | | | flow (OpenROAD) |
 | DRC errors, LVS, extraction of the core | 0, match | 0, match, C only | | | signoff/vco_core.toml |
 | current density over the kit's limits, drawn core (pieces) | 0 (project) | | | 0 | signoff/vco_core.toml (em) |
-| loop gain of the RC view over the C view, band 0 / band 7 | 0.95 to 1.05 (project) | 0.901 / 0.894 | 0.899 / 0.891 | 0.900 / 0.895 | signoff/vco_core_rc.toml (rc_view) |
-| supply current of the RC view over the C view, band 0 / band 7 | 0.97 to 1.03 (project) | 0.998 / 0.990 | 0.993 / 0.984 | 1.001 / 0.993 | signoff/vco_core_rc.toml (rc_view) |
+| loop gain of the RC view over the C view, band 0 / band 7 | 0.95 to 1.05 (project) | 0.963 / 0.938 | 0.960 / 0.934 | 0.966 / 0.941 | signoff/vco_core_rc.toml (rc_view; band 7 open) |
+| supply current of the RC view over the C view, band 0 / band 7 | 0.97 to 1.03 (project) | 1.007 / 0.978 | 1.002 / 0.972 | 1.011 / 0.981 | signoff/vco_core_rc.toml (rc_view) |
 
 The power row leaves out the counter, which is RTL here; the flow's vectorless estimate for
-it is 0.6 to 1.0 mW. At slow the prescaler gives no pclk at 11.5 GHz, the top of the range
-that its stages must divide, so div_range stops there and the prescaler rows at slow have no
-figure. The tank itself stays between 9.03 and 10.82 GHz at every corner, where the prescaler
-divides by 16 (whole bench).
+it is 0.6 to 1.0 mW. At slow the prescaler's stage 2 gives no pclk at 11.5 GHz, the top of
+the range that its stages must divide (div_range); the tank itself stays between 9.14 and
+10.83 GHz at every corner, where the prescaler divides by 16 (whole bench).
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure combines an impulse sensitivity from charge kicks at
@@ -140,10 +135,10 @@ negative conductance -i_lim tanh(g_neg v / i_lim) that limits the swing. OpenVAF
 vtune points that the fit did not use; `make model-params` writes the fitted values to
 model/params/CORNER.toml, which the counter's testbench and `make model-sweep` read. The model
 is meant for frequency: its swing is one figure for every code, up to 38% off the
-transistors' now that the tail slice adds its current on codes 4 to 7. Its one C-V step is
-fitted across the two varactor slices' steps, so it reads the gain at band 4 and vtune 0.6 V
-between the transistors' secants on either side (456 MHz/V at tt against 534 and 393, model
-bench, run 20, and the design notes' "Varactor slices"); a step a slice is still to come.
+transistors' now that the tail slice adds its current on codes 4 to 7. Its one C-V step
+matches the core again now that both varactor slices sit on one level (fit error 0.097 to
+0.117%, run 23); with the slices on two levels it had read band 4's gain at slow as 223 MHz/V
+(design notes, "Varactor slices").
 
 | parameter | what it is | where it comes from |
 |---|---|---|
@@ -175,10 +170,10 @@ bench, run 20, and the design notes' "Varactor slices"); a step a slice is still
 | `make plots RUNS=...` | the datasheet's plots in doc/plots from a signoff run's folders (default build/signoff/oditankvco/spec), after a short start-up run of their own |
 | `make pending` | the open items |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 16 in the design notes) took
-45.8 minutes on 8 cores and 292 CPU minutes (run 14: 44.6 minutes, 262 CPU minutes). That is over the 180 CPU minutes that a
-2-core machine's 120-minute limit allows; the design notes (section "CI time") give where
-the time goes and what was tried.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 23 in the design notes) took
+51.5 minutes on 8 cores and 340 CPU minutes. That is over the 180 CPU minutes that a 2-core
+machine's 120-minute limit allows (signoff/pending, ci_time); the design notes (sections "CI
+time" and "Benches cut for the RF-mode devices") give where the time goes and what was cut.
 
 `make test` needs `signoff`, the project's sign-off tool, on PATH, with ngspice 45, OpenVAF,
 Icarus Verilog, OpenROAD and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict,
@@ -208,10 +203,9 @@ environment under build/.
   its frequency is checked (model_agreement).
 - The block power split (`make power-split`), the model sweep and the datasheet's plots are
   run outside CI; their runs are named in the design notes.
-- CI's CPU time was 262 and 292 CPU minutes in runs 14 and 16, over its aim of 180, though the kick trains
-  lost their counter kicks (87.6 CPU minutes for the seven estimates in run 11, 116 in run 14
-  on a busier machine). No row was taken out of CI for it, except the RC view's headroom
-  transient (about 80 CPU minutes), which runs under `make rc-headroom`.
+- CI's CPU time was 340 CPU minutes in run 23 (51.5 minutes on 8 cores), over its aim of 180,
+  with every carrier device in RF mode. No row was taken out of CI for it, except the RC
+  view's headroom transient (about 80 CPU minutes), which runs under `make rc-headroom`.
 - signoff's DRC of the core runs the kit's KLayout deck, which passes an N+ area when any part
   of it is within 20 um of a tie (LU.b asks every part). Its wide-line spacing rules catch a
   wide line beside a narrow one and miss two wide lines close together. layout/rules.py measures both on the drawn core (rows tie_reach and wide_space of
