@@ -110,19 +110,23 @@ tank's highest frequency at that corner (10.76 GHz).
 Tuning
 ------
 
-The tank tunes 9.05 to 10.72 GHz over the corners in eight overlapping bands. Each band
-covers about 300 MHz over vtune 0.2 to 1.0 V, and the curve is an S: the tuning gain peaks
-near 0.5 V and falls to a few tens of MHz/V at 1.0 V (model sweep, run 15, doc/model_sweep.csv).
+The tank tunes 9.14 to 10.83 GHz over the corners in eight overlapping bands (tuning bench,
+run 23, X). Each band covers 240 to 390 MHz over vtune 0.2 to 1.0 V, and the curve is an S:
+both varactor slices step together, so the tuning gain peaks near 0.55 to 0.6 V (0.45 V at
+slow) at 720 to 1320 MHz/V, above the PLL's 1050 on the upper bands, and falls to a few MHz/V
+(slow) to tens of MHz/V at 1.0 V (model sweep, run 24, M, doc/model_sweep.csv). A gain held
+within 350 to 1050 MHz/V from 0.3 to 0.9 V is not met (signoff/pending, kvco_low, kvco_high,
+usable_cover).
 
 .. image:: plots/tuning.png
 
 Phase noise
 -----------
 
-The plot gives the estimate against offset at the worst corner (band 4 at fast), with each
-source's share. The pair and the coil set the 1/f\ :sup:`2` region. The tail path (filter
-resistor, reference, tail and enable switch) dominates below about 200 kHz at fast, where it
-exceeds the specification's 25% share.
+The plot gives the estimate against offset at the worst corner (band 4 at fast, run 23, X),
+with each source's share. The pair and the coil set the 1/f\ :sup:`2` region. The tail path
+(filter resistor, reference, tail and enable switch) holds 21% of the estimate at 1 MHz and
+62% at 100 kHz there, over the specification's 25% share (signoff/pending).
 
 .. image:: plots/phase_noise.png
 
