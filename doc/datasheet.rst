@@ -134,10 +134,10 @@ Start-up
 --------
 
 After en rises, the centre tap charges in about 1 ns and the oscillation grows from the
-tank's own noise to 90% of its final swing in 3.1 ns at slow (whole bench, run 14, X). The
+tank's own noise to 90% of its final swing in 2.61 ns at slow (whole bench, run 23, X). The
 core's tail is never switched off, so its filtered gate moves by under 1 mV at enable.
-The plot comes from a short run of its own at slow (run 15, X), the macro from enable with a
-tank noise source of its own, which reaches 90% of 0.497 V in 2.76 ns.
+The plot comes from a short run of its own at slow (run 24, X), the macro from enable with a
+tank noise source of its own, which reaches 90% of 0.545 V in 2.40 ns.
 
 .. image:: plots/startup.png
 
@@ -182,8 +182,8 @@ the count is 0. The whole bench reads out faster than this table (2 ns tm_sclk p
 after the window), which the zero-delay counter model in its co-simulation allows.
 
 The detector's output difference is a line in the tank's peak swing. A dead tank reads at
-most 46 mV at any corner and over mismatch, and the smallest live swing at least 55 mV
-(detector bench, run 8, S).
+most 46.0 mV at any corner and over mismatch, and the smallest live swing at least 51.4 mV
+(detector bench, run 23, S; the plot is run 8's).
 
 .. image:: plots/detector.png
 
@@ -205,7 +205,9 @@ detector                       0.05      0.04      0.06
 total                          14.31     10.25     18.28
 =============================  ========  ========  ========
 
-The whole bench reads 14.6 mW at tt while oscillating (run 14, X), against 24 mW allowed.
+The whole bench reads 15.6 mW at tt while oscillating (run 23, X), against 24 mW allowed. The
+table above is run 7's, on the core before its 1.76 mA tail slice, and has not been run again
+on today's core.
 
 Verilog-A model
 ---------------
@@ -214,8 +216,8 @@ model/oditankvco.va models the tank for PLL-level runs: its capacitance follows 
 tuning curve of each band code, and a limiting negative conductance sets the swing. Its
 parameters for each corner are in model/params, fitted by the model bench to transistor runs
 of the extracted core. Against transistors at vtune points outside the fit it is within
-0.106%, 0.119% and 0.212% at tt, slow and fast (run 14, M against X). Its swing is one
-figure for all codes and may be 20% off; use it for frequency only.
+0.225%, 0.088% and 0.353% at tt, slow and fast (run 23, M against X). Its swing is one
+figure for all codes and may be up to 40% off; use it for frequency only.
 
 Drawn core
 ----------
@@ -225,16 +227,20 @@ Drawn core
 What is not met
 ---------------
 
-These rows of signoff/pending stand open at this release (run 8):
+These rows of signoff/pending stand open at this release (run 23):
 
-- Tail path's share of the phase noise at 100 kHz (bands 0, 7 and 4) and at 1 MHz on band 0
-  at fast: 25% allowed, up to 67% at fast on band 0 (pnoise runs, run 8, X). The phase noise
-  itself meets its limits at every corner.
-- Prescaler margins, against 2: stage 1 reaches 1.31 at slow at both 8.5 and 11.5 GHz;
-  stages 2 to 4 reach 0.44 to 1.70 at 11.5 GHz, and stages 3 and 4 1.91 and 1.40 at 8.5 GHz
-  at slow; one of six mismatch samples of stage 1 reads 1.88. At slow the prescaler gives no
-  pclk at 11.5 GHz, so the divide ratio there and stage 2's margin at 8.5 GHz have no figure.
-  The tank itself stays between 9.05 and 10.72 GHz, where the prescaler divides by 16 at
-  every corner (div_range, whole bench, run 8, S).
+- Tail path's share of the phase noise at 100 kHz (bands 0, 7 and 4): 25% allowed, 35.8% at
+  tt and up to 64.6% at fast (pnoise runs, run 23, X). The phase noise itself meets its limits
+  at every corner.
+- Prescaler margins, against 2: stage 1 reaches 1.17 and 1.18 at slow at 8.5 and 11.5 GHz;
+  stages 2 to 4 reach 0.40 to 1.42 at slow and 1.22 to 1.69 at tt at 11.5 GHz, and stages 3
+  and 4 1.89 and 1.40 at 8.5 GHz at slow; four of six mismatch samples of stage 1 read under 2 at 11.5 GHz (1.60 at least).
+  At slow the prescaler divides 11.5 GHz by 14.2; the tank itself stays between 9.14 and
+  10.83 GHz, where the prescaler divides by 16 at every corner (div_range, whole bench,
+  run 23, S).
+- The tuning gain: 350 to 1050 MHz/V over vtune 0.3 to 0.9 V on every band is not met (the
+  gain peaks at 720 to 1320 MHz/V near 0.55 V and falls to a few MHz/V at 0.9 to 1.0 V).
+- The RC view of the core reads 0.934 to 0.941 of the C view's loop gain on band 7 (0.95
+  asked by the project), and its tail headroom at slow is not run in CI.
 - signoff's DRC does not measure the latch-up tie reach (LU.b) or the wide-line spacing rules
   as the kit states them; the project's own measures of both pass on the drawn core.
