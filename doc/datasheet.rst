@@ -183,7 +183,7 @@ after the window), which the zero-delay counter model in its co-simulation allow
 
 The detector's output difference is a line in the tank's peak swing. A dead tank reads at
 most 46.0 mV at any corner and over mismatch, and the smallest live swing at least 51.4 mV
-(detector bench, run 23, S; the plot is run 8's).
+(detector bench, run 23, S; the plot is run 25's, which read the same).
 
 .. image:: plots/detector.png
 
