@@ -170,8 +170,8 @@ matches the core again now that both varactor slices sit on one level (fit error
 | `make plots RUNS=...` | the datasheet's plots in doc/plots from a signoff run's folders (default build/signoff/oditankvco/spec), after a short start-up run of their own |
 | `make pending` | the open items |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, run 23 in the design notes) took
-51.5 minutes on 8 cores and 340 CPU minutes. That is over the 180 CPU minutes that a 2-core
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, runs 23 and 25 in the design
+notes) took 51.5 and 50.3 minutes on 8 cores and 340 and 321 CPU minutes. That is over the 180 CPU minutes that a 2-core
 machine's 120-minute limit allows (signoff/pending, ci_time); the design notes (sections "CI
 time" and "Benches cut for the RF-mode devices") give where the time goes and what was cut.
 
@@ -203,9 +203,10 @@ environment under build/.
   its frequency is checked (model_agreement).
 - The block power split (`make power-split`), the model sweep and the datasheet's plots are
   run outside CI; their runs are named in the design notes.
-- CI's CPU time was 340 CPU minutes in run 23 (51.5 minutes on 8 cores), over its aim of 180,
-  with every carrier device in RF mode. No row was taken out of CI for it, except the RC
-  view's headroom transient (about 80 CPU minutes), which runs under `make rc-headroom`.
+- CI's CPU time was 340 and 321 CPU minutes in runs 23 and 25 (about 51 minutes on 8 cores),
+  over its aim of 180, with every carrier device in RF mode. No row was taken out of CI for
+  it, except the RC view's headroom transient (about 80 CPU minutes), which runs under
+  `make rc-headroom`.
 - signoff's DRC of the core runs the kit's KLayout deck, which passes an N+ area when any part
   of it is within 20 um of a tie (LU.b asks every part). Its wide-line spacing rules catch a
   wide line beside a narrow one and miss two wide lines close together. layout/rules.py measures both on the drawn core (rows tie_reach and wide_space of
