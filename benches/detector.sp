@@ -1,4 +1,4 @@
-peak detector line against swing and bias, read after 35 ns of settling
+peak detector line against swing and bias, read after 45 ns of settling
 * Trapezoidal steps with trtol 20: at tt, 0.5 V and 10 uA the level reads within 0.001% of a run
 * at reltol 1e-5 and 0.5 ps steps, where gear at trtol 7 reads 0.087% low, in a third less CPU.
 .option method=trap reltol=1e-4 trtol=20
@@ -21,7 +21,8 @@ Cref ref 0 1p
 .control
 * The line is fitted over 0.3 to 0.8 V; 0 and 0.15 V give the dead and live readings. The output
 * is within 0.4 mV of its end value 25 ns after the tone starts and moves under 0.1 mV from 35
-* to 55 ns (tt, 0.5 V), so each point is read over 35 to 40 ns against 30 to 35 ns.
+* to 55 ns (tt, 0.5 V). Each point is read over 45 to 50 ns against 40 to 45 ns: read at 35 to
+* 40 ns, a detector whose replica keeps one sink of three still moved 0.04 mV at a 20 mV level.
 set amps = ( 0 0.15 0.3 0.4 0.5 0.6 0.7 0.8 )
 set ibs = ( 9u 10u 11u )
 foreach ib $ibs
@@ -43,7 +44,7 @@ foreach ib $ibs
     set dcgrp = "$&dc_grp"
     set dcbias = "$&dc_bias"
 
-    tran 2p 40n 0 2p
+    tran 2p 50n 0 2p
     let err_out = abs(v(out)[0] - $dcout)
     let err_ref = abs(v(ref)[0] - $dcref)
     let err_gp = abs(v(xdet.gp)[0] - $dcgp)
@@ -51,9 +52,9 @@ foreach ib $ibs
     let err_bias = abs(v(xdet.bdiode)[0] - $dcbias)
     let vdiff = v(inp) - v(inn)
     let vdet = v(out) - v(ref)
-    meas tran swing max vdiff from=35n to=40n
-    meas tran level avg vdet from=35n to=40n
-    meas tran early avg vdet from=30n to=35n
+    meas tran swing max vdiff from=45n to=50n
+    meas tran level avg vdet from=45n to=50n
+    meas tran early avg vdet from=40n to=45n
     echo "detpoint $ib $a $&swing $&level $&early $&err_out $&err_ref $&err_gp $&err_grp $&err_bias"
     destroy all
   end

@@ -16,11 +16,7 @@ SWING_MIN = 0.3
 SWING_MAX = 0.8
 LIVE_AMPLITUDE = 0.15
 START_LIMIT_V = 1e-3
-# A point has settled when its two windows agree within 0.2% of its level, or within 0.1 mV where
-# the level is under 50 mV: a tenth of a millivolt is under a fortieth of the dead and live rows'
-# margins and a hundredth of the line's 10% at 0.3 V.
 SETTLE_LIMIT = 2e-3
-SETTLE_FLOOR_V = 0.05
 FIELDS = 11
 
 
@@ -44,7 +40,7 @@ def read_points(log_path):
         if max(start_errors) > START_LIMIT_V:
             raise SystemExit(f"detector_line: point at {amplitude} V, {bias} A starts "
                              f"{max(start_errors) * 1e3:.2f} mV off its operating point")
-        if abs(level - early) > SETTLE_LIMIT * max(abs(level), SETTLE_FLOOR_V):
+        if abs(level - early) > SETTLE_LIMIT * max(abs(level), 0.01):
             raise SystemExit(f"detector_line: point at {amplitude} V, {bias} A still moves "
                              f"from {early:.5f} to {level:.5f} V")
         rows.append((bias, amplitude, swing, level))
