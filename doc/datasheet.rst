@@ -182,8 +182,10 @@ the count is 0. The whole bench reads out faster than this table (2 ns tm_sclk p
 after the window), which the zero-delay counter model in its co-simulation allows.
 
 The detector's output difference is a line in the tank's peak swing. A dead tank reads at
-most 46.0 mV at any corner and over mismatch, and the smallest live swing at least 51.4 mV
-(detector bench, run 23, S; the plot is run 25's, which read the same).
+most 46.0 mV at tt, slow and fast, and at most 42.9 mV over the ten mismatch samples at tt;
+the smallest live swing reads at least 55.5 mV at those corners and at least 51.4 mV over
+those samples (detector bench, run 23, S; the plot is run 25's, which read the same). The
+dead-tank reading over mismatch rests on those ten samples alone.
 
 .. image:: plots/detector.png
 

@@ -408,3 +408,9 @@ list until then.
      - None in the design. A count over a 64 ns window is within one count of 64 ns over 16
        periods by the synchroniser's design, and the row reads that error.
      - ``test_count``
+   * - S9
+     - The datasheet gave the dead-tank reading over mismatch beyond the ten samples run, and
+       the README 16 kick phases where 8 are kicked and interpolated.
+     - low
+     - Both sentences say what was run.
+     - The datasheet's test mode; the README's results

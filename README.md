@@ -114,8 +114,8 @@ the range that its stages must divide (div_range); the tank itself stays between
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure combines an impulse sensitivity from charge kicks at
-16 phases with .noise densities at each device's bias at those phases, plus the frequency
-modulation from the varactor gate bias.
+8 phases, interpolated to the 16 phases at which .noise reads each device's bias, with those
+densities, plus the frequency modulation from the varactor gate bias.
 
 The drawn core is below (`make layout-png`). The pair sits under the coil's pins and the
 supply pins at the top, the band bank and varactors between the two tank spines (TopMetal1
