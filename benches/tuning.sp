@@ -1,11 +1,9 @@
 tuning curve of one band code
 .include $ROOT/circuit/oditankvco.spice
-* Trapezoidal steps with trtol 20: at tt, band 4, vtune 0.6 V the frequency reads 4.4 MHz under a
-* run at reltol 1e-5 and 0.5 ps steps, as close as gear at trtol 7 (4.7 MHz), in 26% less CPU.
+* Trapezoidal steps with trtol 20 and steps of at most 0.7 ps: the frequencies read within
+* 1.7 MHz of the same deck at 0.25 ps steps (tt code 4, slow codes 0 and 3). Trapezoidal at
+* trtol 20 read as close to a reltol 1e-5 run as gear at trtol 7, in 26% less CPU.
 .option method=trap trtol=20
-* Tank noise current, 4kT/Rp in 10 ps steps for 300 ohm differential, the band 0 end of the tank
-* resistance that the loopgain bench reads (about 170 ohm on band 7 gives a larger current).
-.param inoise=1.66u
 
 * SUPPLY AND CONTROLS
 * bit2, bit1 and bit0 are set per job, so every code starts from its own operating point.
@@ -29,7 +27,10 @@ Rtune vtune_src vtune 1k
 
 * FRONT END AND LOADS
 .include $ROOT/benches/front_loads.inc
-Inoise tkp tkn dc 0 trrandom(2 10p 0 {inoise} 0)
+* Start-up kick: 1 fC across the tank at t = 0 (100 uA for 20 ps), from which the balanced
+* operating point grows as it would from noise. A noise source in 10 ps steps put a breakpoint
+* every 10 ps and doubled the steps at slow; the figures are read from 5 ns on, long after it.
+Ikick tkp tkn pwl(0 0 10p 100u 20p 0)
 
 .control
 set num_threads=1
@@ -48,7 +49,7 @@ echo "dcpoint dtail $&dtail"
 echo "dcpoint ct $&ct"
 
 save v(tkp) v(tkn) v(xfront.xcore.tgate) v(xfront.xcore.vgf) v(xfront.xcore.vgfl) v(xfront.xcore.dtail) v(xfront.ct)
-tran 1p 28n 0 1p
+tran 0.7p 28n 0 0.7p
 
 * SLOW NODES AT T = 0
 let tgate = v(xfront.xcore.tgate)[0]
